@@ -1,0 +1,348 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$PWD
+meas=$root/build/bin/rqs_meas
+mash=$root/build/cosim/pll_mash_cosim.vvp
+band_file=$root/tests/cases/loop/band_${SIGNOFF_CORNER:-none}.txt
+
+fail() {
+    echo "loop: $*" >&2
+    exit 1
+}
+
+[ -x "$meas" ] || fail "$meas is missing (make meas)"
+[ -f "$mash" ] || fail "$mash is missing (make cosim)"
+[ -f "$band_file" ] || fail "$band_file is missing"
+[ -f "${SIGNOFF_HEADER:-}" ] || fail "no header"
+[ -f "${SIGNOFF_NETLIST:-}" ] || fail "no netlist"
+for file in circuits/pll.sp circuits/mmd.sp benches/serializer_load.sp benches/loop_ratios.awk; do
+    [ -f "$root/$file" ] || fail "$file is missing"
+done
+cd "$SIGNOFF_DIR"
+
+cat > .spiceinit <<'EOF'
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+EOF
+
+calc() {
+    awk "BEGIN { printf \"%.9g\", ($1) }"
+}
+
+# PLAN
+# The MASH wrapper preloads ramp cycle 299 (depth 299 x 1321). The judged cycles take depths
+# 299 to 308, so their mean word is 25 - (1 + 1321 x 303.5) / 2^24, and lock is at nbar x fref.
+fref=100e6
+cycles=10
+step_ps=500
+nbar=$(calc "25 - (1 + 1321 * 303.5) / 2^24")
+fvco=$(calc "$nbar * $fref")
+vdd=$SIGNOFF_VDD
+half=$(calc "$vdd / 2")
+
+# The MMD loads the ratio that the MASH gives after divider edge j into the cycle that starts
+# at edge j + latency.
+latency=1
+
+# Ratio bits reach the MMD pins 2.5 ns (d_cosim) + 0.05 ns (bridge) + a kit buffer after the
+# divider edge, inside the 3 ns that the logic is allowed. They are read 5 ns after the edge.
+mash_delay=2.5n
+ratio_read=5e-9
+
+# Open loop until the MASH leaves reset at the first falling divider edge after arm (ns). The
+# run then stops, places the reference and the pump enable from the divider edges so far, and
+# goes on for the judged cycles. A start more than retune_hz off fvco, or with vctrl more than
+# retune_v off C1, is run again.
+arm=30
+limit=$(calc "$arm + 150")
+retune_hz=1e6
+retune_v=2e-3
+attempts=4
+
+# BAND
+# Lines "band N", "vctrl_v V", "kvco_hz_per_v K" and "varactor_shift_v S" for the corner; the
+# file says how they were found. vctrl_v is the filter's start, kvco_hz_per_v retunes it, and
+# S is how far the varactors' rectified charge lifts vctrl once the oscillator runs.
+file_value() {
+    awk -v key="$1" '$1 == key && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { value = $2; found++ }
+        END { if (found != 1) exit 1; print value }' "$band_file" ||
+        fail "$band_file: no single numeric $1"
+}
+band=$(file_value band)
+vstart=$(file_value vctrl_v)
+kvco=$(file_value kvco_hz_per_v)
+shift_v=$(file_value varactor_shift_v)
+awk -v b="$band" 'BEGIN { exit !(b == int(b) && b >= 0 && b < 16) }' || fail "band $band"
+band_pins=$(awk -v b="$band" 'BEGIN {
+    for (i = 3; i >= 0; i--) printf "%s ", int(b / 2^i) % 2 ? "hi" : "lo" }')
+
+# DECK
+write_deck() {
+    cat > loop.sp <<EOF
+Loop bench, closed on transistors with the MASH in d_cosim
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/circuits/pll.sp
+.include $root/benches/serializer_load.sp
+
+* SUPPLIES
+* The IP alone runs from vdd, so i(Vdd) is its supply current. Bench logic runs from vdl.
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vdl vdl 0 {vdd}
+Xtie vss vss vdl vdl hi lo sky130_fd_sc_hd__conb_1
+
+* IP
+* en high, preset low, band $band, pump code 01 (100 uA), clr low, swap_q low
+Xpll vdd vss ref hi cp_en lo $band_pins r3 r2 r1 r0 lo hi lo lo
++ clk_i_p clk_i_n clk_q_p clk_q_n fdiv win q_leads vctrl pll
+
+* REFERENCE
+* Runs from 0.2 ns, ahead of the first divider edge, so the PFD pairs each divider edge with
+* the reference edge before it. The stop moves it to lead the first judged divider edge.
+Vref ref_src 0 pulse(0 $vdd 0.2n 100p 100p 4.9n 10n)
+Rref ref_src ref 50
+
+* PUMP ENABLE
+* Off in the open-loop part; the stop sets its edge.
+Vcp_en cp_en_src 0 pulse(0 $vdd 1u 100p 100p 1u 2u)
+Rcp_en cp_en_src cp_en_in 50
+Xcp_en cp_en_in vss vss vdl vdl cp_en sky130_fd_sc_hd__buf_2
+
+* LOADS
+Xser_i clk_i_p clk_i_n vss serializer_load
+Xser_q clk_q_p clk_q_n vss serializer_load
+Xclk_div fdiv vss vss vdl vdl clk_div sky130_fd_sc_hd__clkbuf_4
+Xwin_ff ref win hi vss vss vdl vdl win_q sky130_fd_sc_hd__dfrtp_1
+Xq_leads q_leads vss vss vdl vdl q_leads_b sky130_fd_sc_hd__inv_1
+
+* MASH
+* rst_n rises on the first falling clk_div edge after arm, so the next rising edge preloads.
+Varm arm 0 pwl(0 0 ${arm}n 0 $(calc "$arm + 0.1")n $vdd)
+Ain [clk_div arm] [d_clk d_arm] to_bits
+Ainv d_clk d_clk_b inverter
+Arst d_arm d_clk_b null null d_rst_n d_rst_nb flop
+Ahigh d_high high
+Amash [d_clk d_rst_n d_high d_high] [d_r3 d_r2 d_r1 d_r0] mash
+Aout [d_r3 d_r2 d_r1 d_r0 d_rst_n] [rb3 rb2 rb1 rb0 mash_run] to_volts
+Xr3 rb3 vss vss vdl vdl r3 sky130_fd_sc_hd__buf_2
+Xr2 rb2 vss vss vdl vdl r2 sky130_fd_sc_hd__buf_2
+Xr1 rb1 vss vss vdl vdl r1 sky130_fd_sc_hd__buf_2
+Xr0 rb0 vss vss vdl vdl r0 sky130_fd_sc_hd__buf_2
+.model to_bits adc_bridge(in_low=$half in_high=$half rise_delay=1p fall_delay=1p)
+.model inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model high d_pullup(load=1e-15)
+.model mash d_cosim simulation="ivlng" sim_args=["$mash"] delay=$mash_delay
+.model to_volts dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=100p t_fall=100p)
+
+* START
+* C1 starts at vstart, and vctrl and the pump node start varactor_shift_v below it, so the
+* charge that the varactors give up as the oscillator starts leaves the filter balanced, as in
+* lock. Q's tank is kicked a quarter cycle after I's, as in the qvco bench, so the cores start
+* in quadrature (I, Q, Ib, Qb). The kicks are zero from 0.2 ns on.
+.ic v(xpll.xlf.n1)=$vstart v(vctrl)=$(calc "$vstart - $shift_v") v(xpll.icp)=$(calc "$vstart - $shift_v")
+Ikick_i xpll.in xpll.ip pulse(0 2m 0 10p 10p 80p 1)
+Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
+.nodeset v(xpll.up)=0 v(xpll.dn)=0
+
+.options method=trap klu
+.control
+set noaskquit
+save v(ref) v(fdiv) v(clk_i_p) v(clk_i_n) v(r3) v(r2) v(r1) v(r0) v(vctrl) v(xpll.icp)
++ v(xpll.xlf.n1) v(xpll.up) v(xpll.dn) v(q_leads) v(mash_run) vdd#branch
+
+* OPEN LOOP
+stop when v(mash_run) > $half
+tran 8p ${limit}n 0 8p
+let t_stop = time[length(time) - 1]
+meas tran t_last when v(fdiv)=$half rise=last
+let t_from = t_last - 12e-9
+meas tran t_prev when v(fdiv)=$half rise=1 td=\$&t_from
+let f_est = 25 / (t_last - t_prev)
+let t_from = t_stop - 2e-9
+meas tran vctrl_stop avg v(vctrl) from=\$&t_from to=\$&t_stop
+meas tran n1_stop avg v(xpll.xlf.n1) from=\$&t_from to=\$&t_stop
+let imbalance = vctrl_stop - n1_stop
+echo "t_stop = \$&t_stop"
+echo "f_est = \$&f_est"
+echo "imbalance = \$&imbalance"
+if (abs(f_est - $fvco) gt $retune_hz) or (abs(imbalance) gt $retune_v)
+  echo "retune = 1"
+  quit
+end
+
+* PLACEMENT
+* The cycles up to the first judged edge still divide by 25, so the last divider period
+* predicts it. The reference leads it by the step, with one edge before it.
+let ref0 = t_last + $((1 + latency)) * (t_last - t_prev) - ${step_ps}e-12
+let ref_td = ref0 - 10.05e-9
+let pump_on = ref0 - 3e-9
+let t_end = ref0 + $(calc "$cycles * 10 + 3")e-9
+echo "ref0 = \$&ref0"
+echo "pump_on = \$&pump_on"
+if ref_td lt t_stop
+  echo "placement = 0"
+  quit
+end
+alter @vref[pulse] = [ 0 $vdd \$&ref_td 100p 100p 4.9n 10n ]
+alter @vcp_en[pulse] = [ 0 $vdd \$&pump_on 100p 100p 1u 2u ]
+delete all
+stop when time > \$&t_end
+resume
+
+* JUDGED CYCLES
+set wr_singlescale
+wrdata ref.txt v(ref)
+wrdata fdiv.txt v(fdiv)
+wrdata clk.txt v(clk_i_p)-v(clk_i_n)
+wrdata ratio.txt v(r3) v(r2) v(r1) v(r0)
+wrdata pump.txt v(xpll.up) v(xpll.dn) v(xpll.icp) v(xpll.xlf.n1) v(vctrl)
+let t_before = pump_on - 0.1e-9
+let t_after = ref0 + 9.5e-9
+let t_ref_before = ref0 - 0.05e-9
+let t_power_end = ref0 + $(calc "$cycles * 10")e-9
+meas tran up_on find v(xpll.up) at=\$&pump_on
+meas tran dn_on find v(xpll.dn) at=\$&pump_on
+meas tran up_ref find v(xpll.up) at=\$&t_ref_before
+meas tran dn_ref find v(xpll.dn) at=\$&t_ref_before
+meas tran icp_before find v(xpll.icp) at=\$&t_before
+meas tran icp_after find v(xpll.icp) at=\$&t_after
+meas tran n1_before find v(xpll.xlf.n1) at=\$&t_before
+meas tran n1_after find v(xpll.xlf.n1) at=\$&t_after
+meas tran vctrl_before find v(vctrl) at=\$&t_before
+meas tran vctrl_after find v(vctrl) at=\$&t_after
+meas tran supply_a avg i(vdd) from=\$&ref0 to=\$&t_power_end
+meas tran q_leads_v find v(q_leads) at=\$&t_power_end
+.endc
+.end
+EOF
+}
+
+log_value() {
+    awk -v key="$1" '$1 == key && $2 == "=" && $3 ~ /^[-+0-9.]/ { value = $3; found++ }
+        END { if (found != 1) exit 1; print value }' loop.log || fail "no $1 in loop.log"
+}
+
+# RUN
+# A start off fvco moves C1 along kvco, then along the secant of the last two tries, and the
+# imbalance left at the stop moves the shift.
+retunes=0
+while :; do
+    write_deck
+    ngspice -b loop.sp > loop.log 2>&1 || fail "ngspice failed (loop.log)"
+    ! grep -i -E "error|failed!|singular|aborted|too small|unable to open|mismatched|non-existent" loop.log ||
+        fail "errors in loop.log"
+    f_est=$(log_value f_est)
+    v_est=$(log_value vctrl_stop)
+    imbalance=$(log_value imbalance)
+    grep -q "^retune = 1" loop.log || break
+    retunes=$((retunes + 1))
+    [ "$retunes" -lt "$attempts" ] ||
+        fail "vctrl $vstart V, shift $shift_v V still give $f_est Hz, imbalance $imbalance V after $retunes retunes"
+    if [ -n "${f_last:-}" ]; then
+        kvco=$(calc "($f_est - $f_last) / ($v_est - $v_last)")
+    fi
+    awk -v k="$kvco" 'BEGIN { exit !(k > 1e6) }' || fail "band $band does not tune up (Kvco $kvco Hz/V)"
+    v_last=$v_est
+    f_last=$f_est
+    vstart=$(calc "$v_est + ($fvco - $f_est) / $kvco")
+    shift_v=$(calc "$shift_v + $imbalance")
+    awk -v v="$vstart" 'BEGIN { exit !(v >= 0.4 && v <= 1.3) }' ||
+        fail "band $band needs vctrl $vstart V for $fvco Hz, outside 0.4 to 1.3 V"
+done
+! grep -q "^placement = 0" loop.log || fail "no room to place the reference after the stop"
+t_stop=$(log_value t_stop)
+t_last=$(log_value t_last)
+ref0=$(log_value ref0)
+pump_on=$(log_value pump_on)
+
+# PFD
+# Idle when the pump comes on and just before the first judged reference edge
+for name in up_on dn_on up_ref dn_ref; do
+    value=$(log_value "$name")
+    awk -v v="$value" -v vdd="$vdd" 'BEGIN { exit !(v < 0.1 * vdd) }' ||
+        fail "PFD not idle ($name = $value V)"
+done
+
+# EDGES
+"$meas" crossings ref.txt --level "$half" > ref_all.txt
+"$meas" crossings fdiv.txt --level "$half" > fdiv_all.txt
+awk 'NR == FNR { first_ref = $1; nextfile } FNR == 1 { exit !(first_ref < $1) }' ref_all.txt fdiv_all.txt ||
+    fail "a divider edge came before the first reference edge"
+awk -v t="$(calc "$t_stop - 12e-9")" '$1 > t' fdiv_all.txt > rise.txt
+preload=$(awk -v t="$t_stop" '$1 > t { print NR; exit }' rise.txt)
+[ -n "$preload" ] || fail "no preload edge"
+awk -v n="$((preload - 1))" -v t="$t_last" 'NR == n { d = $1 - t; exit !(d < 1e-12 && d > -1e-12) }
+    END { if (NR < n) exit 1 }' rise.txt || fail "the stop's last divider edge is not the one before the preload"
+first=$((preload + latency))
+last=$((first + cycles))
+[ "$(wc -l < rise.txt)" -ge "$last" ] || fail "the run ends before divider edge $last"
+sed -n "${first},${last}p" rise.txt > div.txt
+awk -v t="$(calc "$ref0 - 1e-9")" '$1 > t' ref_all.txt | head -n $((cycles + 1)) > ref_judged.txt
+[ "$(wc -l < ref_judged.txt)" -eq $((cycles + 1)) ] || fail "too few reference edges"
+
+# RATIOS
+# Ratio of the cycle from judged edge k to k + 1, read from the pins after edge preload + k
+awk -v vdd="$vdd" -v delay="$ratio_read" -f "$root/benches/loop_ratios.awk" \
+    <(sed -n "${preload},$((preload + cycles - 1))p" rise.txt) ratio.txt > ratios.txt 2> ratios.err ||
+    fail "ratios: $(cat ratios.err)"
+[ "$(sed -n 1,2p ratios.txt | tr '\n' ' ')" = "22 28 " ] ||
+    fail "the judged cycles do not start with 22, 28 (ratios.txt)"
+
+# OFFSET
+# VCO frequency over the last 20 ns of the open-loop part, against fvco. Its two halves give
+# the drift that the constant offset leaves in.
+freq_between() {
+    awk -v a="$1" -v b="$2" '$1 ~ /^[-+0-9.]/ && $1 >= a && $1 <= b' clk.txt > clk_window.txt
+    "$meas" freq clk_window.txt --level 0 | awk '$1 == "freq_hz" { print $3 }'
+}
+f_open=$(freq_between "$(calc "$t_stop - 20e-9")" "$t_stop")
+f_early=$(freq_between "$(calc "$t_stop - 20e-9")" "$(calc "$t_stop - 10e-9")")
+f_late=$(freq_between "$(calc "$t_stop - 10e-9")" "$t_stop")
+[ -n "$f_open" ] && [ -n "$f_early" ] && [ -n "$f_late" ] || fail "no open-loop frequency"
+offset_hz=$(calc "$f_open - $fvco")
+slope=$(calc "($f_late - $f_early) / 10e-9")
+
+# STEP
+# The step is the first judged error as placed, and it must be within 20 ps of the plan.
+step_meas_ps=$(paste ref_judged.txt div.txt | awk 'NR == 1 { printf "%.4f", ($2 - $1) * 1e12 }')
+awk -v s="$step_meas_ps" -v p="$step_ps" 'BEGIN { exit !(s - p < 20 && p - s < 20) }' ||
+    fail "first judged error is $step_meas_ps ps, planned $step_ps ps"
+
+# FIRST CHARGE
+# Charge on the filter from just before the pump comes on to the end of cycle 0: C2 on the
+# pump node, C1 behind R1, and C3 with 2.35 pF of varactors (qvco at 0.9 V) on vctrl.
+first_charge=$(calc "2e-12 * ($(log_value icp_after) - $(log_value icp_before)) \
+    + 120e-12 * ($(log_value n1_after) - $(log_value n1_before)) \
+    + 2.85e-12 * ($(log_value vctrl_after) - $(log_value vctrl_before))")
+
+# CORRECTION
+"$meas" correction --ref ref_judged.txt --div div.txt --mash ratios.txt --step "$step_meas_ps" \
+    --offset-hz "$offset_hz" --fvco "$fvco" --cycles "$cycles" --first-charge "$first_charge" \
+    > correction.txt || fail "correction failed"
+
+# FIGURES
+supply=$(log_value supply_a)
+echo "band = $band"
+echo "vctrl_v = $(calc "$vstart")"
+echo "varactor_shift_v = $(calc "$shift_v")"
+echo "imbalance_mv = $(calc "$imbalance * 1e3")"
+echo "retunes = $retunes"
+echo "offset_mhz = $(calc "$offset_hz / 1e6")"
+echo "offset_slope_mhz_us = $(calc "$slope / 1e12")"
+echo "step_ps = $step_meas_ps"
+echo "first_charge_fc = $(calc "$first_charge * 1e15")"
+cat correction.txt
+echo "power_mw = $(calc "-($supply) * $vdd * 1e3")"
+echo "q_leads = $(calc "$(log_value q_leads_v) > $half ? 1 : 0")"
+# model_error_pct waits for the C++ model, which is to run the same step.
+
+# CPU TIME
+times | awk 'NR == 2 {
+    split($1, user, /[ms]/)
+    split($2, kernel, /[ms]/)
+    printf "cpu_s = %.1f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2]
+}'

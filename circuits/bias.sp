@@ -1,0 +1,93 @@
+.subckt bias vdd vss en vmid ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_div ib_c2c ib_dummy
+
+* ENABLE
+XMeip enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMein enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* en low: PMOS gates to vsw, NMOS gates to vss
+* XMoffp ties pgate to vsw, not vdd: from vdd it fed vsw back through M3, and each output
+* leaked 5 nA at ff and 125 C.
+XMoffp pgate en vsw vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffn ngate enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffa na enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SUPPLY SWITCH
+* Feeds every PMOS on pgate, so the mirror ratio holds. Standard threshold for a low off
+* current (gmid_pfet_01v8, L 0.30: vth 0.91 V, 3e-9 uA/um at Vgs 0.10).
+* 57.6 uA/um saturated at Vgs 1.70 (same table), so 60 um drops 30 mV of 250 uA at slow.
+XMsw vsw enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=60 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* BETA MULTIPLIER
+* M1 at gm/ID 11, 3.6 uA/um (gmid_nfet_01v8, L 1.00, Vgs 0.75), so 5.6 um gives 20 uA
+XM1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=2 ad=1.62 as=1.62 pd=11.78 ps=11.78
+* K = 4 sets gm1 = 1/Rs
+XM2 pgate ngate nrs vss sky130_fd_pr__nfet_01v8 L=1 W=22.4 nf=8 ad=6.5 as=6.5 pd=45.4 ps=45.4
+* Rs = 1/gm1 = 1/(11 x 20 uA), trimmed to 20 uA at typical
+XRs nrs vss vss sky130_fd_pr__res_high_po w=1 l=12.1
+* PMOS mirror at 2 uA/um, gm/ID 7 (gmid_pfet_01v8_lvt, L 1.00, Vgs 0.70); lvt for headroom at 1.71 V
+XM3 pgate pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 ngate pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* START-UP
+* Weak pull-up, well under 1 uA once M1 runs
+XMsup su enb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsun su ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsuoff su enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Kick from the PMOS gate into the NMOS diode while ngate is low
+XMst pgate su ngate vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OUTPUTS
+* One output for each receiver: each receiver mirrors its own diode, and two diodes on one
+* output split it.
+* Copies of M3, 20 uA each. gm/gds 74 (gmid_pfet_01v8_lvt, L 1.00, Vgs 0.70), so the
+* receivers' diode voltages, 0.73 to 0.84 V, move an output by under 1%.
+XMo_vco ib_vco pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_cp ib_cp pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_buf_i ib_buf_i pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_buf_q ib_buf_q pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_tap_i ib_tap_i pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_tap_q ib_tap_q pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_seq ib_seq pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_div ib_div pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_c2c ib_c2c pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo_dummy ib_dummy pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VMID REFERENCE
+* 0.4722 of vdd, 5 uA
+XRtop vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.3
+XRbot vref nbot vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XMdiv_en nbot en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VMID SERVO
+* The amplifier holds an unloaded replica of the output pair at vref, so the
+* followers' threshold and body-effect offsets drop out over temperature.
+* 10 uA tail, half of M1
+XMtail ntail ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.8 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
+* Input pair at 0.6 uA/um, gm/ID 18 (gmid_nfet_01v8_lvt, L 1.00, Vgs 0.50 to 0.55), low Vgs for tail headroom
+XMin1 nmir vref ntail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMin2 nin vrep ntail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Load at 2 uA/um (gmid_pfet_01v8_lvt, L 1.00, Vgs 0.70)
+XMld1 nmir nmir vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XMld2 nin nmir vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* Dominant pole, about 1.3 pF against 0.1 mS puts unity gain near 12 MHz
+XCc nin vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XMoffi nin enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* VMID BUFFER
+* Mpa, Mpo and Mpo_r sit in their own n-wells, body at source.
+* Class AB diamond: two input followers shift nin up and down, and the output pair
+* between them sources or sinks far more than its quiescent current when vmid is pulled.
+* 10 uA source, half of M3, on vsw with the mirror
+XMpsrc na pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10 uA sink, half of M1
+XMnsnk nb ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.8 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
+* PMOS follower at 5 uA/um, |Vgs| 0.7 (gmid_pfet_01v8_lvt, L 0.50, Vgs 0.70: 5.9 uA/um) sets Mno's Vgs
+XMpa vss nin na na sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS follower at 1.25 uA/um, Vgs 0.55 plus body effect (gmid_nfet_01v8_lvt, L 0.50, Vgs 0.55: 1.12 uA/um) sets Mpo's Vgs
+XMnb vdd nin nb vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Output pair at about 55 uA; Mno is wide because its source sits at vmid and body effect lifts its threshold.
+XMno vdd na vmid vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=96 nf=32 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMpo vss nb vmid vmid sky130_fd_pr__pfet_01v8_lvt L=0.5 W=24 nf=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Replica, one eighth of the output pair
+XMno_r vdd na vrep vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMpo_r vss nb vrep vrep sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends bias

@@ -1,0 +1,23 @@
+SETTLE_CONFIG ?= signoff/rushquadspread.toml
+SETTLE_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.settle/spec/settle/typical
+
+.PHONY: loop-behav settle-typical plot-settle test-settle-pairing
+TESTS += test-settle-pairing
+
+# DESIGN AID
+loop-behav:
+	@mkdir -p $(BUILD)/loop_behav
+	ngspice -b benches/loop_behav.sp 2>&1 | grep -v "Reference value" > $(BUILD)/loop_behav/run.log
+	@grep -q -i -E "error|failed" $(BUILD)/loop_behav/run.log && { cat $(BUILD)/loop_behav/run.log; exit 1; } || true
+	@grep " = " $(BUILD)/loop_behav/run.log
+
+# SETTLE BENCH
+settle-typical: $(BUILD)/bin/rqs_meas
+	signoff sim $(SETTLE_CONFIG) settle --corner typical
+
+plot-settle:
+	python3 doc/plots/plot_settle $(SETTLE_RUN)/phase_error.txt doc/plots/settle.png \
+		--title "settle bench at the typical corner"
+
+test-settle-pairing: $(BUILD)/bin/rqs_meas
+	bash tests/settle/test_phase_error.sh $(BUILD)/bin/rqs_meas $(BUILD)/tests/settle

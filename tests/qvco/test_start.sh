@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+awkfile=benches/qvco_start.awk
+out=$1
+mkdir -p "$out"
+cd "$out"
+root=$OLDPWD
+
+fail() {
+    echo "FAIL: $*" >&2
+    exit 1
+}
+
+# I every 400 ps from 1 ns; Q's phase error decays as 30 deg * exp(-t / 10 ns) about 90 or 270.
+make_case() {
+    awk -v order="$1" -v amp="$2" -v wander="$3" 'BEGIN {
+        T = 400e-12
+        for (k = 0; k < 300; k++) {
+            t = 1e-9 + k * T
+            e = amp * exp(-(t - 1e-9) / 10e-9) + wander * sin(k / 7)
+            print t > "i.txt"
+            print t + (order + e) / 360 * T > "q.txt"
+        }
+    }'
+}
+
+# The error falls to 1 degree after ln(30) * 10 ns = 34.0 ns, on the 86th edge after t0.
+expect=$(awk 'BEGIN { for (k = 0; 30 * exp(-k * 0.4 / 10) > 1; k++); printf "%.4g", k * 0.4 }')
+
+for order in 90 270; do
+    make_case "$order" 30 0
+    got=$(awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" i.txt q.txt | awk '{ print $3 }')
+    awk -v g="$got" -v e="$expect" 'BEGIN { exit !(g - e < 0.41 && e - g < 0.41) }' ||
+        fail "order $order: $got ns, expected $expect ns"
+done
+
+# An 80 degree start settles after ln(80) * 10 ns = 43.8 ns.
+make_case 90 80 0
+late=$(awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" i.txt q.txt | awk '{ print $3 }')
+awk -v l="$late" -v e="$expect" 'BEGIN { exit !(l > e + 8) }' || fail "80 deg start read $late ns"
+
+# A phase that wanders by 3 degrees never settles.
+make_case 90 30 3
+if awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" i.txt q.txt 2>/dev/null; then
+    fail "wandering phase passed"
+fi
+
+# Missing, garbled and short inputs fail.
+make_case 90 30 0
+if awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" i.txt nofile.txt 2>/dev/null; then
+    fail "missing file passed"
+fi
+sed '5s/.*/1.2e-9 x/' i.txt > bad.txt
+if awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" bad.txt q.txt 2>/dev/null; then
+    fail "garbled file passed"
+fi
+head -15 i.txt > short.txt
+if awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" short.txt q.txt 2>/dev/null; then
+    fail "short file passed"
+fi
+echo "qvco_start: all cases pass"

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""CPU seconds of every bench and corner of a signoff run, from its run folders."""
+import pathlib
+import re
+import sys
+
+COMMAND = re.compile(r"^cpu_s\s*=\s*([0-9.eE+-]+)\s*$", re.M)
+DECK = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def seconds(run):
+    command = run / "command.log"
+    if command.is_file():
+        found = COMMAND.findall(command.read_text(errors="replace"))
+        return float(found[-1]) if found else None
+    deck = run / "run.log"
+    if deck.is_file():
+        found = DECK.findall(deck.read_text(errors="replace"))
+        return sum(float(value) for value in found) if found else None
+    return None
+
+
+def main(report):
+    spec = pathlib.Path(report).parent / "spec"
+    if not spec.is_dir():
+        print(f"bench_cpu: no run folders beside {report}")
+        return 1
+    total = 0.0
+    untimed = []
+    print(f"{'bench':<16} {'corner':<12} {'cpu_s':>9}")
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.rglob("*") if path.is_dir() and any(path.glob("*.log"))):
+            value = seconds(run)
+            label = str(run.relative_to(bench))
+            if value is None:
+                untimed.append(f"{bench.name}/{label}")
+                print(f"{bench.name:<16} {label:<12} {'untimed':>9}")
+                continue
+            total += value
+            print(f"{bench.name:<16} {label:<12} {value:9.1f}")
+    print(f"{'total':<29} {total:9.1f}")
+    if untimed:
+        print("bench_cpu: runs that printed no CPU time: " + ", ".join(untimed))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: bench_cpu.py build/signoff/NAME/report.json")
+        sys.exit(2)
+    sys.exit(main(sys.argv[1]))
