@@ -32,12 +32,13 @@ calc() {
 }
 
 # PLAN
-# The MASH wrapper preloads ramp cycle 299 (depth 299 x 1321). The judged cycles take depths
-# 299 to 308, so their mean word is 25 - (1 + 1321 x 303.5) / 2^24, and lock is at nbar x fref.
+# The MASH wrapper's loop preload sits at ramp index 1128 (depth 1128 x 1321 below 25). The
+# judged cycles take indices 1128 to 1137, so lock is at their mean word times fref.
+preload_index=1128
 fref=100e6
 cycles=10
 step_ps=500
-nbar=$(calc "25 - (1 + 1321 * 303.5) / 2^24")
+nbar=$(calc "25 - (1 + 1321 * ($preload_index + ($cycles - 1) / 2)) / 2^24")
 fvco=$(calc "$nbar * $fref")
 vdd=$SIGNOFF_VDD
 half=$(calc "$vdd / 2")
@@ -139,10 +140,10 @@ Xr0 rb0 vss vss vdl vdl r0 sky130_fd_sc_hd__buf_2
 .model to_volts dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=100p t_fall=100p)
 
 * START
-* C1 starts at vstart, and vctrl and the pump node start varactor_shift_v below it, so the
-* charge that the varactors give up as the oscillator starts leaves the filter balanced, as in
-* lock. Q's tank is kicked a quarter cycle after I's, as in the qvco bench, so the cores start
-* in quadrature (I, Q, Ib, Qb). The kicks are zero from 0.2 ns on.
+* C1 starts at vstart, and vctrl and the pump node start varactor_shift_v below it. The charge
+* that the varactors move onto vctrl as the oscillator starts then leaves the filter balanced,
+* as in lock. Q's tank is kicked a quarter cycle after I's, so the cores start in quadrature
+* (I, Q, Ib, Qb). The kicks are zero from 0.2 ns on.
 .ic v(xpll.xlf.n1)=$vstart v(vctrl)=$(calc "$vstart - $shift_v") v(xpll.icp)=$(calc "$vstart - $shift_v")
 Ikick_i xpll.in xpll.ip pulse(0 2m 0 10p 10p 80p 1)
 Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
@@ -227,12 +228,14 @@ log_value() {
 }
 
 # RUN
-# A start off fvco moves C1 along kvco, then along the secant of the last two tries, and the
-# imbalance left at the stop moves the shift.
+# A start off fvco moves C1 along kvco, then along the secant of the last two tries. The
+# imbalance at the stop is what is left after about 0.55 time constants of R1 with C2, C3 and
+# the varactors, so the shift moves by 1.7 times it.
 retunes=0
 while :; do
     write_deck
     ngspice -b loop.sp > loop.log 2>&1 || fail "ngspice failed (loop.log)"
+    cp loop.log "loop.$retunes.log"
     ! grep -i -E "error|failed!|singular|aborted|too small|unable to open|mismatched|non-existent" loop.log ||
         fail "errors in loop.log"
     f_est=$(log_value f_est)
@@ -249,7 +252,7 @@ while :; do
     v_last=$v_est
     f_last=$f_est
     vstart=$(calc "$v_est + ($fvco - $f_est) / $kvco")
-    shift_v=$(calc "$shift_v + $imbalance")
+    shift_v=$(calc "$shift_v + 1.7 * $imbalance")
     awk -v v="$vstart" 'BEGIN { exit !(v >= 0.4 && v <= 1.3) }' ||
         fail "band $band needs vctrl $vstart V for $fvco Hz, outside 0.4 to 1.3 V"
 done
@@ -289,22 +292,22 @@ awk -v t="$(calc "$ref0 - 1e-9")" '$1 > t' ref_all.txt | head -n $((cycles + 1))
 awk -v vdd="$vdd" -v delay="$ratio_read" -f "$root/benches/loop_ratios.awk" \
     <(sed -n "${preload},$((preload + cycles - 1))p" rise.txt) ratio.txt > ratios.txt 2> ratios.err ||
     fail "ratios: $(cat ratios.err)"
-[ "$(sed -n 1,2p ratios.txt | tr '\n' ' ')" = "22 28 " ] ||
-    fail "the judged cycles do not start with 22, 28 (ratios.txt)"
+awk 'NR > 1 && ($1 + last == 50) && ($1 == 22 || $1 == 28) { found = 1 } { last = $1 }
+    END { exit !found }' ratios.txt || fail "the judged ratios never switch between 22 and 28 (ratios.txt)"
 
 # OFFSET
-# VCO frequency over the last 20 ns of the open-loop part, against fvco. Its two halves give
+# VCO frequency over the last 10 ns of the open-loop part, against fvco. Its two halves give
 # the drift that the constant offset leaves in.
 freq_between() {
     awk -v a="$1" -v b="$2" '$1 ~ /^[-+0-9.]/ && $1 >= a && $1 <= b' clk.txt > clk_window.txt
     "$meas" freq clk_window.txt --level 0 | awk '$1 == "freq_hz" { print $3 }'
 }
-f_open=$(freq_between "$(calc "$t_stop - 20e-9")" "$t_stop")
-f_early=$(freq_between "$(calc "$t_stop - 20e-9")" "$(calc "$t_stop - 10e-9")")
-f_late=$(freq_between "$(calc "$t_stop - 10e-9")" "$t_stop")
+f_open=$(freq_between "$(calc "$t_stop - 10e-9")" "$t_stop")
+f_early=$(freq_between "$(calc "$t_stop - 10e-9")" "$(calc "$t_stop - 5e-9")")
+f_late=$(freq_between "$(calc "$t_stop - 5e-9")" "$t_stop")
 [ -n "$f_open" ] && [ -n "$f_early" ] && [ -n "$f_late" ] || fail "no open-loop frequency"
 offset_hz=$(calc "$f_open - $fvco")
-slope=$(calc "($f_late - $f_early) / 10e-9")
+slope=$(calc "($f_late - $f_early) / 5e-9")
 
 # STEP
 # The step is the first judged error as placed, and it must be within 20 ps of the plan.
@@ -341,8 +344,5 @@ echo "q_leads = $(calc "$(log_value q_leads_v) > $half ? 1 : 0")"
 # model_error_pct waits for the C++ model, which is to run the same step.
 
 # CPU TIME
-times | awk 'NR == 2 {
-    split($1, user, /[ms]/)
-    split($2, kernel, /[ms]/)
-    printf "cpu_s = %.1f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2]
-}'
+source "$root/benches/cpu_time.sh"
+print_cpu

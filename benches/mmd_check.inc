@@ -51,4 +51,5 @@ while j lt first + count
 end
 echo "mmd_errors = $&errors"
 echo "mmd_periods = $&periods"
+rusage time
 .endc

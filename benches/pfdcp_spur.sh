@@ -230,3 +230,7 @@ for name in pfd_reset_ps pfd_window_ps pfd_clear_ps win_up_0p5 win_up_2 win_up_5
     value=$(figure "$name" win.log)
     echo "$name = $value"
 done
+
+# CPU TIME
+source "$root/benches/cpu_time.sh"
+print_cpu

@@ -18,15 +18,18 @@ END {
     if (t0 == "" || tol == "") fail("need -v t0=S -v tol=DEG")
     if (ni < 21) fail("I has " ni " rising crossings, need 21")
 
-    # Q's phase after each I edge, in degrees of that I cycle
+    # Q's phase after each I edge, in degrees of that I cycle. A cycle without exactly one Q
+    # edge, as while the swing builds, is marked and can't be part of the settled run.
     n = 0
     k = 0
     for (c = 0; c + 1 < ni; c++) {
         period = ti[c + 1] - ti[c]
         if (period <= 0) fail("I crossings are not increasing")
         while (k < nq && tq[k] < ti[c]) k++
-        if (k == nq || tq[k] >= ti[c + 1]) fail("no Q edge in I cycle " c)
-        phase[n] = 360 * (tq[k] - ti[c]) / period
+        edges = 0
+        for (j = k; j < nq && tq[j] < ti[c + 1]; j++) edges++
+        valid[n] = (edges == 1)
+        phase[n] = valid[n] ? 360 * (tq[k] - ti[c]) / period : 0
         start[n] = ti[c]
         n++
     }
@@ -35,11 +38,12 @@ END {
     # I edge after t0 from which every error stays within tol of the last ten cycles' mean.
     final = 0
     for (c = n - 10; c < n; c++) {
-        err[c] = (phase[c] > 180) ? phase[c] - 270 : phase[c] - 90
-        final += err[c] / 10
+        if (!valid[c]) fail("no single Q edge in I cycle " c " of the last ten")
+        final += ((phase[c] > 180) ? phase[c] - 270 : phase[c] - 90) / 10
     }
     settled = n
     for (c = n - 1; c >= 0; c--) {
+        if (!valid[c]) break
         e = (phase[c] > 180) ? phase[c] - 270 : phase[c] - 90
         if (e - final > tol || final - e > tol) break
         settled = c

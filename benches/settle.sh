@@ -192,11 +192,13 @@ check vmid_start 0.75 0.95
 
 # CPU TIME
 # Printed before the measurement, so a run that never settles still shows it.
-times | awk 'NR == 2 {
+# times goes through a file because in a pipe it would report a subshell.
+times > cpu_times.txt
+awk 'NR == 2 {
     split($1, user, /[ms]/)
-    split($2, system, /[ms]/)
-    printf "cpu_s = %.1f\n", 60 * (user[1] + system[1]) + user[2] + system[2]
-}'
+    split($2, kernel, /[ms]/)
+    printf "cpu_s = %.1f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2]
+}' cpu_times.txt
 
 # MEASURE
 level=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')

@@ -45,8 +45,8 @@ xwt2 wrampb vss vss vdd vdd wset sky130_fd_sc_hd__inv_1
 * The logic samples win on clk_ref's falling edge and raises clr on that same edge until the
 * next rising edge. Only the rising edge of clr clears, by a pulse of about 0.45 ns
 * (delay_cells clkdlybuf4s50_1 at 2 fF: 0.38 ns typical, 0.49 slow, 0.29 fast, plus an inv_1).
-* A set still held by wset after the pulse takes win back. A set comes 1.5 ns after its error
-* starts and lasts until the error ends, and errors within 5 ns of the reference edge end by
+* A set still held by wset after the pulse takes win back. A set comes 1.1 to 1.7 ns after its
+* error starts and lasts until the error ends, and errors within 5 ns of the reference edge end by
 * the falling edge, so no error can hide behind the clear. The pulse outlasts wset of an error
 * that ends just after the sample, so such an error is not read twice.
 xclrd clr vss vss vdd vdd clrd sky130_fd_sc_hd__clkdlybuf4s50_1

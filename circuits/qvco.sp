@@ -55,51 +55,51 @@ XRbinh ginh vbh vss sky130_fd_pr__res_high_po w=0.35 l=4.66 ; 5.6 kOhm, 6 ns wit
 * BANK I
 * Unit 7.5 um MIM, 117 fF: one LSB is 33 MHz at 2.5 GHz. An off bit's plates are held at vbk,
 * 1.0 V, since above vdd the pull-up conducts backwards and the plates drift (qvco_bank_drift note).
-XCbi0p0 ip si0p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi0n0 in si0n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCbi0p0 ip si0p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 0
+XCbi0n0 in si0n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 0
 XMsi0 si0p band0 si0n vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 38 Ohm, Q 28 with 1 unit
 XMdi0p si0p band0 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMui0p si0p band0 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMdi0n si0n band0 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMui0n si0n band0 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
-XCbi1p0 ip si1p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi1p1 ip si1p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi1n0 in si1n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi1n1 in si1n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCbi1p0 ip si1p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 1
+XCbi1p1 ip si1p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 1
+XCbi1n0 in si1n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 1
+XCbi1n1 in si1n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 1
 XMsi1 si1p band1 si1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 19 Ohm, Q 28 with 2 units
 XMdi1p si1p band1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMui1p si1p band1 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMdi1n si1n band1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMui1n si1n band1 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
-XCbi2p0 ip si2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi2p1 ip si2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi2p2 ip si2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi2p3 ip si2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi2n0 in si2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi2n1 in si2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi2n2 in si2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi2n3 in si2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCbi2p0 ip si2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbi2p1 ip si2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbi2p2 ip si2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbi2p3 ip si2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbi2n0 in si2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbi2n1 in si2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbi2n2 in si2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbi2n3 in si2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
 XMsi2 si2p band2 si2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 9.5 Ohm, Q 28 with 4 units
 XMdi2p si2p band2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMui2p si2p band2 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMdi2n si2n band2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMui2n si2n band2 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
-XCbi3p0 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3p1 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3p2 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3p3 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3p4 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3p5 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3p6 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3p7 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3n0 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3n1 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3n2 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3n3 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3n4 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3n5 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3n6 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbi3n7 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCbi3p0 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3p1 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3p2 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3p3 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3p4 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3p5 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3p6 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3p7 ip si3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3n0 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3n1 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3n2 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3n3 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3n4 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3n5 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3n6 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbi3n7 in si3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
 XMsi3 si3p band3 si3n vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; 4.75 Ohm, Q 28 with 8 units
 XMdi3p si3p band3 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMui3p si3p band3 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
@@ -140,51 +140,51 @@ XRbqnh gqnh vbh vss sky130_fd_pr__res_high_po w=0.35 l=4.66 ; 5.6 kOhm, 6 ns wit
 * BANK Q
 * Unit 7.5 um MIM, 117 fF: one LSB is 33 MHz at 2.5 GHz. An off bit's plates are held at vbk,
 * 1.0 V, since above vdd the pull-up conducts backwards and the plates drift (qvco_bank_drift note).
-XCbq0p0 qp sq0p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq0n0 qn sq0n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCbq0p0 qp sq0p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 0
+XCbq0n0 qn sq0n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 0
 XMsq0 sq0p band0 sq0n vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 38 Ohm, Q 28 with 1 unit
 XMdq0p sq0p band0 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMuq0p sq0p band0 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMdq0n sq0n band0 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMuq0n sq0n band0 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
-XCbq1p0 qp sq1p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq1p1 qp sq1p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq1n0 qn sq1n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq1n1 qn sq1n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCbq1p0 qp sq1p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 1
+XCbq1p1 qp sq1p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 1
+XCbq1n0 qn sq1n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 1
+XCbq1n1 qn sq1n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 1
 XMsq1 sq1p band1 sq1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 19 Ohm, Q 28 with 2 units
 XMdq1p sq1p band1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMuq1p sq1p band1 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMdq1n sq1n band1 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMuq1n sq1n band1 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
-XCbq2p0 qp sq2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq2p1 qp sq2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq2p2 qp sq2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq2p3 qp sq2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq2n0 qn sq2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq2n1 qn sq2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq2n2 qn sq2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq2n3 qn sq2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCbq2p0 qp sq2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbq2p1 qp sq2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbq2p2 qp sq2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbq2p3 qp sq2p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbq2n0 qn sq2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbq2n1 qn sq2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbq2n2 qn sq2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
+XCbq2n3 qn sq2n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 2
 XMsq2 sq2p band2 sq2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 9.5 Ohm, Q 28 with 4 units
 XMdq2p sq2p band2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMuq2p sq2p band2 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMdq2n sq2n band2 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMuq2n sq2n band2 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
-XCbq3p0 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3p1 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3p2 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3p3 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3p4 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3p5 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3p6 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3p7 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3n0 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3n1 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3n2 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3n3 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3n4 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3n5 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3n6 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
-XCbq3n7 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
+XCbq3p0 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3p1 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3p2 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3p3 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3p4 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3p5 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3p6 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3p7 qp sq3p sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3n0 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3n1 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3n2 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3n3 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3n4 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3n5 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3n6 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
+XCbq3n7 qn sq3n sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 ; unit of bit 3
 XMsq3 sq3p band3 sq3n vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; 4.75 Ohm, Q 28 with 8 units
 XMdq3p sq3p band3 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 XMuq3p sq3p band3 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
@@ -204,6 +204,6 @@ XCdl vbl vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF, 13 MHz corner for t
 * BANK BIAS
 XRk1 vdd vbk vss sky130_fd_pr__res_high_po w=0.35 l=43.7 ; 44.4 kOhm
 XRk2 vbk vss vss sky130_fd_pr__res_high_po w=0.35 l=54.9 ; 55.6 kOhm, vbk 1.0 V at 18 uA
-XCdk vbk vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF
+XCdk vbk vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF, holds vbk while the plates pump it
 
 .ends qvco

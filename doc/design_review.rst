@@ -92,3 +92,41 @@ plainly whether that test exists yet.
        a CPU budget of 150 minutes a landing.
      - CI prints the CPU time of every bench and corner.
      - built
+   * - DR10
+     - The chosen band needs 40 MHz on each side of f(vmid); a 90 MHz band leaves 5 MHz a side
+       for drift from -40 to 125 C and 10% of supply after lock, and no row searches at one
+       temperature and runs at another.
+     - loses lock on a warming die
+     - Measure drift at a fixed band and vctrl over temperature and supply, add it to the
+       required one-sided margin, and consider a five-bit bank.
+     - Not built: the drift bench and the sequencer's re-search. ``qvco`` prints the one-sided
+       margin at each corner.
+     - open, listed
+   * - DR11
+     - A win/clr handshake clocked from clk_ref can mask every second cycle of a sustained
+       3 ns error, so loss of lock is never reported.
+     - hides loss of lock
+     - The logic samples win on clk_ref's falling edge and raises clr on that edge; the PFD
+       clears win only on clr's rising edge with a self-timed pulse of 0.33 to 0.56 ns, and a
+       level still set after the pulse sets win again.
+     - ``pfdcp`` reads a sustained 3 ns error of each sign for four cycles (rows
+       pfd_win_up_sustained and pfd_win_dn_sustained). The RTL and model side waits for the logic.
+     - PFD fixed; logic pending
+   * - DR12
+     - C1 as an NMOS gate loses capacitance near threshold at low vctrl, while the model keeps
+       the netlist value, so peaking can exceed 1.5 dB at low lock points.
+     - misses peaking at low vctrl
+     - C1 is an accumulation-mode MOS capacitor; the model must use the measured filter
+       impedance at each judged vctrl.
+     - ``lf_ac`` gives C1 at 0.4, 0.85 and 1.3 V at each corner: 8 to 9% low at 0.4 V. The
+       model part waits for the model.
+     - circuit improved; model pending
+   * - DR13
+     - Bias and oscillator start-up times are assumed; if they are longer than the sequencer's
+       waits, the sequence check and the first band counts read a dead oscillator.
+     - lock fails at one corner
+     - Simulate bias and QVCO from enable to settled quadrature at each corner, pass the time
+       to the model, and set the sequencer's wait above the worst.
+     - ``bias_dc`` prints bias_start_ns and ``qvco_start`` the oscillator's start. The sequencer
+       and model are not built.
+     - measured; logic pending

@@ -40,6 +40,19 @@ make_case 90 80 0
 late=$(awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" i.txt q.txt | awk '{ print $3 }')
 awk -v l="$late" -v e="$expect" 'BEGIN { exit !(l > e + 8) }' || fail "80 deg start read $late ns"
 
+# Extra Q edges in the first 20 cycles, as while the swing builds, leave the answer alone.
+make_case 90 30 0
+awk 'NR <= 20 { print $1 - 50e-12 } { print }' q.txt > q_messy.txt
+got=$(awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" i.txt q_messy.txt | awk '{ print $3 }')
+awk -v g="$got" -v e="$expect" 'BEGIN { exit !(g - e < 0.41 && e - g < 0.41) }' ||
+    fail "messy start: $got ns, expected $expect ns"
+
+# A Q edge missing from the last ten cycles fails.
+head -n 295 q.txt > q_cut.txt
+if awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" i.txt q_cut.txt 2>/dev/null; then
+    fail "missing last Q edges passed"
+fi
+
 # A phase that wanders by 3 degrees never settles.
 make_case 90 30 3
 if awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" i.txt q.txt 2>/dev/null; then

@@ -35,7 +35,7 @@ Every adder is cut into 6-bit segments that pass their carry through a register,
 
 ## Preload
 
-preload loads the whole state, so a bench can start at any point of a run. The loop bench uses the state after edge 306 of a run with spread on from 25, which sits where the ratio switches between 22 and 28 (the d_cosim wrapper, pll_mash_cosim, holds the constant and the sequence). pll_ctrl ties preload low.
+preload loads the whole state, so a bench can start at any point of a run. The loop bench uses the state after edge 1135 of a run with spread on from 25 (ramp index 1128), which sits where the ratio switches between 22 and 28 with little phase of its own (the d_cosim wrapper, pll_mash_cosim, holds the constant and the sequence). pll_ctrl ties preload low.
 
 ## Tests
 

@@ -16,5 +16,7 @@ Two changes were needed.
 - dump carries 1 pF. In the overlaps dump has one current for 50 to 100 ps, far faster than its
   buffer, and it moved by 60 mV without the capacitor.
 
-The aligned-edge charge is now -3.9 fC a cycle at typical. Most of what is left is the source
-arrays' drain capacitance (about 150 fF on ps) moving by 40 mV while both switches conduct.
+With these two the aligned-edge charge was -3.9 fC a cycle at typical, mostly the source arrays'
+drain capacitance (about 150 fF on ps) moving by 40 mV while both switches conduct. The pump's
+enable gates (two-stage and2/or2 on all four switch gates) later evened the edges further: the
+pfdcp bench now reads -0.6 fC a cycle and a ripple of 19 uV at typical (-100 dBc at 100 MHz/V).

@@ -12,3 +12,5 @@ oxide corner, so only the resistor's corner remains.
 A later slow run with the same xhigh_po resistor found an operating point with the ramp node at
 13 V, so win read high in every cycle. The resistor is now sky130_fd_pr__res_high_po, a plain sheet
 resistor (+19% at slow with its tempco, -16% at fast).
+With high_po the window reads 1.38 ns at typical and 1.74 ns at slow (pfdcp bench), so a 2 ns
+error is flagged at slow with 0.26 ns to spare.

@@ -4,12 +4,12 @@ The first varactor was one lvt group a side, its gate biased at 1.1 V from a div
 
 Cause: the kit moves the varactor's threshold by 112 mV (lvt) or 74 mV (hvt) from tt to ss or ff, and the divider moves the gate bias 50 mV the same way with vdd. The whole curve slides by about 0.16 V, and one group's useful range is not much wider than 0.9 V.
 
-Fix: hvt varactors in three groups a side, biased at 0.83, 0.61 and 0.39 of vdd, each in series with its own 0.82 pF MIM. The sum of three curves 0.4 V apart is linear over about 1.3 V, so a slide of 0.16 V stays inside it. Band 7 at the scratch sizes then reached (below / above f(0.85 V)):
+Fix: hvt varactors in three groups a side, biased at 0.83, 0.61 and 0.39 of vdd, each in series with its own 0.82 pF MIM. The sum of three curves 0.4 V apart is linear over about 1.3 V, so a slide of 0.16 V stays inside it. The qvco bench reads, in the band nearest 2.5 GHz at 0.85 V:
 
-| Corner | Below | Above | Local gain |
-|---|---|---|---|
-| typical | 50.5 MHz | 55.8 MHz | 99 to 124 MHz/V |
-| slow | 52.8 MHz | 49.3 MHz | 98 to 122 MHz/V |
-| fast | 44.6 MHz | 59.5 MHz | 83 to 133 MHz/V |
+| Corner | Band | Below f(0.85 V) | Above | Local gain, 0.4 to 1.3 V |
+|---|---|---|---|---|
+| typical | 8 | 47.8 MHz | 54.1 MHz | 94 to 122 MHz/V |
+| slow | 6 | 52.9 MHz | 48.8 MHz | 96 to 122 MHz/V |
+| fast | 11 | 40.0 MHz | 53.5 MHz | 76 to 121 MHz/V |
 
-The price is 2.8 pF of varactor on vctrl at typical, against the plan's 1.5 pF.
+At fast the curve still sits 0.1 V high: its lowest segment (0.4 to 0.625 V) reads 76 MHz/V, under the 80 MHz/V of the plan. The price is 2.2 to 3.4 pF of varactor on vctrl (slow to fast, 2.8 pF at typical), against the plan's 1.5 pF.

@@ -1,0 +1,85 @@
+# rushquadspread
+
+rushquadspread is a 2.5 GHz spread-spectrum fractional-N charge-pump PLL in SKY130 that clocks a
+half-rate 5 Gb/s transmitter with four quadrature phases. A 100 MHz reference is multiplied by 25,
+and a 31.5 kHz triangle can spread the output down by 0.5%. The oscillator is a superharmonic-coupled
+quadrature LC VCO with current recycling: a PMOS pair joins the two cores at their centre taps,
+which run at twice the output frequency, and returns its bias current to the tanks. Each core tunes
+with a linearised varactor and a 4-bit switched MIM bank. A MASH 1-1-1 dithers a divider of four
+2/3 cells (one CML, three TSPC), and a tristate PFD drives a current-steering pump into a
+third-order passive filter. Everything runs from 1.8 V ± 5% over -40 to 125 °C.
+
+```
+ ref ─► PFD ─up/dn─► CP ─icp─► LF ─vctrl─► QVCO (core I ⇄ core Q) ─► CML buffers ─► clk_i_p/n, clk_q_p/n
+         ▲  win              ▲ preset       ▲ band[3:0]   │ I tap      Q tap (dummy)
+         │                   │              │             ▼
+         └──── fdiv ◄── MMD: CML 2/3 ► CML-to-CMOS ► 3 × TSPC 2/3 ◄── ratio[3:0] ◄── MASH + spread
+ bias: beta multiplier with start-up, one 20 µA output a receiver, vmid preset for vctrl
+```
+
+## Results
+
+The table holds the figures of the runs named beside them, made while the blocks were designed
+(`signoff sim` of the named bench at that corner, on the schematic). CI's own run of every bench
+at every corner is the one that judges; its values are in build/signoff/rushquadspread/.
+
+| Row | Limit | Figure | Run (bench, corner) | Source |
+|---|---|---|---|---|
+| band_low | ≤ 2.45 GHz | 2.269 GHz | qvco, typical | schematic |
+| band_high | ≥ 2.56 GHz | 2.883 GHz | qvco, typical | schematic |
+| band_overlap | ≥ 0.3334 | 0.68 | qvco, typical | schematic |
+| reference_spur | ≤ -45 dBc | -83.5 / -82.2 / -83.1 dBc | pfdcp, typical / slow / fast (Kvco 100 MHz/V) | schematic |
+| power | ≤ 50 mW | 35.6 mW | loop, typical | schematic |
+| lock_typical | 1 | see CI (0 before the MASH preload moved to ramp index 1128) | loop, typical | schematic |
+| quadrature_error, bandwidth, peaking, jitter, lock_time, model_agreement | | not built | | |
+
+Other figures of the blocks, all on the schematic:
+
+| Block | Figure | typical | slow | fast | Run |
+|---|---|---|---|---|---|
+| bias | output current | 19.9 µA | 20.0 µA | 20.6 µA | bias_dc |
+| bias | power | 0.61 mW | 0.58 mW | 0.65 mW | bias_dc |
+| cml_buf | swing at the serializer load | 501 mV | 594 mV | 416 mV | cml_buf_tb |
+| cml_buf | power | 7.16 mW | 6.83 mW | 7.39 mW | cml_buf_tb |
+| seq_det | output margin | ±196 mV | ±235 mV | ±160 mV | seq_det_tb |
+| mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio |
+| mmd | power | 3.30 mW | 3.04 mW | 3.52 mW | mmd_ratio |
+| cp | up / dn current at 0.85 V, default code | 98.4 / 98.6 µA | 78.3 / 78.7 µA | 123.4 / 123.3 µA | cp_tb |
+| loop_filter | C1 at vctrl 0.4 / 0.85 / 1.3 V | 110.5 / 120.1 / 126.3 pF | 106.8 / 117.8 / 124.8 pF | 112.3 / 121.3 / 127.0 pF | lf_ac |
+| pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp |
+
+
+Every figure above names the bench and corner that made it. "Schematic" means the transistor
+netlists of circuits/ with junction areas and estimated wire loads; nothing is extracted yet, and
+the C++ model does not exist yet. The full list of what is not met or not built is
+`signoff/pending`, which CI prints.
+
+## Use
+
+Two commands matter:
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/rushquadspread.toml loop --corner typical` | the main job: the whole transistor PLL for ten reference cycles at typical (after `make all`) |
+| `make test` | builds and passes every test of the project; its last line is "N passed, N failed" |
+
+CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` whole on each
+configuration in signoff/ and prints the CPU time of every bench and corner and the pending list.
+
+The project needs these tools, all on the chip machine: `signoff` (the sign-off command), ngspice 45
+with XSPICE and d_cosim, Icarus Verilog, Verilator, g++ and GNU make, and gnuplot for the plots.
+Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+## Tree
+
+| Folder | Holds |
+|---|---|
+| circuits/ | one SPICE subcircuit a block; mmd.sp and pll.sp are the levels above |
+| benches/ | ngspice decks and the scripts of command benches |
+| rtl/ | pll_mash and its package |
+| meas/ | the measurement tool rqs_meas (C++) |
+| sizing/ | gm/ID and delay sweep decks, their generator and the tables |
+| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| tests/ | tests; tests/cases holds the inputs the project writes |
+| doc/ | block notes, the design review, design-failure notes, plots |
