@@ -63,3 +63,7 @@ run_deck start.sp
 "$meas" crossings start_i.txt --level 0 --skip 1e-9 > start_i_rising.txt
 "$meas" crossings start_q.txt --level 0 --skip 1e-9 > start_q_rising.txt
 awk -v t0=1e-9 -v tol=1 -f "$root/benches/qvco_start.awk" start_i_rising.txt start_q_rising.txt
+
+# CPU TIME
+source "$root/benches/cpu_time.sh"
+print_cpu

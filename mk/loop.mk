@@ -1,7 +1,7 @@
 SETTLE_CONFIG ?= signoff/rushquadspread.toml
 SETTLE_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.settle/spec/settle/typical
 
-.PHONY: loop-behav settle-typical plot-settle test-settle-pairing
+.PHONY: loop-behav settle-typical plot-settle plot-tuning test-settle-pairing
 TESTS += test-settle-pairing
 
 # DESIGN AID
@@ -16,8 +16,12 @@ settle-typical: $(BUILD)/bin/rqs_meas
 	signoff sim $(SETTLE_CONFIG) settle --corner typical
 
 plot-settle:
-	python3 doc/plots/plot_settle $(SETTLE_RUN)/phase_error.txt doc/plots/settle.png \
-		--title "settle bench at the typical corner"
+	doc/plots/plot_settle $(SETTLE_RUN)/phase_error.txt doc/plots/settle.png
 
 test-settle-pairing: $(BUILD)/bin/rqs_meas
 	bash tests/settle/test_phase_error.sh $(BUILD)/bin/rqs_meas $(BUILD)/tests/settle
+
+QVCO_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.qvco/spec/qvco/typical
+
+plot-tuning:
+	doc/plots/plot_tuning $(QVCO_RUN)/bands.txt doc/plots/tuning.png

@@ -3,9 +3,11 @@
 rushquadspread is a 2.5 GHz spread-spectrum fractional-N charge-pump PLL in SKY130 that clocks a
 half-rate 5 Gb/s transmitter with four quadrature phases. A 100 MHz reference is multiplied by 25,
 and a 31.5 kHz triangle can spread the output down by 0.5%. The oscillator is a superharmonic-coupled
-quadrature LC VCO with current recycling: a PMOS pair joins the two cores at their centre taps,
-which run at twice the output frequency, and returns its bias current to the tanks. Each core tunes
-with a linearised varactor and a 4-bit switched MIM bank. A MASH 1-1-1 dithers a divider of four
+quadrature LC VCO: the two cores are joined at their centre taps, which run at twice the output
+frequency. In this first cut each centre tap drives the other core's tail gate through a 0.82 pF
+MIM; the plan's PMOS coupling pair, which also recycles its bias current into the tanks, locked the
+cores in phase at our swing and is not in the circuit yet (doc/notes/qvco_coupling_sign.md). Each
+core tunes with three linearised varactor groups and a 4-bit switched MIM bank. A MASH 1-1-1 dithers a divider of four
 2/3 cells (one CML, three TSPC), and a tristate PFD drives a current-steering pump into a
 third-order passive filter. Everything runs from 1.8 V ± 5% over -40 to 125 °C.
 
@@ -27,10 +29,16 @@ at every corner is the one that judges; its values are in build/signoff/rushquad
 |---|---|---|---|---|
 | band_low | ≤ 2.45 GHz | 2.269 GHz | qvco, typical | schematic |
 | band_high | ≥ 2.56 GHz | 2.883 GHz | qvco, typical | schematic |
-| band_overlap | ≥ 0.3334 | 0.68 | qvco, typical | schematic |
+| band_low | ≤ 2.45 GHz | 2.173 / 2.357 GHz | qvco, slow / fast | schematic |
+| band_high | ≥ 2.56 GHz | 2.801 / 2.946 GHz | qvco, slow / fast | schematic |
+| band_overlap | ≥ 0.3334 | 0.68 (0.64 / 0.70 at slow / fast) | qvco, typical | schematic |
+| quadrature error, no mismatch (no row) | | 0.26° | qvco, typical | schematic |
+| band margin (no row) | | -3.8 MHz against the greatest step | qvco, typical | schematic |
 | reference_spur | ≤ -45 dBc | -83.5 / -82.2 / -83.1 dBc | pfdcp, typical / slow / fast (Kvco 100 MHz/V) | schematic |
-| power | ≤ 50 mW | 35.6 mW | loop, typical | schematic |
-| lock_typical | 1 | see CI (0 before the MASH preload moved to ramp index 1128) | loop, typical | schematic |
+| power | ≤ 50 mW | 35.6 mW (logic not included) | loop, typical | schematic |
+| lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+51 fC) opposed the 495 ps step, and the correction reached 125 ps after ten cycles | loop, typical | schematic |
+| settle_time | ≤ 6 µs | 5.76 µs | settle, typical | schematic PFD, pump, filter and bias; behavioural oscillator and MMD |
+| settle_drift | ≤ 10 ps | 0.15 ps | settle, typical | as above |
 | quadrature_error, bandwidth, peaking, jitter, lock_time, model_agreement | | not built | | |
 
 Other figures of the blocks, all on the schematic:
@@ -53,6 +61,12 @@ Every figure above names the bench and corner that made it. "Schematic" means th
 netlists of circuits/ with junction areas and estimated wire loads; nothing is extracted yet, and
 the C++ model does not exist yet. The full list of what is not met or not built is
 `signoff/pending`, which CI prints.
+
+The tuning curves and the settling run are drawn in
+doc/plots/ (generators beside them, `make plot-tuning` and `make plot-settle` after the benches).
+
+![tuning](doc/plots/tuning.png)
+![settling](doc/plots/settle.png)
 
 ## Use
 

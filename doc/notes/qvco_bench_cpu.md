@@ -17,4 +17,11 @@ We timed 5 ns of one point (typical, band 8, 0.85 V) with parts of the load remo
 
 Cause: res_xhigh_po's body is a behavioural resistor whose value is an expression of its own voltage, and each instance costs about as much as a large transistor. The bench holds 34 of them in cml_buf, cml_tap, seq_det and cml_div23. The kit varactor is a behavioural charge and costs about as much again.
 
-Fix so far: qvco uses res_high_po, the tuning points are 6 ns long (read from 3 ns) with a step of 50 points a cycle at each band's fast-corner frequency, and the start-up run is a bench of its own (qvco_start). With the two cml_div23 first stages added, the bench still takes 16.6 CPU minutes at typical. The rest is in the load cells' bias resistors: res_high_po of the same value would roughly halve it.
+Fix so far: qvco uses res_high_po, the tuning points are 6 ns long (read from 3 ns) with a step of 50 points a cycle at each band's fast-corner frequency, and the start-up run is a bench of its own. With the two cml_div23 first stages in, the runs still take:
+
+| Bench | typical | slow | fast |
+|---|---|---|---|
+| qvco | 863 s | 803 s | 857 s |
+| qvco_start (450 ns) | 1173 s | not run | not run |
+
+Not fixed: the rest is in the load cells' bias resistors, and the profile above suggests res_high_po of the same values would roughly halve it.
