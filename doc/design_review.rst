@@ -66,8 +66,9 @@ plainly whether that test exists yet.
      - Spread off mid-triangle is a 12.5 MHz step, and the MASH kept dithering after it.
      - false unlock, jitter
      - Mode changes take effect at the top of the ramp and clear the accumulators.
-     - ``tests/rtl`` MASH bench: spread off at the bottom and middle of the ramp, every later
-       ratio exactly 25. The lock and phase-error part waits for the logic bench and model.
+     - ``tests/rtl`` MASH bench: spread off at the bottom and middle of the ramp, every ratio
+       exactly 25 from the third word after the top. The lock and phase-error part waits for the
+       logic bench and model.
      - MASH built; logic bench pending
    * - DR7
      - Back-to-back ratios 22 and 28 flip two bits together, and a load that mixes old and new
@@ -75,8 +76,11 @@ plainly whether that test exists yet.
      - hidden failure with spread on
      - The MMD retimes ratio[3:0] at a fixed point of its own cycle; the loop bench preloads
        the MASH where it switches between 22 and 28.
-     - ``mmd_ratio`` plays 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz and checks every period.
-     - see results
+     - ``mmd_ratio`` plays 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz and checks every period
+       (rows mmd_ratio_errors and mmd_ratio_periods at every corner; ``make test`` runs it at
+       typical). The loop bench's preload moved to ramp index 1128, where the switch comes with
+       little phase of the MASH's own.
+     - built
    * - DR8
      - With an unlinearised varactor the local gain spans 62 to 158 MHz/V over lock points and
        corners, wider than 0.7 to 1.4 MHz of bandwidth allows.
