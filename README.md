@@ -27,16 +27,15 @@ at every corner is the one that judges; its values are in build/signoff/rushquad
 
 | Row | Limit | Figure | Run (bench, corner) | Source |
 |---|---|---|---|---|
-| band_low | ≤ 2.45 GHz | 2.269 GHz | qvco, typical | schematic |
-| band_high | ≥ 2.56 GHz | 2.883 GHz | qvco, typical | schematic |
-| band_low | ≤ 2.45 GHz | 2.173 / 2.357 GHz | qvco, slow / fast | schematic |
-| band_high | ≥ 2.56 GHz | 2.801 / 2.946 GHz | qvco, slow / fast | schematic |
-| band_overlap | ≥ 0.3334 | 0.68 (0.64 / 0.70 at slow / fast) | qvco, typical | schematic |
+| band_low | ≤ 2.45 GHz | 2.267 / 2.173 / 2.357 GHz | qvco, typical / slow / fast | schematic |
+| band_high | ≥ 2.56 GHz | 2.880 / 2.801 / 2.946 GHz | qvco, typical / slow / fast | schematic |
+| band_overlap | ≥ 0.3334 | 0.684 / 0.641 / 0.704 | qvco, typical / slow / fast | schematic |
 | quadrature error, no mismatch (no row) | | 0.26° | qvco, typical | schematic |
 | band margin (no row) | | -3.8 MHz against the greatest step | qvco, typical | schematic |
 | reference_spur | ≤ -45 dBc | -83.5 / -82.2 / -83.1 dBc | pfdcp, typical / slow / fast (Kvco 100 MHz/V) | schematic |
 | power | ≤ 50 mW | 35.6 mW (logic not included) | loop, typical | schematic |
 | lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+51 fC) opposed the 495 ps step, and the correction reached 125 ps after ten cycles | loop, typical | schematic |
+| lock_corners | 1 | not met: the bench stops at slow and fast because their band files hold plan numbers (band 8 would need vctrl 1.53 V at slow) | loop, slow / fast | schematic |
 | settle_time | ≤ 6 µs | 5.76 µs | settle, typical | schematic PFD, pump, filter and bias; behavioural oscillator and MMD |
 | settle_drift | ≤ 10 ps | 0.15 ps | settle, typical | as above |
 | quadrature_error, bandwidth, peaking, jitter, lock_time, model_agreement | | not built | | |
@@ -55,7 +54,6 @@ Other figures of the blocks, all on the schematic:
 | cp | up / dn current at 0.85 V, default code | 98.4 / 98.6 µA | 78.3 / 78.7 µA | 123.4 / 123.3 µA | cp_tb |
 | loop_filter | C1 at vctrl 0.4 / 0.85 / 1.3 V | 110.5 / 120.1 / 126.3 pF | 106.8 / 117.8 / 124.8 pF | 112.3 / 121.3 / 127.0 pF | lf_ac |
 | pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp |
-
 
 Every figure above names the bench and corner that made it. "Schematic" means the transistor
 netlists of circuits/ with junction areas and estimated wire loads; nothing is extracted yet, and
