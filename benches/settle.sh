@@ -192,13 +192,8 @@ check vmid_start 0.75 0.95
 
 # CPU TIME
 # Printed before the measurement, so a run that never settles still shows it.
-# times goes through a file because in a pipe it would report a subshell.
-times > cpu_times.txt
-awk 'NR == 2 {
-    split($1, user, /[ms]/)
-    split($2, kernel, /[ms]/)
-    printf "cpu_s = %.1f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2]
-}' cpu_times.txt
+source "$root/benches/cpu_time.sh"
+print_cpu
 
 # MEASURE
 level=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
