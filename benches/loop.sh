@@ -1,31 +1,18 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-root=$PWD
-meas=$root/build/bin/rqs_meas
+bench=loop
+source benches/bench_common.sh
 mash=$root/build/cosim/pll_mash_cosim.vvp
 band_file=$root/tests/cases/loop/band_${SIGNOFF_CORNER:-none}.txt
-
-fail() {
-    echo "loop: $*" >&2
-    exit 1
-}
 
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
 [ -f "$mash" ] || fail "$mash is missing (make cosim)"
 [ -f "$band_file" ] || fail "$band_file is missing"
-[ -f "${SIGNOFF_HEADER:-}" ] || fail "no header"
-[ -f "${SIGNOFF_NETLIST:-}" ] || fail "no netlist"
 for file in circuits/pll.sp circuits/mmd.sp benches/serializer_load.sp benches/loop_ratios.awk; do
     [ -f "$root/$file" ] || fail "$file is missing"
 done
-cd "$SIGNOFF_DIR"
-
-cat > .spiceinit <<'EOF'
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-EOF
+enter_run
 
 calc() {
     awk "BEGIN { printf \"%.9g\", ($1) }"
@@ -342,7 +329,3 @@ cat correction.txt
 echo "power_mw = $(calc "-($supply) * $vdd * 1e3")"
 echo "q_leads = $(calc "$(log_value q_leads_v) > $half ? 1 : 0")"
 # model_error_pct waits for the C++ model, which is to run the same step.
-
-# CPU TIME
-source "$root/benches/cpu_time.sh"
-print_cpu

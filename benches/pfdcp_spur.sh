@@ -1,26 +1,14 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
+bench=pfdcp_spur
+source benches/bench_common.sh
 kvco=${PFDCP_KVCO_HZ_PER_V:-100e6}
-root=$(pwd)
-dir=$SIGNOFF_DIR
+dir=${SIGNOFF_DIR:-}
 
-fail() {
-    echo "pfdcp_spur: $1" >&2
-    exit 1
-}
-
-[ -f "$SIGNOFF_HEADER" ] || fail "no header $SIGNOFF_HEADER"
-[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist $SIGNOFF_NETLIST"
 [ -f "$root/benches/pfd_win.sp" ] || fail "no benches/pfd_win.sp"
 [[ $kvco =~ ^[0-9.]+([eE][+-]?[0-9]+)?$ ]] || fail "bad Kvco '$kvco'"
-
-cat > "$dir/.spiceinit" <<EOF
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-EOF
+enter_run
 
 # SELF-TEST
 # With PFDCP_SELFTEST=1 the chains are replaced by known ripples on vctrla, vctrlb and vctrlc
@@ -230,7 +218,3 @@ for name in pfd_reset_ps pfd_window_ps pfd_clear_ps win_up_0p5 win_up_2 win_up_5
     value=$(figure "$name" win.log)
     echo "$name = $value"
 done
-
-# CPU TIME
-source "$root/benches/cpu_time.sh"
-print_cpu

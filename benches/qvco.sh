@@ -1,40 +1,14 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-root=$PWD
-meas=$root/build/bin/rqs_meas
+bench=qvco
+source benches/bench_common.sh
 vmid=0.85
 vlo=0.4
 vhi=1.3
 
-fail() {
-    echo "qvco: $*" >&2
-    exit 1
-}
-
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
-[ -f "$SIGNOFF_HEADER" ] || fail "no header"
-[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist"
-[ -n "${SIGNOFF_VDD:-}" ] || fail "no SIGNOFF_VDD"
-cd "$SIGNOFF_DIR"
-
-cat > .spiceinit <<'EOF'
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-EOF
-
-# Any error, failed measure or missing output voids the bench.
-run_deck() {
-    local deck=$1 log=${1%.sp}.log
-    ngspice -b "$deck" > "$log" 2>&1 || fail "$deck: ngspice exit $?"
-    # A failed dynamic gmin step is only a note: ngspice goes on to true gmin or source
-    # stepping, and reports an error if those fail too.
-    if grep -v "Dynamic gmin stepping failed" "$log" |
-            grep -i -E "error|failed|singular|abort|timestep too small"; then
-        fail "$deck: see $log"
-    fi
-}
+enter_run
 
 freq_of() {
     local f
@@ -154,7 +128,3 @@ awk -v raw="$raw" -v ql="$q_leads" 'BEGIN {
     }
     printf "q_leads = %d\nquad_error_deg = %.4g\n", ql, lead ? raw - 180 : raw
 }'
-
-# CPU TIME
-source "$root/benches/cpu_time.sh"
-print_cpu

@@ -1,39 +1,14 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-root=$PWD
-meas=$root/build/bin/rqs_meas
+bench=qvco_start
+source benches/bench_common.sh
 vmid=0.85
 # band 8 holds 2.5 GHz at 0.85 V at typical (the qvco bench's quad_band)
 band=8
 
-fail() {
-    echo "qvco_start: $*" >&2
-    exit 1
-}
-
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
-[ -f "$SIGNOFF_HEADER" ] || fail "no header"
-[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist"
-[ -n "${SIGNOFF_VDD:-}" ] || fail "no SIGNOFF_VDD"
-cd "$SIGNOFF_DIR"
-
-cat > .spiceinit <<'EOF2'
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-EOF2
-
-run_deck() {
-    local deck=$1 log=${1%.sp}.log
-    ngspice -b "$deck" > "$log" 2>&1 || fail "$deck: ngspice exit $?"
-    # A failed dynamic gmin step is only a note: ngspice goes on to true gmin or source
-    # stepping, and reports an error if those fail too.
-    if grep -v "Dynamic gmin stepping failed" "$log" |
-            grep -i -E "error|failed|singular|abort|timestep too small"; then
-        fail "$deck: see $log"
-    fi
-}
+enter_run
 
 source "$root/benches/qvco_circuit.sh"
 
@@ -63,7 +38,3 @@ run_deck start.sp
 "$meas" crossings start_i.txt --level 0 --skip 1e-9 > start_i_rising.txt
 "$meas" crossings start_q.txt --level 0 --skip 1e-9 > start_q_rising.txt
 awk -v t0=1e-9 -v tol=1 -f "$root/benches/qvco_start.awk" start_i_rising.txt start_q_rising.txt
-
-# CPU TIME
-source "$root/benches/cpu_time.sh"
-print_cpu

@@ -1,20 +1,13 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-root=$PWD
-meas=$root/build/bin/rqs_meas
+bench=settle
+source benches/bench_common.sh
 fit=$root/tests/cases/settle/fit_${SIGNOFF_CORNER}.txt
-
-fail() {
-    echo "settle: $*" >&2
-    exit 1
-}
 
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
 [ -f "$fit" ] || fail "$fit is missing"
-[ -f "$SIGNOFF_HEADER" ] || fail "no header"
-[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist"
-cd "$SIGNOFF_DIR"
+enter_run
 
 # OSCILLATOR FIT
 number='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
@@ -95,12 +88,6 @@ done
 bias_instance+=" bias"
 
 # DECK
-cat > .spiceinit <<'EOF'
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-EOF
-
 cat > settle.sp <<EOF
 Settling from a 1 ns phase step with vctrl off its lock point
 .include $SIGNOFF_HEADER
@@ -189,11 +176,6 @@ check() {
 check up_start -0.1 0.2
 check dn_start -0.1 0.2
 check vmid_start 0.75 0.95
-
-# CPU TIME
-# Printed before the measurement, so a run that never settles still shows it.
-source "$root/benches/cpu_time.sh"
-print_cpu
 
 # MEASURE
 level=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')

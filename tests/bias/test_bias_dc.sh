@@ -3,16 +3,7 @@ set -u
 
 work=${1:-build/tests/bias}
 mkdir -p "$work"
-failed=0
-
-check() {
-    if [ "$2" = ok ]; then
-        echo "ok   $1"
-    else
-        echo "FAIL $1: $2"
-        failed=1
-    fi
-}
+source tests/check.sh
 
 # One configuration a stand-in, named after it.
 run_case() {

@@ -9,16 +9,7 @@ printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset sourcepath
 (cd "$work" && ngspice -b "$root/$deck" > run.log 2>&1)
 status=$?
 log=$work/run.log
-failed=0
-
-check() {
-    if [ "$2" = ok ]; then
-        echo "ok   $1"
-    else
-        echo "FAIL $1: $2"
-        failed=1
-    fi
-}
+source tests/check.sh
 
 if [ $status -ne 0 ] || grep -q -i "error" "$log"; then
     check "ngspice run" "exit $status, see $log"

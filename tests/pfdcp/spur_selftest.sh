@@ -20,7 +20,7 @@ check() {
 }
 
 run() {
-    SIGNOFF_HEADER=$1 SIGNOFF_NETLIST=$2 SIGNOFF_DIR=$work/run PFDCP_SELFTEST=${4:-1} \
+    SIGNOFF_HEADER=$1 SIGNOFF_NETLIST=$2 SIGNOFF_DIR=$work/run SIGNOFF_VDD=1.8 PFDCP_SELFTEST=${4:-1} \
         PFDCP_KVCO_HZ_PER_V=$3 bash benches/pfdcp_spur.sh > "$work/out.txt" 2> "$work/err.txt"
 }
 

@@ -6,16 +6,7 @@ meas=${1:-build/bin/rqs_meas}
 cases=tests/cases/settle
 work=${2:-build/tests/settle}
 mkdir -p "$work"
-failed=0
-
-check() {
-    if [ "$2" = ok ]; then
-        echo "ok   $1"
-    else
-        echo "FAIL $1: $2"
-        failed=1
-    fi
-}
+source tests/check.sh
 
 # Every printed error equals the expected value within 0.01 ps.
 all_equal() {
