@@ -88,27 +88,39 @@ xmng1k ng1 code1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 
 * STEERING SWITCHES
 * en low holds both currents in dump while the bias keeps running, so the pump delivers its
-* current within a few ns of en. The four gates are alike (two stages each), so the PFD's
-* overlaps pass through unchanged.
+* current within a few ns of en. Each out switch gate goes through or2 and each dump switch gate
+* through and2, and the NMOS gates through one more inverter, so the up and dn pairs turn on the
+* same cell edges and the PFD's equal overlaps pass through.
 xgpo upb enb vss vss vdd vdd gupo sky130_fd_sc_hd__or2_2
 xgpd up en vss vss vdd vdd gupd sky130_fd_sc_hd__and2_2
-xgno dn en vss vss vdd vdd gdno sky130_fd_sc_hd__and2_2
-xgnd dnb enb vss vss vdd vdd gdnd sky130_fd_sc_hd__or2_2
+xgno dnb enb vss vss vdd vdd gdnob sky130_fd_sc_hd__or2_2
+xgnd dn en vss vss vdd vdd gdndb sky130_fd_sc_hd__and2_2
+xgnoi gdnob vss vss vdd vdd gdno sky130_fd_sc_hd__inv_2
+xgndi gdndb vss vss vdd vdd gdnd sky130_fd_sc_hd__inv_2
 xmsuo out gupo ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.5 kOhm at out = 1.3 V: 0.08 V of the 0.41 V headroom at 150 uA
 xmsud dump gupd ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xmsuo
 xmsdo out gdno ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 kOhm at out = 0.4 V
 xmsdd dump gdnd ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmsdo
 
 * DUMP BUFFER
-* PMOS pair, out on the diode side: unity gain from out to dump over 0.4 to 1.3 V
+* Two unity-gain pairs in parallel, out on the diode side of each. dump must follow out within a
+* few mV: an offset moves ps or ns by that much between idle and active, and ps carries about
+* 150 fF, so 10 mV costs 1.5 fC a cycle, and it also skews the current split in the overlaps.
+* The PMOS pair covers 0.4 V and up; its tail runs out of headroom near 1.3 V, where the NMOS pair
+* takes over.
 xmbt bt pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=38 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16 $ 20 uA tail: sinks or sources the idle difference
-xmba ba out bt vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=50 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 $ 10 uA at 0.2 uA/um: gmid_pfet_01v8_lvt L=0.50 Vgs=0.35
-xmbb dump dump bt vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=50 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 $ as xmba
-xmbla ba ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA at 1.25 uA/um and twice L, so dump follows out within a few mV
-xmblb dump ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xmbla
+xmba ba out bt vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 10 uA at 0.125 uA/um: gmid_pfet_01v8_lvt L=1.00 near Vgs=0.45, gm/gds 70 against 26 at L=0.50
+xmbb dump dump bt vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ as xmba
+xmbla ba ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ 10 uA at 0.31 uA/um and twice L, 0.62 uA/um at L=1.00 (gmid_nfet_01v8 Vgs=0.60 to 0.65): a low ba for dump near 0.4 V
+xmblb dump ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ as xmbla
+xmnt nt ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 20 uA tail, a copy of xmib
+xmna na out nt vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA at 1.25 uA/um: gmid_nfet_01v8 L=1.00, as xmia
+xmnb dump dump nt vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xmna
+xmpla na na vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=76 nf=4 ad=11.02 as=16.53 pd=78.32 ps=117.48 $ 10 uA at 0.13 uA/um: gmid_pfet_01v8_lvt L=1.00 near Vgs=0.45, so na sits near 1.3 V
+xmplb dump na vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=76 nf=4 ad=11.02 as=16.53 pd=78.32 ps=117.48 $ as xmpla
 
 * The steering order leaves dump with one current for 50 to 100 ps at each edge, far faster
-* than the buffer; 1 pF holds it within 10 mV of out so the sources see no step.
+* than the buffer; 1 pF holds it within 10 mV of out over an edge.
 xcdump vss dump vss vss sky130_fd_pr__pfet_01v8 L=4 W=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 0.95 pF in accumulation from 0.4 to 1.3 V
 
 * PRESET

@@ -5,16 +5,19 @@ xffu ref vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1 $ 0.21 ns clock to
 xffd fdiv vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1 $ as xffu
 
 * RESET PATH
-* clkdlybuf4s25 gives 0.20 ns, so both outputs overlap about 0.45 ns and the pump has no dead zone
+* The flip-flops' own reset-to-Q and the drivers keep both outputs up about 0.5 ns at typical
+* (0.65 ns slow), long enough for the pump's currents to settle, so only a short buffer is added.
+* Each ps of overlap costs the pump's up/dn mismatch times that ps.
 xrstn qu qd vss vss vdd vdd rstn sky130_fd_sc_hd__nand2_1
-xrstd rstn vss vss vdd vdd rstb sky130_fd_sc_hd__clkdlybuf4s25_1
+xrstd rstn vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1 $ 58 ps typical, 74 slow (delay_cells buf_1, 2 fF)
 
 * SWITCH DRIVERS
-* Each pair of switch gates overlaps: the PMOS gates are both low and the NMOS gates both high
-* while they cross, so the pump's sources never float. A plain complementary pair crosses at
-* mid-rail, where both switches of a pair are off. One-stage gates on a three-inverter chain give
-* each pair 3 and 1 inverter delays of overlap, in opposite order for up and dn, so the charge
-* that both pairs spill into dump is the same and cancels.
+* Each pair of switch gates overlaps: the PMOS gates are both low, and the NMOS gates both high,
+* while they cross, so the pump's sources never float. Up and dn use the same gates and taps, and
+* the pump turns each NMOS gate with one more inverter than its PMOS twin, so both pairs see the
+* same cell edges and the same overlap (about 50 ps each edge at typical).
+* The overlap must stay short: in it the current splits between out and dump, and the split
+* follows any offset of dump from out.
 xupd1 qu vss vss vdd vdd qu1 sky130_fd_sc_hd__inv_1
 xupd2 qu1 vss vss vdd vdd qu2 sky130_fd_sc_hd__inv_1
 xupd3 qu2 vss vss vdd vdd qu3 sky130_fd_sc_hd__inv_1
@@ -23,8 +26,8 @@ xupo qu1 qu3 vss vss vdd vdd up sky130_fd_sc_hd__nor2_2 $ dump switch off three 
 xdnd1 qd vss vss vdd vdd qd1 sky130_fd_sc_hd__inv_1
 xdnd2 qd1 vss vss vdd vdd qd2 sky130_fd_sc_hd__inv_1
 xdnd3 qd2 vss vss vdd vdd qd3 sky130_fd_sc_hd__inv_1
-xdno qd1 qd3 vss vss vdd vdd dn sky130_fd_sc_hd__nand2_2 $ out switch on one delay late, off three late
-xdnbo qd qd2 vss vss vdd vdd dnb sky130_fd_sc_hd__nand2_2 $ dump switch off two delays late, on at once
+xdnbo qd qd2 vss vss vdd vdd dnb sky130_fd_sc_hd__nor2_2 $ as xupbo: out switch
+xdno qd1 qd3 vss vss vdd vdd dn sky130_fd_sc_hd__nor2_2 $ as xupo: dump switch
 
 * WINDOW DETECTOR
 * x is high while exactly one output is up, so the reset overlap never counts.
