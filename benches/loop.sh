@@ -134,9 +134,13 @@ Xr0 rb0 vss vss vdl vdl r0 sky130_fd_sc_hd__buf_2
 .ic v(xpll.xlf.n1)=$vstart v(vctrl)=$(calc "$vstart - $shift_v") v(xpll.icp)=$(calc "$vstart - $shift_v")
 Ikick_i xpll.in xpll.ip pulse(0 2m 0 10p 10p 80p 1)
 Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
-.nodeset v(xpll.up)=0 v(xpll.dn)=0
+* The PFD's reset is held low for the operating point, so both flip-flops start cleared. A
+* nodeset on up and dn alone let one operating point at fast start with dn set, and every divider
+* edge then paired with the reference edge after it.
+.ic v(xpll.xpfd.rstb)=0
 
-.options method=trap klu
+* KLU failed this operating point at fast (doc/notes/loop_op_klu.md); the default solver is used.
+.options method=trap
 .control
 set noaskquit
 save v(ref) v(fdiv) v(clk_i_p) v(clk_i_n) v(r3) v(r2) v(r1) v(r0) v(vctrl) v(xpll.icp)

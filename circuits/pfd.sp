@@ -1,8 +1,15 @@
 .subckt pfd vdd vss ref fdiv up upb dn dnb win clr
 
+* INPUT BUFFERS
+* ref comes with 100 ps edges through 50 Ohm and fdiv from a CMOS gate. Clock to Q grows with the
+* clock's slew, so unbuffered flip-flops read the slower ref edge late, a static offset of about
+* -12 ps at slow (doc/notes/pfd_input_slew.md). Equal buffers give both flip-flops the same edge.
+xbref ref vss vss vdd vdd refk sky130_fd_sc_hd__buf_1 $ 85 ps rise at 5 fF (delay_cells buf_1)
+xbfdiv fdiv vss vss vdd vdd fdivk sky130_fd_sc_hd__buf_1 $ as xbref
+
 * FLIP-FLOPS
-xffu ref vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1 $ 0.21 ns clock to Q (delay_cells dfrtp_1, 5 fF)
-xffd fdiv vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1 $ as xffu
+xffu refk vdd rstb vss vss vdd vdd qu sky130_fd_sc_hd__dfrtp_1 $ 0.21 ns clock to Q (delay_cells dfrtp_1, 5 fF)
+xffd fdivk vdd rstb vss vss vdd vdd qd sky130_fd_sc_hd__dfrtp_1 $ as xffu
 
 * RESET PATH
 * The flip-flops' own reset-to-Q and the drivers keep both outputs up about 0.5 ns at typical
