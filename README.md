@@ -21,24 +21,28 @@ third-order passive filter. Everything runs from 1.8 V ± 5% over -40 to 125 °C
 
 ## Results
 
-The table holds the figures of the runs named beside them, made while the blocks were designed
-(`signoff sim` of the named bench at that corner, on the schematic). CI's own run of every bench
-at every corner is the one that judges; its values are in build/signoff/rushquadspread/.
+The table holds the figures of the runs named beside them (`signoff sim` of the bench at that
+corner, on the schematic, with the tree of the commit named). CI's own run of every bench at
+every corner is the one that judges; its values are in build/signoff/rushquadspread/.
 
-| Row | Limit | Figure | Run (bench, corner) | Source |
+| Row | Limit | Figure | Run (bench, corner, commit) | Source |
 |---|---|---|---|---|
-| band_low | ≤ 2.45 GHz | 2.267 / 2.173 / 2.357 GHz | qvco, typical / slow / fast | schematic |
-| band_high | ≥ 2.56 GHz | 2.880 / 2.801 / 2.946 GHz | qvco, typical / slow / fast | schematic |
-| band_overlap | ≥ 0.3334 | 0.684 / 0.641 / 0.704 | qvco, typical / slow / fast | schematic |
-| quadrature error, no mismatch (no row) | | 0.26° | qvco, typical | schematic |
-| band margin (no row) | | -3.8 MHz against the greatest step | qvco, typical | schematic |
-| reference_spur | ≤ -45 dBc | -83.5 / -82.2 / -83.1 dBc | pfdcp, typical / slow / fast (Kvco 100 MHz/V) | schematic |
-| power | ≤ 50 mW | 35.6 mW (logic not included) | loop, typical | schematic |
-| lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+51 fC) opposed the 495 ps step, and the correction reached 125 ps after ten cycles | loop, typical | schematic |
-| lock_corners | 1 | not met: the bench stops at slow and fast because their band files hold plan numbers (band 8 would need vctrl 1.53 V at slow) | loop, slow / fast | schematic |
-| settle_time | ≤ 6 µs | 5.76 µs | settle, typical | schematic PFD, pump, filter and bias; behavioural oscillator and MMD |
-| settle_drift | ≤ 10 ps | 0.15 ps | settle, typical | as above |
+| band_low | ≤ 2.45 GHz | 2.267 / 2.173 / 2.357 GHz | qvco, typical / slow / fast, CI of 0991c17 | schematic |
+| band_high | ≥ 2.56 GHz | 2.880 / 2.801 / 2.946 GHz | qvco, typical / slow / fast, CI of 0991c17 | schematic |
+| band_overlap | ≥ 0.3334 | 0.684 / 0.641 / 0.704 | qvco, typical / slow / fast, CI of 0991c17 | schematic |
+| quadrature error, no mismatch (no row) | | 0.26° | qvco, typical, CI of 0991c17 | schematic |
+| band margin (no row) | | -3.8 MHz against the greatest step | qvco, typical, CI of 0991c17 | schematic |
+| reference_spur | ≤ -45 dBc | -85.6 / -85.6 / -84.9 dBc | pfdcp, typical / slow / fast (Kvco 100 MHz/V), c4c289c | schematic |
+| power | ≤ 50 mW | 35.6 mW (33.7 slow, 38.7 fast; logic not included) | loop, typical, c4c289c | schematic |
+| lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+53.9 fC) opposed the 495 ps step, and the correction reached 132 ps after ten cycles | loop, typical, c4c289c | schematic |
+| lock_corners | 1 | 1 / 1: corrections of 96 ps (slow, band 6) and 129 ps (fast, band 11) after ten cycles | loop, slow / fast, c4c289c | schematic |
+| settle_time | ≤ 6 µs | not met: 6.15 / 6.22 / 3.96 µs | settle, typical / slow / fast, c4c289c | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted to the qvco tables |
+| settle_drift | ≤ 10 ps | 0.002 / 0.085 / 0.002 ps | settle, typical / slow / fast, c4c289c | as above |
 | quadrature_error, bandwidth, peaking, jitter, lock_time, model_agreement | | not built | | |
+
+The settling error closes on a static offset of -8, -12 and -4 ps (typical, slow, fast) in steps
+about 1 µs apart, and one step sits on the -20 ps edge of the window at typical and slow
+(doc/notes/settle_static_offset.md).
 
 Other figures of the blocks, all on the schematic:
 
@@ -52,8 +56,10 @@ Other figures of the blocks, all on the schematic:
 | mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio |
 | mmd | power | 3.30 mW | 3.04 mW | 3.52 mW | mmd_ratio |
 | cp | up / dn current at 0.85 V, default code | 98.4 / 98.6 µA | 78.3 / 78.7 µA | 123.4 / 123.3 µA | cp_tb |
+| cp | aligned-edge charge at vctrl 0.4 / 0.85 / 1.3 V, output held | +0.70 / -0.19 / -1.36 fC | +0.19 / -0.50 / -1.87 fC | +1.40 / +0.15 / -0.94 fC | scratch deck of doc/notes/pfd_cp_static_offset.md, 9a01fb4 |
 | loop_filter | C1 at vctrl 0.4 / 0.85 / 1.3 V | 110.5 / 120.1 / 126.3 pF | 106.8 / 117.8 / 124.8 pF | 112.3 / 121.3 / 127.0 pF | lf_ac |
-| pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp |
+| pfd | reset pulse with aligned edges | 479 ps | 649 ps | 371 ps | pfdcp, c4c289c |
+| pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp, c4c289c |
 
 Every figure above names the bench and corner that made it. "Schematic" means the transistor
 netlists of circuits/ with junction areas and estimated wire loads; nothing is extracted yet, and

@@ -18,4 +18,19 @@ With the first revisions the error entered the window at 3.7 us, crept past +20 
 
 The slope must equal Icp (0.1 fC/ps), and every setting but trtol 7 at 200 ps agrees on about 20 ps, so the offset was real. It is about what 3% of up/dn mismatch over the 0.4 ns reset overlap gives.
 
-Fix: the later revisions brought the offset to -13.5 ps and the row passes by 0.24 us. That margin is thin, so we aim for an offset under 10 ps of either sign, and the slow and fast corners are still to be run.
+The later revisions brought the offset to -13.5 ps at typical and the row passed by 0.24 us, with the oscillator and MMD fits still on plan numbers at every corner.
+
+## Attempts at every corner
+
+All are `signoff sim` runs of the settle bench on the schematic, static offset read over the last 100 cycles.
+
+| Attempt | Fits | PFD and pump | typical | slow | fast |
+|---|---|---|---|---|---|
+| 1 | plan numbers | later revisions | 5.76 us, -13.5 ps | no figure (error outside at 12 us) | not seen |
+| 2 | qvco tables | as 1 | 6.64 us, -16.5 ps | no figure, -21.7 ps | 4.36 us |
+| 3 | qvco tables | equal up and dn overlaps, new dump buffer (pfd_cp_static_offset) | 5.78 us, -14 ps | no figure, -23 ps | 4.25 us, -7.5 ps |
+| 4 | qvco tables | 3 and a buf_1 on each PFD input (pfd_input_slew) | 6.15 us, -8 ps | 6.22 us, -12 ps | 3.96 us, -4 ps |
+
+Attempt 1 at slow and fast is CI's run of commit 0991c17; attempts 2, 3 and 4 ran on the trees of commits 288db91, 9a01fb4 and c4c289c. The drift was within 0.6 ps wherever the run settled.
+
+With attempt 4 every corner settles, but the error does not close on its offset smoothly: it holds near one value for about 0.5 us, then moves several ps, in steps about 1 us apart (at typical -23.4, -22.8, -22.6, -20.8, -20.4, -20.4 ps at 4.74 to 5.99 us, then -18.7 and -11.4 ps by 6.74 us). The steps sit where the window's edge is, so they decide the figure: attempt 3 crossed -20 ps 0.37 us sooner at typical with a larger offset. Their spacing matches a ring at the loop's bandwidth (about 1 MHz) laid over the slow tail of R1 and C1; we have not checked that against the model, which is not built yet, nor ruled out the bench's 200 ps step limit; a held-output deck at slow read a charge slope within 7% of Icp between -6 and +34 ps (two points). The row stays open at 6.15 and 6.22 us.
