@@ -4,11 +4,11 @@ set -euo pipefail
 bench=pfdcp_spur
 source benches/bench_common.sh
 kvco=${PFDCP_KVCO_HZ_PER_V:-100e6}
-dir=${SIGNOFF_DIR:-}
 
 [ -f "$root/benches/pfd_win.sp" ] || fail "no benches/pfd_win.sp"
 [[ $kvco =~ ^[0-9.]+([eE][+-]?[0-9]+)?$ ]] || fail "bad Kvco '$kvco'"
 enter_run
+dir=$PWD
 
 # SELF-TEST
 # With PFDCP_SELFTEST=1 the chains are replaced by known ripples on vctrla, vctrlb and vctrlc
@@ -157,7 +157,6 @@ if [ "$selftest" = 0 ]; then
 fi
 
 # RUNS
-cd "$dir"
 ngspice -b spur.sp > spur.log 2>&1 || fail "ngspice failed on spur.sp (see $dir/spur.log)"
 logs=spur.log
 if [ "$selftest" = 0 ]; then
