@@ -52,9 +52,12 @@ XMo_c2c ib_c2c pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as
 XMo_dummy ib_dummy pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VMID REFERENCE
-* 0.4722 of vdd, 5 uA
-XRtop vdd vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.3
-XRbot vref nbot vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+* 0.4722 of vdd, 4.6 uA
+* high_po, not xhigh_po, whose voltage-dependent body costs as much as a large transistor in
+* transient. At w 0.35 it gives 0.96 kOhm + 0.995 kOhm/um at typical.
+* Both are one type and width, so the ratio holds over corners and temperature.
+XRtop vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=208.62 ; 208.5 kOhm
+XRbot vref nbot vss sky130_fd_pr__res_high_po w=0.35 l=184.155 ; 184.2 kOhm
 XMdiv_en nbot en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VMID SERVO

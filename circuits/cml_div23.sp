@@ -3,12 +3,15 @@
 * CLOCK COUPLING
 * The tap's outputs sit near 1.6 V. A clock pair driven there would leave the data pairs above it
 * no drain-source voltage, so the clock is AC coupled and re-biased at 2/3 of vdd (vck).
+* high_po, not xhigh_po, whose voltage-dependent body costs as much as a large transistor in
+* transient. At w 0.35 it gives 0.96 kOhm + 0.995 kOhm/um at typical.
+* XRtop and XRbot are one type and width, so vck holds its share of vdd.
 XCcp ckp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, 10x the clock pairs' gates
 XCcn ckn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XRbp gp vck vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 ; 22 k, corner 36 MHz with 200 fF, settles in 15 ns
-XRbn gn vck vss sky130_fd_pr__res_xhigh_po w=0.35 l=3
-XRtop vdd vck vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.1 ; 30 k
-XRbot vck vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.2 ; 60 k, vck = 1.20 V at 1.8 V
+XRbp gp vck vss sky130_fd_pr__res_high_po w=0.35 l=21.06 ; 21.9 k, corner 36 MHz with 200 fF, settles in 15 ns
+XRbn gn vck vss sky130_fd_pr__res_high_po w=0.35 l=21.06 ; as XRbp
+XRtop vdd vck vss sky130_fd_pr__res_high_po w=0.35 l=29.21 ; 30.0 k
+XRbot vck vss vss sky130_fd_pr__res_high_po w=0.35 l=59.61 ; 60.3 k, vck = 1.20 V at 1.8 V
 XMdck vss vck vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 250 fF decoupling
 
 * TAILS

@@ -6,16 +6,19 @@
 * INPUT COUPLING
 * The tank's common mode (about vdd/2) leaves no room for a tail under the pair, so the input is
 * AC coupled and the gates sit at vbg.
+* high_po, not xhigh_po, whose voltage-dependent body costs as much as a large transistor in
+* transient. At w 0.35 it gives 0.96 kOhm + 0.995 kOhm/um at typical.
 XCcp inp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF, 7% swing loss on the gate
 XCcn inn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 206 fF, 7% swing loss on the gate
 Cwire_inp inp vss 4f ; MIM bottom plate and wire
 Cwire_inn inn vss 4f ; MIM bottom plate and wire
-XRbp gp vbg vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 73 kOhm, 10 MHz corner with XCcp
-XRbn gn vbg vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 73 kOhm, 10 MHz corner with XCcn
+XRbp gp vbg vss sky130_fd_pr__res_high_po w=0.35 l=72.95 ; 73.5 kOhm, 10 MHz corner with XCcp
+XRbn gn vbg vss sky130_fd_pr__res_high_po w=0.35 l=72.95 ; 73.5 kOhm, 10 MHz corner with XCcn
 
 * GATE BIAS
-XRtop vdd vbg vss sky130_fd_pr__res_xhigh_po w=0.35 l=9 ; vbg = 0.82 vdd at 5 uA
-XRbot vbg vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=42 ; tail keeps 0.38 V at slow
+* One resistor type and width, so vbg holds its share of vdd over corners and temperature.
+XRtop vdd vbg vss sky130_fd_pr__res_high_po w=0.35 l=65.54 ; 66.2 kOhm, vbg = 0.82 vdd at 4.8 uA
+XRbot vbg vss vss sky130_fd_pr__res_high_po w=0.35 l=310.18 ; 309.6 kOhm, tail keeps 0.38 V at slow
 XMcbg vss vbg vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 0.27 pF decoupling
 
 * PAIR

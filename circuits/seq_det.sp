@@ -8,16 +8,20 @@
 
 * CLOCK COUPLING
 * The clock pairs sit under the data pairs, so their gates are moved down to vcb.
+* The bias and averaging resistors are high_po, not xhigh_po, whose voltage-dependent body
+* costs as much as a large transistor in transient. At w 0.35 high_po gives 0.96 kOhm
+* + 0.995 kOhm/um at typical.
+* XRtop and XRbot are one type and width, so vcb holds its share of vdd.
 XCip ip cip sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF, 10x the clock gate
 XCin in cin sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF, 10x the clock gate
 XCqp qp cqp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF, 10x the clock gate
 XCqn qn cqn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 52 fF, 10x the clock gate
-XRcip cip vcb vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 73 kOhm, 42 MHz corner
-XRcin cin vcb vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 73 kOhm, 42 MHz corner
-XRcqp cqp vcb vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 73 kOhm, 42 MHz corner
-XRcqn cqn vcb vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 ; 73 kOhm, 42 MHz corner
-XRtop vdd vcb vss sky130_fd_pr__res_xhigh_po w=0.35 l=16 ; vcb = 0.68 vdd at 5 uA
-XRbot vcb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=34 ; latch tail keeps 0.28 V at slow (vdsat 0.23 V)
+XRcip cip vcb vss sky130_fd_pr__res_high_po w=0.35 l=72.95 ; 73.5 kOhm, 42 MHz corner
+XRcin cin vcb vss sky130_fd_pr__res_high_po w=0.35 l=72.95 ; 73.5 kOhm, 42 MHz corner
+XRcqp cqp vcb vss sky130_fd_pr__res_high_po w=0.35 l=72.95 ; 73.5 kOhm, 42 MHz corner
+XRcqn cqn vcb vss sky130_fd_pr__res_high_po w=0.35 l=72.95 ; 73.5 kOhm, 42 MHz corner
+XRtop vdd vcb vss sky130_fd_pr__res_high_po w=0.35 l=117.43 ; 117.8 kOhm, vcb = 0.68 vdd at 4.9 uA
+XRbot vcb vss vss sky130_fd_pr__res_high_po w=0.35 l=250.875 ; 250.6 kOhm, latch tail keeps 0.28 V at slow (vdsat 0.23 V)
 XMcvcb vss vcb vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 0.27 pF decoupling
 
 * LATCH I
@@ -45,10 +49,10 @@ XMq_tail tq ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=8 ad=2.32 as=2.9 pd
 
 * AVERAGE
 * Latch Q's output enters with its sign reversed, since it reads high when Q lags.
-XRa1 li_p sp vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 ; 110 kOhm, 8 ns with XMcsp
-XRa2 lq_n sp vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 ; 110 kOhm, 8 ns with XMcsp
-XRa3 li_n sn vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 ; 110 kOhm, 8 ns with XMcsn
-XRa4 lq_p sn vss sky130_fd_pr__res_xhigh_po w=0.35 l=15 ; 110 kOhm, 8 ns with XMcsn
+XRa1 li_p sp vss sky130_fd_pr__res_high_po w=0.35 l=110.02 ; 110.4 kOhm, 8 ns with XMcsp
+XRa2 lq_n sp vss sky130_fd_pr__res_high_po w=0.35 l=110.02 ; 110.4 kOhm, 8 ns with XMcsp
+XRa3 li_n sn vss sky130_fd_pr__res_high_po w=0.35 l=110.02 ; 110.4 kOhm, 8 ns with XMcsn
+XRa4 lq_p sn vss sky130_fd_pr__res_high_po w=0.35 l=110.02 ; 110.4 kOhm, 8 ns with XMcsn
 XMcsp vss sp vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.14 pF
 XMcsn vss sn vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.14 pF
 
