@@ -148,6 +148,7 @@ let vctrl_err_1us_mv = (vfinal - vctrl_at_1us)*1e3
 echo "vctrl_settle_ns = $&vctrl_settle_ns"
 echo "c1_settle_ns = $&c1_settle_ns"
 echo "vctrl_err_1us_mv = $&vctrl_err_1us_mv"
+rusage time
 .endc
 
 .end

@@ -96,5 +96,6 @@ let buf_swing_half_in_mv = 500 * (out_max2 - out_min2)
 echo "half_in_amp_mv = $&half_in_amp_mv"
 echo "buf_cin_half_in_ff = $&buf_cin_half_in_ff"
 echo "buf_swing_half_in_mv = $&buf_swing_half_in_mv"
+rusage time
 .endc
 .end

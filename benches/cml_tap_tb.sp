@@ -83,5 +83,6 @@ echo "tap_swing_mv = $&tap_swing_mv"
 echo "tap_cm_v = $&tap_cm_v"
 echo "tap_power_mw = $&tap_power_mw"
 echo "out_q_lead_deg = $&out_q_lead_deg"
+rusage time
 .endc
 .end

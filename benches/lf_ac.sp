@@ -108,5 +108,6 @@ echo "known_c1_pf_1p3 = $&kc1"
 echo "known_r1_kohm_1p3 = $&kr1"
 let c1_low_ratio = $c1low / $c1mid
 echo "c1_low_ratio = $&c1_low_ratio"
+rusage time
 .endc
 .end

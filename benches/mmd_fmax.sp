@@ -104,5 +104,6 @@ let fmax_ghz = fmax/1e9
 echo "mmd_fmax_ghz = $&fmax_ghz"
 echo "mmd_fmax_periods = $&checked"
 echo "mmd_fmax_reached = $&reached"
+rusage time
 .endc
 .end

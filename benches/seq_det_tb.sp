@@ -64,5 +64,6 @@ let seq_lag_margin_mv = 1e3 * (lag_sn - lag_sp)
 echo "seq_lag_v = $&seq_lag_v"
 echo "seq_lag_margin_mv = $&seq_lag_margin_mv"
 echo "seq_lag_ripple_mv = $&seq_lag_ripple_mv"
+rusage time
 .endc
 .end
