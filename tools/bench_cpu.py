@@ -27,6 +27,7 @@ def main(report):
         return 1
     total = 0.0
     untimed = []
+    decks = False
     print(f"{'bench':<16} {'corner':<12} {'cpu_s':>9}")
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.rglob("*") if path.is_dir() and any(path.glob("*.log"))):
@@ -37,8 +38,11 @@ def main(report):
                 print(f"{bench.name:<16} {label:<12} {'untimed':>9}")
                 continue
             total += value
+            decks = decks or not (run / "command.log").is_file()
             print(f"{bench.name:<16} {label:<12} {value:9.1f}")
     print(f"{'total':<29} {total:9.1f}")
+    if decks:
+        print("deck benches count ngspice's analysis time, which leaves out loading the models")
     if untimed:
         print("bench_cpu: runs that printed no CPU time: " + ", ".join(untimed))
         return 1
