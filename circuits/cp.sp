@@ -41,7 +41,7 @@ xmpk pbias ibok vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0
 * NMOS BIAS
 * The diode sets nbias roughly and the replica pair trims it, so the sinks match the sources at out.
 xmcopy nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=90 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32 $ one unit, 25 uA
-xmnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=15.4 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96 $ 1.1 units: carries 25 uA and half the trim pair's 5 uA
+xmnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=21 nf=2 ad=3.045 as=6.09 pd=21.58 ps=43.16 $ 1.5 units: xmcopy's unit and half the trim pair's unit
 xmnk nbias ibdead vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks off without ib
 xcnb vss nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.7 pF on nbias against switching kicks
 
@@ -56,9 +56,14 @@ xcrep vss vrep sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * REPLICA AMPLIFIER
 * The pair's out side feeds nbias: vrep above out means the sink is weak, and nbias rises.
-xmrt rt pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 5 uA tail, half of the pbo diode
-xmro nbias out rt vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 2.5 uA at 0.19 uA/um: gmid_pfet_01v8_lvt L=0.50 Vgs=0.35, low Vsg for out up to 1.3 V
-xmrr vss vrep rt vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ as xmro
+* vrep settles off out by the trim current over the pair's gm. With a fixed 5 uA tail the trim
+* grew with the corner's Icp and vrep sat up to 54 mV off out (pump mismatch -1% at slow, 1.3 V).
+* The tail is now one unit, so xmnd's share follows Icp and the trim stays small.
+xmrt rt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=90 nf=6 ad=13.05 as=17.4 pd=91.74 ps=122.32 $ one unit, so the tail scales with Icp as xmcopy does
+xmro nbias out rt vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=104 nf=8 ad=15.08 as=18.85 pd=108.32 ps=135.4 $ 12.5 uA at 0.12 uA/um, under gmid_pfet_01v8_lvt L=0.50 Vgs=0.35 (0.19): low Vsg for out up to 1.3 V
+xmrr rrd vrep rt vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=104 nf=8 ad=15.08 as=18.85 pd=108.32 ps=135.4 $ as xmro
+* xmrr's drain at nbias's level, so both sides see the same drain voltage
+xmrrd rrd rrd vss vss sky130_fd_pr__nfet_01v8 L=2 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half a unit, as xmnd's density
 
 * SOURCES
 * unit 25 uA: gmid_pfet_01v8_lvt L=1.00 Vgs=0.55 (0.52 uA/um, gm/ID 11, Vdsat 0.14 V) at twice L for output
@@ -103,21 +108,33 @@ xmsdo out gdno ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd
 xmsdd dump gdnd ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmsdo
 
 * DUMP BUFFER
-* Two unity-gain pairs in parallel, out on the diode side of each. dump must follow out within a
-* few mV: an offset moves ps or ns by that much between idle and active, and ps carries about
-* 150 fF, so 10 mV costs 1.5 fC a cycle, and it also skews the current split in the overlaps.
-* The PMOS pair covers 0.4 V and up; its tail runs out of headroom near 1.3 V, where the NMOS pair
-* takes over.
-xmbt bt pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=38 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16 $ 20 uA tail: sinks or sources the idle difference
-xmba ba out bt vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 10 uA at 0.125 uA/um: gmid_pfet_01v8_lvt L=1.00 near Vgs=0.45, gm/gds 70 against 26 at L=0.50
-xmbb dump dump bt vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ as xmba
-xmbla ba ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ 10 uA at 0.31 uA/um and twice L, 0.62 uA/um at L=1.00 (gmid_nfet_01v8 Vgs=0.60 to 0.65): a low ba for dump near 0.4 V
-xmblb dump ba vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ as xmbla
+* A folded cascode with both input pairs, out on the left and dump on the right. dump must follow
+* out within a millivolt: an offset moves ps and ns (about 150 fF) between idle and active, which
+* costs C times the offset each cycle. Every device pair sees equal drain voltages, so the offset
+* left is the idle up/dn difference over the pairs' gm.
+* PMOS pair for out below about 1.1 V, into the bottom folding nodes
+xmbt bt pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=38 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16 $ 20 uA tail, twice the pbo diode
+xmba bfa out bt vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 10 uA at 0.125 uA/um: gmid_pfet_01v8_lvt L=1.00 near Vgs=0.45, gm/ID 15
+xmbb bfb dump bt vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ as xmba
+* NMOS pair for out above about 0.7 V, into the top folding nodes
 xmnt nt ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 20 uA tail, a copy of xmib
-xmna na out nt vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA at 1.25 uA/um: gmid_nfet_01v8 L=1.00, as xmia
-xmnb dump dump nt vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xmna
-xmpla na na vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=76 nf=4 ad=11.02 as=16.53 pd=78.32 ps=117.48 $ 10 uA at 0.13 uA/um: gmid_pfet_01v8_lvt L=1.00 near Vgs=0.45, so na sits near 1.3 V
-xmplb dump na vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=76 nf=4 ad=11.02 as=16.53 pd=78.32 ps=117.48 $ as xmpla
+xmna bta out nt vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA at 1.25 uA/um: gmid_nfet_01v8 L=1.00 near Vgs=0.67, gm/ID 15
+xmnb btb dump nt vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xmna
+* bottom sources: 20 uA each, the PMOS pair's half and 10 uA for the branch
+xmbfa bfa ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ a copy of xmib, Vdsat 0.16 V
+xmbfb bfb ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as xmbfa
+xmbca bla bcn bfa vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ 10 to 20 uA at 0.6 to 1.2 uA/um: gmid_nfet_01v8 L=0.50 near Vgs=0.65, gm/gds 145
+xmbcb dump bcn bfb vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ as xmbca
+* top mirror, cascoded, its input at bla
+xmtfa bta bla vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=38 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16 $ 10 to 30 uA: gmid_pfet_01v8_lvt L=1.00 Vgs=0.55 gives 20 uA, Vdsat 0.14 V
+xmtfb btb bla vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=38 nf=2 ad=5.51 as=11.02 pd=38.58 ps=77.16 $ as xmtfa
+xmtca bla bcp bta vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1 uA/um at 20 uA: gmid_pfet_01v8_lvt L=0.50 near Vgs=0.5, gm/gds 27
+xmtcb dump bcp btb vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as xmtca
+* cascode biases: bcn about 0.9 V, bcp about vdd - 0.7 V
+xmbnb bcn pbo vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=9.5 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 5 uA, half of the pbo diode
+xmbnd bcn bcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA/um at twice L, about 10 at L=1.00: gmid_nfet_01v8 Vgs=0.87
+xmbpb bcp ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 5 uA, a quarter of xmib
+xmbpd bcp bcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2 uA/um at twice L, about 4 at L=1.00: gmid_pfet_01v8_lvt Vgs=0.75
 
 * The steering order leaves dump with one current for 50 to 100 ps at each edge, far faster
 * than the buffer; 1 pF holds it within 10 mV of out over an edge.

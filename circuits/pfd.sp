@@ -3,7 +3,8 @@
 * INPUT BUFFERS
 * ref comes with 100 ps edges through 50 Ohm and fdiv from a CMOS gate. Clock to Q grows with the
 * clock's slew, so unbuffered flip-flops read the slower ref edge late, a static offset of about
-* -12 ps at slow (doc/notes/pfd_input_slew.md). Equal buffers give both flip-flops the same edge.
+* -12 ps at slow (note "Reference edge rate read as a static offset"). Equal buffers give both
+* flip-flops the same edge.
 xbref ref vss vss vdd vdd refk sky130_fd_sc_hd__buf_1 $ 85 ps rise at 5 fF (delay_cells buf_1)
 xbfdiv fdiv vss vss vdd vdd fdivk sky130_fd_sc_hd__buf_1 $ as xbref
 

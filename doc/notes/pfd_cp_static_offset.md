@@ -1,76 +1,127 @@
-# Aligned-edge charge moved with vctrl
+# Aligned-edge charge of the PFD and pump
 
-With ref and fdiv aligned, the PFD and pump put a net charge into the filter that grew with the
-distance of vctrl from 0.85 V. We held the pump's output by a source at 0.4, 0.85 and 1.3 V and
-averaged its current over ten cycles after six (trtol 1, 20 ps steps). At typical the charge was
-+11.6, -0.4 and -4.2 fC a cycle, a static offset of +116 ps at 0.4 V against the settle row's
-+-20 ps.
+With ref and fdiv aligned, the PFD and pump put a net charge into the filter each cycle, and the
+loop answers with a static phase offset. The plan's budget is +-0.3 fC a cycle at 100 uA, about
++-3 ps, at every corner and vctrl 0.4 to 1.3 V (architecture, Budgets; design review DR15). The
+cp_offset deck measures it: five PFD and pump chains as the loop has them (ref with 100 ps edges
+through 50 Ohm, fdiv through 200 Ohm and the MMD's inv_1, inv_2, a tie cell each), the output
+held at 0.4, 0.85 and 1.3 V with edges aligned at the PFD's pins, and at 0.85 V with fdiv 20 ps
+late and early. A first run of one edge sets fdiv's source so that the pins cross together (the
+last cycle reads within 0.5 ps), two cycles are skipped and two averaged (the charge settles to
+0.02 fC in two), and a known 12 fC pulse into a held node is read by the same lines.
 
-Two faults added up.
+## First revision
 
-- The two pairs did not overlap alike. The pump gated the out switches of up and the dump switch
-  of dn through or2, the others through and2, and or2's falling edge is about 100 ps slower than
-  and2's rising edge. Waveforms at typical gave each up overlap about 50 ps and each dn overlap
-  about 210 ps. In an overlap the current splits between out and dump, so dn lost far more than
-  up, and a longer dn pulse made up for it only where the split was even (near 0.85 V).
-- dump did not follow out. The single PMOS pair (L=0.5, gm/gds 26) read +16, -12 and -37 mV at
-  0.4, 0.85 and 1.3 V at slow, from the drain voltage difference across its pair and mirror, and
-  its tail runs out of headroom at 1.3 V. An offset moves ps (about 150 fF) or ns between idle and
-  active, which costs C times the offset each cycle, and it tips the split in the overlaps, where
-  a steering switch in triode has only 10 to 50 mV across it.
+The first pump gated the up and dn pairs through different cells (or2 against and2), so the up
+overlaps lasted about 50 ps and the dn overlaps about 210 ps, and its dump buffer, a PMOS pair,
+let dump sit +16 to -37 mV from out at slow. At typical the charge was +11.6, -0.36 and -4.2 fC
+at 0.4, 0.85 and 1.3 V (scratch deck spo_q, schematic). Equal cells for both pairs, an NMOS pair
+beside the PMOS pair in the buffer and a shorter reset brought it to +0.70, -0.19 and -1.36 fC
+(spo_u). Those decks drove fdiv from a source through 50 Ohm and had no PFD input buffers, so
+they read differently from cp_offset.
 
-With dump tied to out by an ideal source and the pairs' timing made alike, the charge read +0.34,
-+0.12 and -0.07 fC at typical, so these two are the cause.
+## This revision
 
-Fix: up and dn now use the same PFD drivers (nor2_2 on the same taps), and the pump turns each
-NMOS gate through one more inverter, so both pairs switch on the same cell edges. The dump buffer
-has its PMOS pair at L=1 (gm/gds 70), a mirror at a lower Vgs, and an NMOS pair in parallel that
-holds dump near out where the PMOS tail starves. The reset delay is a buf_1 instead of
-clkdlybuf4s25_1, which shortens the overlap and its mismatch charge.
-The port dn now steers the dn dump switch and dnb the out switch (as up and upb), so dn's high
-time is about two inverter delays shorter than the out switch's on time. The pfdcp bench adds its
-5% dn mismatch while dn is high, so that case now injects over a slightly shorter time.
+Three causes remained. We found them with cp_offset and a DC deck of the pump alone (scratch
+dcdump: the pump idle, a pump with up on and one with dn on, output at 0.4, 0.85 and 1.3 V).
 
-| Corner | vctrl 0.4 V | 0.85 V | 1.3 V | slope at +-20 ps | pfd_reset_ps |
-|---|---|---|---|---|---|
-| typical, before | +11.6 | -0.36 | -4.18 | 0.096 fC/ps | 596 |
-| typical, after | +0.70 | -0.19 | -1.36 | 0.118 fC/ps | 480 |
-| slow, before | +9.59 | -0.37 | -5.45 | 0.077 fC/ps | 810 |
-| slow, after | +0.19 | -0.50 | -1.87 | 0.100 fC/ps | 651 |
-| fast, before | +15.6 | +0.39 | -2.93 | 0.119 fC/ps | 460 |
-| fast, after | +1.40 | +0.15 | -0.94 | 0.157 fC/ps | 371 |
+1. **dump off out.** Each buffer pair had its mirror's input at one drain voltage and dump at
+   another, so it read (dump - diode node) over its gain: +6.9 and -7.7 mV at 0.4 and 1.3 V at
+   typical, up to +9.7 mV at fast. ps and ns carry about 150 fF between them, and the charge
+   followed +0.42 fC + 146 fF x (dump - out) at typical within 0.01 fC at all three voltages.
+   Fix: a folded cascode with both input pairs, cascoded bottom sources and a cascoded top mirror,
+   so every device pair sees equal drains. What is left is the idle up/dn difference over the
+   pairs' gm.
+2. **Replica loop off out.** The trim pair had a fixed 5 uA tail, while the current that it must
+   trim into xmnd follows the corner's Icp; vrep sat -54 mV from out at slow 1.3 V, and the pump
+   read -0.98% mismatch there (-0.5 fC over the reset overlap). Doubling the pair's gm did not
+   help, since the trim grew with it. Fix: the tail is one pump unit from pbias, xmnd is 1.5
+   units, and xmrr's drain sits on a diode at xmnd's density.
+3. **Up and dn out switches open and close at unequal times.** Not fixed. The NMOS gate goes
+   through one more inverter than the PMOS gate, that inverter rises slower than it falls, and each
+   switch conducts only near the far end of its gate swing (PMOS below about 0.3 V, NMOS above
+   ns + 0.9 V). At slow (0.85 V, scratch deck cpo, schematic) the up switch crossed mid-rail 69 ps
+   before dn when turning on and 16 ps before when turning off: +3.9 fC in the turn-on edge and
+   -2.4 fC in the turn-off edge. At typical the two edges were +2.6 and -2.1 fC.
 
-Charge in fC a cycle into out, held by a source (positive is up). The runs are the scratch decks
-spo_q (before) and spo_u (after) under build/scratch/spo/, by `signoff sim` on a scratch
-configuration. The slope is the charge difference between fdiv 20 ps late and 20 ps early over
-40 ps. It should equal Icp (98, 78 and 123 uA); after the fix it reads 20 to 28% higher, with no
-flat part, so there is no dead zone, but the small-error gain is that much above Icp.
+DC deck (dcdump, schematic, code 01): dump - out, pump mismatch and vrep - out, before / after.
 
-What is left: dump still sits 8 to 10 mV below out at 1.3 V, worth -1.4 fC at typical and
--1.9 fC at slow (about -24 ps), where the pump's DC mismatch (-1% at slow) adds to it. A buffer
-with matched drain voltages (cascodes) would remove most of it.
-
-The pfdcp bench on the same scratch configuration (pfdcp_spo_t, _s, _f), before (the earlier
-runs of the committed blocks) and after:
-
-| Corner | ref_spur_dbc | pfd_reset_ps | pfdcp_drift_uv | win_* (0p5, 2, 5, 3_cycles, aligned_high) |
+| Corner | vctrl | dump - out mV | mismatch % | vrep - out mV |
 |---|---|---|---|---|
-| typical | -83.49 / -85.65 | 595 / 479 | -5.0 / -7.1 | 0, 1, 1, 4, 0 both |
-| slow | -82.22 / -85.61 | 807 / 649 | -30.0 / -35.9 | 0, 1, 1, 4, 0 both |
-| fast | -83.12 / -86.13 | 459 / 371 | +12.0 / -4.8 | 0, 1, 1, 4, 0 both |
+| typical | 0.4 | +6.90 / +1.17 | +0.35 / +0.02 | +35.7 / +5.7 |
+| typical | 0.85 | +1.29 / -0.09 | -0.18 / -0.16 | -7.7 / -3.5 |
+| typical | 1.3 | -7.66 / -0.73 | -0.50 / -0.10 | -32.8 / +10.4 |
+| slow | 0.4 | +4.14 / +0.44 | -0.07 / -0.19 | +18.0 / +8.2 |
+| slow | 0.85 | +0.07 / -0.56 | -0.46 / -0.35 | -23.9 / -1.5 |
+| slow | 1.3 | -9.37 / -1.87 | -0.98 / -0.21 | -54.0 / +7.2 |
+| fast | 0.4 | +9.71 / +2.24 | +0.78 / +0.22 | +53.8 / +4.5 |
+| fast | 0.85 | +2.91 / +0.67 | +0.12 / +0.06 | +4.9 / -5.3 |
+| fast | 1.3 | -6.72 / -0.46 | -0.30 / -0.10 | -26.6 / -0.4 |
 
-The pump bench (cp_tb, scratch benches cptb_t, _s, _f), before / after:
+cp_offset (schematic), charge a cycle into out in fC, positive is up; slope from fdiv 20 ps late
+and early, against Icp from two pumps held on:
 
-| Corner | cp_power_uw | mismatch worst % | compliance V | preset out ns | enable ns |
+| Corner | 0.4 V | 0.85 V | 1.3 V | slope fC/ps | slope / Icp | CPU s |
+|---|---|---|---|---|---|---|
+| typical, before (scratch cpo) | +1.32 | +0.61 | -0.69 | 0.129 | 1.31 | 460 |
+| typical, after | +1.17 | +0.88 | +0.79 | 0.107 | 1.09 | 211 |
+| slow, before | +2.10 | +1.50 | -0.12 | 0.108 | 1.37 | 183 |
+| slow, after | +1.68 | +1.45 | +1.34 | 0.107 | 1.37 | 217 |
+| fast, before | +1.93 | +0.84 | -0.07 | 0.162 | 1.31 | 188 |
+| fast, after | +0.65 | +0.64 | +0.73 | 0.161 | 1.31 | 229 |
+
+The typical before row is the scratch deck cpo (calibrated at 20 ps, 12 cycles skipped and 16
+averaged), not cp_offset itself. The voltage dependence is gone: the three voltages now lie within
+0.4 fC of each other at every corner. The rest is cause 3, +0.6 to +1.2 fC at typical and fast
+and +1.3 to +1.7 fC at slow (about 14 ps at 0.85 V), which is the slow-corner offset left in the
+note "Reference edge rate read as a static offset". All three corners stay outside +-0.3 fC, so
+the deck's rows fail. These figures are uncertain by 0.2 to 0.4 fC at the deck's 200 ps step
+(note "Offset deck reads the charge only to a few tenths of a fC"), and so is the slope: the 9 to
+37% above Icp is not settled.
+
+## Tried for cause 3 and dropped
+
+All on the scratch deck cpo (200 ps step, calibrated at 20 ps), schematic, charge at 0.85 V.
+
+| Change | typical | slow |
+|---|---|---|
+| circuit of this revision | +0.51 | +1.48 |
+| two inv_2 in parallel on each NMOS gate | +0.96 | |
+| inv_1 beside a nand2_1 with tied inputs on each NMOS gate (equal rise and fall) | | +1.69 |
+| nfet_01v8_lvt out and dump switches (threshold nearer mid-swing) | | +1.61 |
+| NMOS switches W = 8, as the PMOS ones (equal gate charge; a tie cell each) | | +2.67 |
+
+Each moved both edges, and the turn-on edge, where the charge is most sensitive (about 0.15 fC/ps
+at slow), moved the wrong way. A trim that scales with gate delay cannot serve all three corners,
+since slow needs about three times the correction of typical. The next step is a gate drive where
+both switches of the out pair turn on and off at the same fraction of their swing, measured at a
+20 ps step.
+
+## Other benches, before / after
+
+cp_tb (schematic, code 01 mismatch, compliance where both currents hold within 5%):
+
+| Corner | cp_power_uw | mismatch worst % | compliance V | preset out ns | enable ns | CPU s |
+|---|---|---|---|---|---|---|
+| typical | 513 / 596 | -0.67 / -0.40 | 0.19-1.48 / 0.17-1.39 | 491 / 491 | 1.32 / 1.28 | 568 / 1399 |
+| slow | 420 / 491 | -1.29 / -0.57 | 0.21-1.40 / 0.20-1.36 | 1489 / 1489 | 4.59 / 3.07 | 530 / 1458 |
+| fast | 630 / not run | +0.93 / - | 0.17-1.57 / - | 11 / - | 0.83 / - | 733 / - |
+
+The before figures for compliance, preset and enable at typical and slow are those of the first
+revision's runs, whose pump is the one at the start of this revision. The compliance top fell by
+90 mV at typical and 40 mV at slow (DC deck at slow: 0.20 to 1.36 V against 0.21 to 1.40 V): the
+trim pair's tail is now a pump unit at L = 2 and runs out of headroom sooner. It still covers 0.4
+to 1.3 V. cp_tb took 2.5 times its CPU at typical.
+
+pfdcp (schematic; its window deck is pfd_win's):
+
+| Corner | ref_spur_dbc | pfd_reset_ps | pfdcp_drift_uv | win_* (0p5, 2, 5, 3_cycles, aligned_high) | CPU s |
 |---|---|---|---|---|---|
-| typical | 479 / 513 | -0.67 / -0.67 | 0.19-1.48 both | 491 both | 1.47 / 1.32 |
-| slow | 388 / 420 | -1.29 / -1.29 | 0.21-1.40 both | 1489 both | 2.31 / 4.59 |
-| fast | 594 / 630 | +0.93 / +0.93 | 0.17-1.57 both | 11 both | 1.11 / 0.83 |
+| typical | -85.63 / -86.20 | 479 / 479 | -6.8 / -13.1 | 0, 1, 1, 4, 0 both | 608 / 700 |
+| slow | -85.62 / -85.87 | 649 / 649 | -36.1 / -39.7 | 0, 1, 1, 4, 0 both | 533 / 655 |
+| fast | -84.90 / -85.96 | 371 / 371 | +11.5 / +1.7 | 0, 1, 1, 4, 0 both | 531 / 594 |
 
-The NMOS pair adds its 20 uA tail. The enable time at slow doubled; we have not found why.
-
-The pfdcp bench's pfdcp_drift_uv is not this charge: it reads one cycle at 70 to 80 ns, while the
-filter is still settling from its start. A 400 ns run of its first chain at slow (scratch deck
-spo_spur) read -5.1 fC in the first cycle, -2.7 at the ninth and -0.34 over cycles 30 to 39
-before the fix, and -8.8, -3.3 and -0.45 fC after it, against -0.37 and -0.50 fC with the output
-held. A figure read after 30 cycles would follow the static offset.
+The win figures are the same for up and dn. pfd_window_ps and pfd_clear_ps did not move (1383,
+1741 and 1087 ps; 426, 558 and 331 ps). The pfd_win bench, the same window deck alone, read the same
+figures before and after at typical (200 / 288 CPU s) and slow (195 / 333 CPU s)
+and fast (270 / 284 CPU s).

@@ -29,3 +29,14 @@ not yet explained.
 Fix so far: a buf_1 on each PFD input, so both flip-flops see the same edge. The settle bench
 (commit c4c289c) then held -8, -12 and -4 ps at typical, slow and fast, against -14, -23 and
 -7.5 ps before, and settled at every corner (settle static offset note, attempt 4).
+
+## The rest at slow
+
+The rest is the pump's own aligned-edge charge. The cp_offset deck (schematic, edges aligned at
+the PFD's pins, output held) read +1.50 fC at 0.85 V at slow and +0.84 at fast with the pump as
+it was, and +1.45, +0.88 and +0.64 fC at slow, typical and fast with the pump's later revision.
+Over the slope at slow (0.107 fC/ps) that is about 14 ps, which the loop holds as fdiv early: the
+-12 ps of the settle bench and the -15 to -20 ps of the cut deck. Its cause, the up and dn out
+switches turning on and off at unequal times, is in the note "Aligned-edge charge of the PFD and
+pump". These figures are uncertain by 0.2 to 0.4 fC at the deck's 200 ps step (note "Offset deck
+reads the charge only to a few tenths of a fC").
