@@ -21,7 +21,7 @@ rc0 c0i code0 1k
 * PUMPS
 * One pump holds up on, one holds dn on, one idles for the supply figure.
 * vout sets out; eout2 copies it, so one sweep reads both currents.
-vout outu 0 0.85
+vout outu 0 dc 0.85 pwl(0 0.85 1 0.85)
 eout2 outd 0 outu 0 1
 xcpu vdd 0 hi lo lo hi hi lo vmid code1 code0 outu ibu cp
 xcpd vdd 0 lo hi hi lo hi lo vmid code1 code0 outd ibd cp
@@ -204,12 +204,19 @@ set worst = "$&wst"
 echo "cp_mismatch_pct_worst = $worst"
 
 * compliance at code 01: widest range around 0.85 V where both currents hold within 5%
+* A ramp of out at 0.1 V/us stands in for a DC sweep. With the HSPICE compatibility that
+* sign-off sets, every point of the sweep needed gmin stepping, 7 s a point; the ramp moves
+* well under 0.1 uA through out's capacitance. Samples every 0.1 us are 0.01 V apart.
 alter vc1 dc = 0
 alter vc0 dc = $vddv
-dc vout 0.1 1.7 0.01
-let vaxis = v(outu)
-let du = abs(i(vout) / i(vout)[75] - 1)
-let dd = abs(i(eout2) / i(eout2)[75] - 1)
+alter @vout[pwl] = [ 0 0.1 0.2u 0.1 16.2u 1.7 ]
+tran 0.1u 16.2u
+linearize v(outu) i(vout) i(eout2)
+let vaxis = v(outu)[2,162]
+let iu = i(vout)[2,162]
+let id = i(eout2)[2,162]
+let du = abs(iu / iu[75] - 1)
+let dd = abs(id / id[75] - 1)
 let dev = du
 let m = 0
 while m < length(du)
@@ -264,6 +271,7 @@ echo "cp_compliance_lo_v = $&clo"
 echo "cp_compliance_hi_v = $&chi"
 
 * preset from 0.4 V: out within 5 mV of vmid, then C1's node within 5 mV; enable
+alter @vout[pwl] = [ 0 0.85 1 0.85 ]
 tran 1n 12u
 let eo = abs(v(pout) - v(vmid))
 let e1 = abs(v(xlf.n1) - v(vmid))
@@ -280,5 +288,6 @@ let ee = abs(ie / ie[length(ie) - 1] - 1)
 meas tran ten when ee=0.01 fall=last
 let cp_enable_ns = (ten - 20e-9) * 1e9
 echo "cp_enable_ns = $&cp_enable_ns"
+rusage time
 .endc
 .end
