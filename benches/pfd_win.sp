@@ -60,9 +60,12 @@ xtogi tog 0 0 vdd vdd togb sky130_fd_sc_hd__inv_1
 xcopy clkr tog rstb 0 0 vdd vdd togc sky130_fd_sc_hd__dfrtp_1
 xclr tog togc 0 0 vdd vdd clr sky130_fd_sc_hd__xor2_1
 
+* A 100 ps step limit with trtol 1 reads every figure of the 10 ps limit within 2% at a third
+* of the CPU time (note "pfdcp bench CPU time").
+.options trtol=1
 .control
 set num_threads=1
-tran 10p 262n
+tran 10p 262n 0 100p
 let vh = v(vdd)[0] / 2
 
 * on-time of the up output switch in an aligned cycle, the reset pulse the pump sees

@@ -99,9 +99,11 @@ $chains
 * 1 mV at f_ref, 0.5 mV at 2 f_ref and a ramp of 0.3 mV a cycle: the reading must be 1 mV.
 bknown kv 0 v = 0.85 + 1m * sin(2 * pi * 100meg * time + 0.7) + 0.5m * sin(2 * pi * 200meg * time) + 0.3m * time / 10n
 
+* As the window deck: trtol 1 and a 100 ps step limit
+.options trtol=1
 .control
 set num_threads=1
-tran 10p 80n
+tran 10p 80n 0 100p
 linearize v(vctrla) v(vctrlb) v(vctrlc) v(kv)
 let t = time[7000,7999] - time[7000]
 let ph = 2 * pi * t / 10n

@@ -1,0 +1,25 @@
+# pfdcp bench CPU time
+
+The pfdcp bench ran 530 to 700 CPU s a corner, and the pfd_win deck bench, which runs the same
+window deck that pfdcp builds in, another 200 to 330 s. Both decks gave `tran` only a print step
+of 10 ps, and ngspice then limits the step to that print step, so the whole 80 ns and 262 ns ran
+at 10 ps or less. No XSPICE device is in either deck, so trtol stayed at 7.
+
+We ran the bench at typical on the schematic with the step control of both decks changed, two
+runs at a time, and compared every figure:
+
+| Step control | ref_spur_dbc | pfdcp_ripple_uv | pfd_reset_ps | pfd_clear_ps | win rows | cpu_s |
+|---|---|---|---|---|---|---|
+| 10 ps limit, trtol 7 (as it was) | -86.20 | 17.5 | 478.6 | 426.4 | all pass | 617.8 |
+| 100 ps limit, trtol 7 | -76.93 | 246.3 | 554.0 | 430.9 | all pass | 123.3 |
+| 30 ps limit, trtol 7 | -87.72 | 32.5 | 488.2 | 433.5 | all pass | 276.9 |
+| 100 ps limit, trtol 1 | -86.38 | 18.9 | 480.8 | 434.5 | all pass | 225.3 |
+
+With trtol 7 a longer limit lets the pump's pulses through with too few points, and the ripple
+and reset width move far. trtol 1 with a 100 ps limit holds every figure within 2% (ripple within
+8%, the spur within 0.2 dB) at a third of the time, so both decks now use it. The runs were
+`signoff sim` on scratch copies of the configuration; the pump of the first two and the last two
+rows may differ by one revision of circuits/cp.sp, which was changing in the tree at the time.
+
+The pfd_win deck left the sign-off configuration, since pfdcp runs it and its rows read pfdcp's
+figures. `make pfd-win` still runs it alone.
