@@ -3,28 +3,122 @@ set -euo pipefail
 
 bench=settle
 source benches/bench_common.sh
-fit=$root/tests/cases/settle/fit_${SIGNOFF_CORNER}.txt
+source "$root/benches/qvco_circuit.sh"
+source "$root/benches/qvco_fit.sh"
+target=2.5e9
 
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
-[ -f "$fit" ] || fail "$fit is missing"
+[ -f "$root/circuits/mmd.sp" ] || fail "circuits/mmd.sp is missing"
 enter_run
 
 # OSCILLATOR FIT
+qvco_fit "$target"
 number='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
 fit_value() {
     awk -v key="$1" -v number="$number" '
         $1 == key && NF == 2 && $2 ~ number { value = $2; found++ }
-        END { if (found != 1) exit 1; print value }' "$fit" ||
-        fail "$fit: no single numeric $1"
+        END { if (found != 1) exit 1; print value }' qvco_fit.txt ||
+        fail "qvco_fit.txt: no single numeric $1"
 }
 cvar=$(fit_value cvar_f)
-mmd_delay=$(fit_value mmd_delay_s)
+vlock=$(fit_value vctrl_v)
 
-# The divided clock runs at f/25. vctrl starts voff above the point where f
-# crosses 2.5 GHz, read off the table as d_osc reads it.
+# MMD FIT
+# The MMD at ratio 25, clocked through a tap by core I's swing at the target as the mmd_ratio
+# bench drives it, and loaded as fdiv is. Its delay runs from the tank crossing that ends a
+# count to out at vdd/2, traced back a stage at a time: each hop takes the last crossing of the
+# stage's clock before the stage's output edge, which holds while every stage is faster than
+# half its clock period. The second edge is read: the clock's swing still grows at the first,
+# which read 27 ps short at typical. A copy of the bench's dac_bridge chain gives that
+# chain's own delay, and the d_buffer takes the rest.
+half=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
+vbg=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", 0.82 * vdd }')
+vck=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", vdd * 2 / 3 }')
+cat > mmd_fit.sp <<EOF
+MMD delay at ratio 25
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/circuits/mmd.sp
+
+* SUPPLIES
+* Ramped from zero as in the mmd_ratio bench, for the fast corner's operating point. The tap's
+* and the first stage's clock couplings start at their bias (0.82 and 2/3 of vdd), or they
+* take over 40 ns to settle.
+Vdd vdd 0 pwl(0 0 0.2n {vdd})
+Iib vdd ib pwl(0 0 0.2n 20u)
+Iibt vdd ibt pwl(0 0 0.2n 20u)
+Xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
+.ic v(xtap.vbg)=$vbg v(xtap.gp)=$vbg v(xtap.gn)=$vbg
+.ic v(xmmd.xd1.vck)=$vck v(xmmd.xd1.gp)=$vck v(xmmd.xd1.gn)=$vck
+
+* CLOCK
+* Core I's swing through the tank's impedance, into the tap that feeds the MMD in the PLL
+Vinp sp cm sin(0 0.4 $target)
+Vinn sn cm sin(0 -0.4 $target)
+Vcm cm 0 0.9
+Rsp sp vip 100
+Rsn sn vin 100
+Xtap vdd 0 vip vin ckp ckn ibt cml_tap
+
+* MMD
+* ratio 16 + 9
+Xmmd vdd 0 ckp ckn hi lo lo hi out ib mmd
+Xload out 0 0 vdd vdd outk sky130_fd_sc_hd__buf_1
+Cwire_out out 0 15f
+
+* STAND-IN CHAIN
+* As the settle deck from the d_buffer on, with the PFD's input buffer as its load
+Vedge edge_src 0 pulse(0 {vdd} 5n 10p 10p 10n 20n)
+Aedge [edge_src] [edge_d] edge_adc
+.model edge_adc adc_bridge(in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12)
+Adac [edge_d] [dac_out] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)
+Rchain dac_out chain_in 200
+Xc1 chain_in 0 0 vdd vdd chain_b sky130_fd_sc_hd__inv_1
+Xc2 chain_b 0 0 vdd vdd chain_out sky130_fd_sc_hd__inv_2
+Xc3 chain_out 0 0 vdd vdd chain_k sky130_fd_sc_hd__buf_1
+Cwire_chain chain_out 0 15f
+
+.control
+set noaskquit
+option method=trap
+tran 8p 26.5n 0 8p
+let vtank = v(vip) - v(vin)
+let vck = v(ckp) - v(ckn)
+let vo1 = v(xmmd.o1p) - v(xmmd.o1n)
+meas tran t_out when v(out)=$half rise=2
+meas tran t_mod4 when v(xmmd.mod4)=$half cross=last to=\$&t_out
+meas tran t_c4 when v(xmmd.c4)=$half cross=last to=\$&t_mod4
+meas tran t_c3 when v(xmmd.c3)=$half cross=last to=\$&t_c4
+meas tran t_c2 when v(xmmd.c2)=$half cross=last to=\$&t_c3
+meas tran t_o1 when vo1=0 cross=last to=\$&t_c2
+meas tran t_ck when vck=0 cross=last to=\$&t_o1
+meas tran t_tank when vtank=0 cross=last to=\$&t_ck
+meas tran t_dac when v(dac_out)=$half rise=1
+meas tran t_chain when v(chain_out)=$half rise=1
+let mmd_s = t_out - t_tank
+let chain_s = t_chain - t_dac + 50p
+echo "mmd_fit_s \$&mmd_s"
+echo "chain_s \$&chain_s"
+.endc
+.end
+EOF
+run_deck mmd_fit.sp
+read -r mmd_total mmd_delay < <(awk -v number="$number" '
+    $1 == "mmd_fit_s" && $2 ~ number { total = $2; n++ }
+    $1 == "chain_s" && $2 ~ number { chain = $2; m++ }
+    END {
+        if (n != 1 || m != 1 || chain <= 0 || total - chain <= 0) exit 1
+        printf "%.6e %.6e\n", total, total - chain
+    }' mmd_fit.log) || fail "mmd_fit.log: no MMD delay above the chain's"
+echo "fit decks: qvco_fit.sp band $(fit_value band), vctrl_v $vlock V, cvar_f $cvar F; mmd_fit.sp delay $mmd_total s"
+
+# OSCILLATOR TABLE
+# The divided clock runs at f/25. vctrl starts voff above the fit's lock point, where the
+# table is read as d_osc reads it.
 lag=1e-9
 voff=0.05
-read -r cntl freq vstart fstart < <(awk -v number="$number" -v voff="$voff" '
+read -r cntl freq vstart fstart < <(awk -v number="$number" -v voff="$voff" -v lock="$vlock" '
     $1 == "tune" {
         if (NF != 3 || $2 !~ number || $3 !~ number) { bad = 1; exit }
         n++; v[n] = $2 + 0; f[n] = $3 + 0
@@ -36,30 +130,30 @@ read -r cntl freq vstart fstart < <(awk -v number="$number" -v voff="$voff" '
     }
     END {
         if (bad || n < 2) exit 1
-        for (i = 1; i < n; i++)
-            if ((f[i] - 2.5e9) * (f[i + 1] - 2.5e9) <= 0 && f[i] != f[i + 1]) {
-                lock = v[i] + (2.5e9 - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
-                found = 1
-                break
-            }
-        if (!found) exit 1
         for (i = 1; i <= n; i++) {
             cntl = cntl (i > 1 ? " " : "") v[i]
             freq = freq (i > 1 ? " " : "") sprintf("%.9e", f[i] / 25)
         }
         printf "%s|%s|%.6f|%.9e\n", cntl, freq, lock + voff, at(lock + voff) / 25
-    }' "$fit" | tr ' |' '_ ') || fail "$fit: need two or more rising tune rows that span 2.5 GHz"
+    }' qvco_fit.txt | tr ' |' '_ ') || fail "qvco_fit.txt: need two or more rising tune rows"
 cntl=${cntl//_/ }
 freq=${freq//_/ }
 
-# d_osc rises when its phase reaches half a cycle: this start puts the divided
-# edge lag late on the reference edge at 2.5 ns.
-init_phase=$(awk -v f="$fstart" -v lag="$lag" -v delay="$mmd_delay" 'BEGIN {
+# d_osc rises when its phase reaches half a cycle: this start puts fdiv lag late on the
+# reference's crossing at 2.5 ns, through the MMD's whole delay.
+init_phase=$(awk -v f="$fstart" -v lag="$lag" -v delay="$mmd_total" 'BEGIN {
     phase = 0.5 - f * (2.5e-9 + lag - delay)
     phase -= int(phase)
     if (phase < 0) phase += 1
     printf "%.6f", 360 * phase
 }')
+
+# RUN LENGTH
+# 12 us cost 2200 to 2400 CPU s a corner. 8 us leaves the drift's two windows of 100 cycles
+# (the last 2 us) after any figure up to the row's 6 us. A later figure is only a lower bound,
+# since the error may leave the window after the run, and it misses the row anyway.
+run_us=8
+after_us=2
 
 # BIAS PORTS
 # Every ib output but the pump's feeds a diode like its receiver's, so the
@@ -146,7 +240,7 @@ ${bias_wires}
 .control
 set noaskquit
 save ref fdiv vctrl vmid up dn
-tran 10p 12u 0 200p
+tran 10p ${run_us}u 0 200p
 meas tran up_start find v(up) at=1n
 meas tran dn_start find v(dn) at=1n
 meas tran vmid_start find v(vmid) at=1n
@@ -182,5 +276,13 @@ level=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
 "$meas" crossings ref.txt --level "$level" > ref_edges.txt
 "$meas" crossings fdiv.txt --level "$level" > fdiv_edges.txt
 awk -f "$root/benches/phase_error.awk" ref_edges.txt fdiv_edges.txt > phase_error.txt
-"$meas" settle phase_error.txt --window 100 --tol 20
-
+"$meas" settle phase_error.txt --window 100 --tol 20 > settle.txt || fail "no settle figure"
+cat settle.txt
+# A figure without after_us of run behind it is a lower bound.
+awk -v run="$run_us" -v after="$after_us" '
+    $1 == "settle_time_us" { t = $3; n++ }
+    END {
+        if (n != 1) exit 1
+        if (t + after > run)
+            printf "settle: %s us leaves less than %s us of the %s us run, so it is a lower bound\n", t, after, run > "/dev/stderr"
+    }' settle.txt || fail "no single settle_time_us"

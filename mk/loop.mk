@@ -1,8 +1,8 @@
 SETTLE_CONFIG ?= signoff/rushquadspread.toml
 SETTLE_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.settle/spec/settle/typical
 
-.PHONY: loop-behav settle-typical plot-settle plot-tuning test-settle-pairing
-TESTS += test-settle-pairing
+.PHONY: loop-behav settle-typical plot-settle plot-tuning test-settle-pairing test-settle-fit
+TESTS += test-settle-pairing test-settle-fit
 
 # DESIGN AID
 loop-behav:
@@ -20,6 +20,9 @@ plot-settle:
 
 test-settle-pairing: $(BUILD)/bin/rqs_meas
 	bash tests/settle/test_phase_error.sh $(BUILD)/bin/rqs_meas $(BUILD)/tests/settle
+
+test-settle-fit:
+	bash tests/settle/test_qvco_fit.sh $(BUILD)/tests/settle
 
 QVCO_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.qvco/spec/qvco/typical
 

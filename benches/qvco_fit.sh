@@ -1,0 +1,341 @@
+# INTERFACE
+# Source benches/qvco_circuit.sh and this file; after enter_run, `qvco_fit TARGET_HZ [settled]`
+# writes qvco_fit.txt in the run folder, one line each but tune:
+#   band N                 f(vmid) nearest the target, a tie to the lower frequency
+#   tune V F               frequency at that band, rising in V (0.4, 0.85, 1.3 V and the bracket)
+#   vctrl_v V              where f crosses the target, linear between tune rows, 0.4 to 1.3 V;
+#                          with settled, then moved by (target - f_settled_hz) / kvco_hz_per_v
+#   kvco_hz_per_v K        slope of the two tune rows around vctrl_v
+#   cvar_f C               capacitance on vctrl at vctrl_v (op, then ac at 1 MHz)
+#   varactor_charge_c Q    charge from the vctrl source into the QVCO, operating point to running
+# With settled, every run has the PLL's bias block in place of the 20 uA sources, and two lines
+# come from one 39 ns run at the crossing of the tune rows (SETTLED below):
+#   f_settled_hz F               frequency read over 25 to 35 ns
+#   varactor_charge_settled_c Q  charge as varactor_charge_c, mean over 37 to 39 ns
+# Any failed run or reading voids the bench through fail.
+
+# POINT
+# One 6 ns run from the operating point at band $fit_b and vctrl $fit_v, read from 3 ns as the
+# qvco bench does, with 50 points a cycle at the band's fast-corner frequency. Leaves
+# f - target in $fit_df. The level is 0 on the differential tank voltage.
+qvco_fit_run() {
+    cat <<'EOF'
+    let b = $fit_b
+EOF
+    band_lines '$&b'
+    cat <<'EOF'
+    alter Vctrl dc = $fit_v
+    let step = 1 / (50 * (3.0e9 - 35e6 * b))
+    tran $&step 6n 0 $&step
+    let vdi = v(ip) - v(in)
+    meas tran fit_t1 when vdi=0 rise=1 td=3n
+    meas tran fit_t2 when vdi=0 rise=2 td=3n
+    meas tran fit_tn when vdi=0 rise=last
+    let fit_n = floor((fit_tn - fit_t1) / (fit_t2 - fit_t1) + 0.5)
+    if fit_n lt 4
+      echo "fit error: $&fit_n cycles from 3 ns at band $fit_b, vctrl $fit_v"
+      quit
+    end
+    let df = fit_n / (fit_tn - fit_t1) - $fit_target
+    set fit_df = "$&df"
+    echo "fit_point $fit_b $fit_v $fit_df"
+    destroy all
+EOF
+}
+
+# Points already run at 0.4, 0.85 or 1.3 V in the chosen band are reused.
+qvco_fit_row() {
+    cat <<'EOF'
+    let known = 0
+    if abs($fit_v - 0.4) lt 1e-6
+      set fit_df = "$fit_df_lo"
+      let known = 1
+    end
+    if abs($fit_v - 0.85) lt 1e-6
+      set fit_df = "$fit_df_mid"
+      let known = 1
+    end
+    if abs($fit_v - 1.3) lt 1e-6
+      set fit_df = "$fit_df_hi"
+      let known = 1
+    end
+    if known eq 0
+EOF
+    qvco_fit_run
+    cat <<'EOF'
+      echo "fit_row $fit_v $fit_df"
+    end
+EOF
+}
+
+qvco_fit() {
+    # circuit() starts Vctrl at vmid; every run here sets its own vctrl.
+    local target=${1:-} mode=${2:-} vmid=0.85
+    awk -v t="$target" 'BEGIN { exit !(t ~ /^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ && t > 1e9 && t < 5e9) }' ||
+        fail "qvco_fit: target '$target' is not a frequency in Hz"
+    [ -z "$mode" ] || [ "$mode" = settled ] || fail "qvco_fit: second argument '$mode' is not settled"
+    {
+        echo "QVCO fit at $target Hz"
+        if [ "$mode" = settled ]; then
+            # The PLL's bias block feeds the receivers, as in the loop bench; its cp and c2c
+            # outputs see about a receiver diode's 0.8 V.
+            circuit 0
+            cat <<'EOF'
+* BIAS BLOCK
+Ven en 0 {vdd}
+Xbias vdd 0 en bias_vmid ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias
+Rbias_cp bias_cp 0 40k
+Rbias_c2c bias_c2c 0 40k
+
+EOF
+        else
+            circuit
+        fi
+        kick
+        echo ".control"
+        echo "set noaskquit"
+        echo "option method=trap"
+        echo "set fit_target = $target"
+
+        # BAND
+        # f falls as the band rises: the search ends on the lowest band at or below the target,
+        # then compares it with the band above in frequency.
+        cat <<'EOF'
+set fit_v = 0.85
+set fit_lo = 0
+set fit_hi = 15
+set fit_above = -1
+set fit_below = -1
+while $fit_lo < $fit_hi
+  let m = floor(($fit_lo + $fit_hi) / 2)
+  set fit_b = "$&m"
+EOF
+        qvco_fit_run
+        cat <<'EOF'
+  let df = $fit_df
+  if df gt 0
+    let m = $fit_b + 1
+    set fit_lo = "$&m"
+    set fit_above = "$fit_b"
+    set fit_df_above = "$fit_df"
+  else
+    set fit_hi = "$fit_b"
+    set fit_below = "$fit_b"
+    set fit_df_below = "$fit_df"
+  end
+end
+if $fit_lo eq 15
+  set fit_below = -1
+end
+EOF
+        # The search never ran band lo itself when it ended on 15, which is then the nearest
+        # even above the target; band lo - 1 is run unless the search already did.
+        cat <<'EOF'
+if $fit_below lt 0
+  set fit_b = "$fit_lo"
+EOF
+        qvco_fit_run
+        cat <<'EOF'
+  set fit_below = "$fit_b"
+  set fit_df_below = "$fit_df"
+end
+set fit_band = "$fit_below"
+set fit_df_mid = "$fit_df_below"
+if $fit_lo > 0
+  let m = $fit_lo - 1
+  if $fit_above lt 0
+    set fit_b = "$&m"
+EOF
+        qvco_fit_run
+        cat <<'EOF'
+    set fit_above = "$fit_b"
+    set fit_df_above = "$fit_df"
+  end
+  let m = $fit_above - ($fit_lo - 1)
+  if m ne 0
+    echo "fit error: band search reached band $fit_above next to $fit_lo"
+    quit
+  end
+  let da = $fit_df_above
+  let db = $fit_df_below
+  if da le 0
+    echo "fit error: band $fit_above is not above the target"
+    quit
+  end
+  if da lt -db
+    set fit_band = "$fit_above"
+    set fit_df_mid = "$fit_df_above"
+  end
+end
+echo "fit_band $fit_band"
+echo "fit_row 0.85 $fit_df_mid"
+EOF
+
+        # TUNE
+        # 0.4 and 1.3 V place the crossing roughly; the rows around it come from a 50 mV grid,
+        # and the bracket walks along the grid until it holds the target.
+        cat <<'EOF'
+set fit_b = "$fit_band"
+set fit_v = 0.4
+EOF
+        qvco_fit_run
+        cat <<'EOF'
+set fit_df_lo = "$fit_df"
+echo "fit_row 0.4 $fit_df_lo"
+set fit_v = 1.3
+EOF
+        qvco_fit_run
+        cat <<'EOF'
+set fit_df_hi = "$fit_df"
+echo "fit_row 1.3 $fit_df_hi"
+let dl = $fit_df_lo
+let dm = $fit_df_mid
+let dh = $fit_df_hi
+if dl gt 0 or dh lt 0
+  echo "fit error: the target is outside band $fit_band from 0.4 to 1.3 V"
+  quit
+end
+if dm ge 0
+  if dm eq dl
+    let v0 = 0.4
+  else
+    let v0 = 0.4 - 0.45 * dl / (dm - dl)
+  end
+else
+  let v0 = 0.85 - 0.45 * dm / (dh - dm)
+end
+let k = floor((v0 - 0.4) / 0.05)
+if k lt 0
+  let k = 0
+end
+if k gt 17
+  let k = 17
+end
+let vk = 0.4 + 0.05 * k
+set fit_v = "$&vk"
+EOF
+        qvco_fit_row
+        cat <<'EOF'
+set fit_vl = "$fit_v"
+set fit_dfl = "$fit_df"
+let vk = 0.4 + 0.05 * (k + 1)
+set fit_v = "$&vk"
+EOF
+        qvco_fit_row
+        cat <<'EOF'
+set fit_vu = "$fit_v"
+set fit_dfu = "$fit_df"
+let walk = 0
+let dfl = $fit_dfl
+let dfu = $fit_dfu
+while dfl gt 0 or dfu lt 0
+  let walk = walk + 1
+  if walk gt 6
+    echo "fit error: no bracket around the target in band $fit_band"
+    quit
+  end
+  if dfl gt 0
+    let k = k - 1
+    set fit_vu = "$fit_vl"
+    set fit_dfu = "$fit_dfl"
+    let vk = 0.4 + 0.05 * k
+    set fit_v = "$&vk"
+EOF
+        qvco_fit_row
+        cat <<'EOF'
+    set fit_vl = "$fit_v"
+    set fit_dfl = "$fit_df"
+  else
+    let k = k + 1
+    set fit_vl = "$fit_vu"
+    set fit_dfl = "$fit_dfu"
+    let vk = 0.4 + 0.05 * (k + 1)
+    set fit_v = "$&vk"
+EOF
+        qvco_fit_row
+        cat <<'EOF'
+    set fit_vu = "$fit_v"
+    set fit_dfu = "$fit_df"
+  end
+  let dfl = $fit_dfl
+  let dfu = $fit_dfu
+end
+if dfu eq dfl
+  let vc = $fit_vl
+else
+  let vc = $fit_vl - ($fit_vu - $fit_vl) * dfl / (dfu - dfl)
+end
+set fit_vc = "$&vc"
+echo "fit_vctrl $fit_vc"
+EOF
+
+        # LOAD ON VCTRL
+        # As the qvco bench reads cvar_pf. The charge is the mean over 3 to 6 ns of what the
+        # source has moved since the operating point, the window the frequencies are read in.
+        cat <<'EOF'
+alter Vctrl dc = $fit_vc
+op
+ac lin 1 1e6 1e6
+let cvar = -imag(i(Vctrl)) / (2 * pi * 1e6)
+echo "fit_cvar $&cvar"
+destroy all
+set fit_v = "$fit_vc"
+let b = $fit_band
+EOF
+        band_lines '$&b'
+        cat <<'EOF'
+alter Vctrl dc = $fit_v
+let step = 1 / (50 * (3.0e9 - 35e6 * b))
+tran $&step 6n 0 $&step
+let q = integ(-i(Vctrl))
+meas tran fit_q avg q from=3n to=6n
+echo "fit_charge $&fit_q"
+let vdi = v(ip) - v(in)
+meas tran fit_t1 when vdi=0 rise=1 td=3n
+meas tran fit_t2 when vdi=0 rise=2 td=3n
+meas tran fit_tn when vdi=0 rise=last
+let fit_n = floor((fit_tn - fit_t1) / (fit_t2 - fit_t1) + 0.5)
+let df = fit_n / (fit_tn - fit_t1) - $fit_target
+echo "fit_check $fit_vc $&df"
+EOF
+        # SETTLED
+        # The loop bench reads f from its divider edges near 25 and 35 ns, 25 cycles apart, and
+        # vctrl against C1 over the 2 ns before its stop near 38 ns; this run reads both there.
+        # The oscillator is still climbing over the fit's 3 to 6 ns.
+        if [ "$mode" = settled ]; then
+            cat <<'EOF'
+destroy all
+let b = $fit_band
+let step = 1 / (50 * (3.0e9 - 35e6 * b))
+tran $&step 39n 0 $&step
+let vdi = v(ip) - v(in)
+meas tran fit_s1 when vdi=0 rise=1 td=25n
+meas tran fit_s2 when vdi=0 rise=2 td=25n
+let fit_sk = floor((35e-9 - fit_s1) / (fit_s2 - fit_s1)) + 1
+meas tran fit_sn when vdi=0 rise=$&fit_sk td=25n
+let fit_n = fit_sk - 1
+if fit_n lt 20
+  echo "fit error: $&fit_n cycles from 25 ns in the settled run"
+  quit
+end
+let df = fit_n / (fit_sn - fit_s1) - $fit_target
+echo "fit_settled $fit_vc $&df"
+let q = integ(-i(Vctrl))
+meas tran fit_qs avg q from=37n to=39n
+echo "fit_charge_settled $&fit_qs"
+EOF
+        fi
+        cat <<'EOF'
+echo "fit_done"
+.endc
+.end
+EOF
+    } > qvco_fit.sp
+    run_deck qvco_fit.sp
+    grep -q "^fit_done" qvco_fit.log || fail "qvco_fit.log: the fit did not finish"
+
+    # FIT FILE
+    awk -v target="$target" -v settled="$([ "$mode" = settled ] && echo 1 || echo 0)" \
+        -f "$root/benches/qvco_fit.awk" qvco_fit.log > qvco_fit.txt ||
+        fail "qvco_fit.log: no fit"
+}

@@ -34,3 +34,16 @@ All are `signoff sim` runs of the settle bench on the schematic, static offset r
 Attempt 1 at slow and fast is CI's run of commit 0991c17; attempts 2, 3 and 4 ran on the trees of commits 288db91, 9a01fb4 and c4c289c. The drift was within 0.6 ps wherever the run settled.
 
 With attempt 4 every corner settles, but the error does not close on its offset smoothly: it holds near one value for about 0.5 us, then moves several ps, in steps about 1 us apart (at typical -23.4, -22.8, -22.6, -20.8, -20.4, -20.4 ps at 4.74 to 5.99 us, then -18.7 and -11.4 ps by 6.74 us). The steps sit where the window's edge is, so they decide the figure: attempt 3 crossed -20 ps 0.37 us sooner at typical with a larger offset. Their spacing matches a ring at the loop's bandwidth (about 1 MHz) laid over the slow tail of R1 and C1; we have not checked that against the model, which is not built yet, nor ruled out the bench's 200 ps step limit; a held-output deck at slow read a charge slope within 7% of Icp between -6 and +34 ps (two points). The row stays open at 6.15 and 6.22 us.
+
+## Fits from the bench's own decks
+
+The bench now fits the oscillator and MMD at its own corner (design review DR17) and runs 9.5 us in place of 12 (the settle bench CPU note). Both runs below are `signoff sim` runs of the settle bench on the schematic, on the tree of d1c7ea6 with the working tree's uncommitted changes of that hour (bias, CML cells and, in the second, the pump's replica amplifier), from a scratch configuration that adds the oscillator's and MMD's cells to the bench. Static offset is the mean over the last 100 cycles.
+
+| Run | Pump | Band, vctrl_v | settle_time_us | phase_drift_ps | Static offset |
+|---|---|---|---|---|---|
+| 12 us, typical | before the replica change | 8, 0.807 V | 6.06 | 0.013 | -7.9 ps |
+| 9.5 us, typical | with the replica change | 8, 0.812 V | 5.71 | 0.99 | -6.3 ps |
+| 9.5 us, slow | with the replica change | 6, 0.906 V | 6.14 | 1.14 | -12.6 ps |
+| 9.5 us, fast | with the replica change | 11, 0.888 V | 3.88 | 0.024 | -3.8 ps |
+
+The first run's error lay between -22 and -20 ps from 4.75 to 6 us, on the window's edge, and the second's between -21.2 and -19.5 ps from 5 to 5.75 us, so the figure still turns on fractions of a ps. The committed step control reads the transient about 5 ps away from a run at five times tighter reltol (settle bench CPU note), which is of the same order. With the replica change typical and fast pass and slow misses by 0.14 us with -12.6 ps of offset, so the row stays open at slow until the static offset is near zero (DR15).
