@@ -4,14 +4,15 @@ set -euo pipefail
 bench=loop
 source benches/bench_common.sh
 mash=$root/build/cosim/pll_mash_cosim.vvp
-band_file=$root/tests/cases/loop/band_${SIGNOFF_CORNER:-none}.txt
 
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
 [ -f "$mash" ] || fail "$mash is missing (make cosim)"
-[ -f "$band_file" ] || fail "$band_file is missing"
-for file in circuits/pll.sp circuits/mmd.sp benches/serializer_load.sp benches/loop_ratios.awk; do
+for file in circuits/pll.sp circuits/mmd.sp benches/serializer_load.sp benches/loop_ratios.awk \
+        benches/qvco_circuit.sh benches/qvco_fit.sh; do
     [ -f "$root/$file" ] || fail "$file is missing"
 done
+source "$root/benches/qvco_circuit.sh"
+source "$root/benches/qvco_fit.sh"
 enter_run
 
 calc() {
@@ -49,22 +50,69 @@ retune_hz=1e6
 retune_v=2e-3
 attempts=4
 
-# BAND
-# Lines "band N", "vctrl_v V", "kvco_hz_per_v K" and "varactor_shift_v S" for the corner; the
-# file says how they were found. vctrl_v is the filter's start, kvco_hz_per_v retunes it, and
-# S is how far the varactors' rectified charge lifts vctrl once the oscillator runs.
-file_value() {
-    awk -v key="$1" '$1 == key && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { value = $2; found++ }
-        END { if (found != 1) exit 1; print value }' "$band_file" ||
-        fail "$band_file: no single numeric $1"
+# BAND AND START
+# The QVCO's own decks at this corner give the band, the vctrl where f crosses fvco (C1's
+# start), Kvco, the varactors' load on vctrl and the charge that they take from vctrl as the
+# oscillator starts. That charge comes from the filter's vctrl side (C2, C3, wires and the
+# varactors) before R1 can move it, so vctrl and the pump node start shift_v below C1. The
+# start and the charge are read settled, with the bias block, where this bench reads f and
+# the imbalance.
+qvco_fit "$fvco" settled
+number='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
+fit_value() {
+    awk -v key="$1" -v number="$number" '$1 == key && NF == 2 && $2 ~ number { value = $2; found++ }
+        END { if (found != 1) exit 1; print value }' qvco_fit.txt ||
+        fail "qvco_fit.txt: no single numeric $1"
 }
-band=$(file_value band)
-vstart=$(file_value vctrl_v)
-kvco=$(file_value kvco_hz_per_v)
-shift_v=$(file_value varactor_shift_v)
+band=$(fit_value band)
+vstart=$(fit_value vctrl_v)
+kvco=$(fit_value kvco_hz_per_v)
+cvar=$(fit_value cvar_f)
+charge=$(fit_value varactor_charge_settled_c)
+f_settled=$(fit_value f_settled_hz)
 awk -v b="$band" 'BEGIN { exit !(b == int(b) && b >= 0 && b < 16) }' || fail "band $band"
+awk -v v="$vstart" -v k="$kvco" -v c="$cvar" 'BEGIN { exit !(v >= 0.4 && v <= 1.3 && k > 1e6 && c > 0) }' ||
+    fail "fit: vctrl $vstart V, Kvco $kvco Hz/V, cvar $cvar F"
 band_pins=$(awk -v b="$band" 'BEGIN {
     for (i = 3; i >= 0; i--) printf "%s ", int(b / 2^i) % 2 ? "hi" : "lo" }')
+echo "loop: fit deck qvco_fit.sp at ${SIGNOFF_CORNER:-no corner}: band $band, vctrl $vstart V," \
+    "Kvco $kvco Hz/V, cvar $cvar F, charge $charge C, f settled $f_settled Hz" >&2
+
+# FILTER
+# Capacitance at the start voltage on each side of R1: C2 on the pump node and C3 on vctrl at
+# 1 GHz, where C1 behind R1 adds under 2 fF, and C1 from the whole at 1 kHz.
+cat > filter.sp <<EOF
+Loop filter capacitance at the start voltage
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+Xlf in vc 0 loop_filter
+Vin in 0 $vstart ac 1
+Vvc vc 0 $vstart ac 1
+.control
+set noaskquit
+op
+ac lin 1 1e9 1e9
+let c_in = -imag(i(Vin)) / (2 * pi * 1e9)
+let c_vc = -imag(i(Vvc)) / (2 * pi * 1e9)
+echo "c_in = \$&c_in"
+echo "c_vc = \$&c_vc"
+ac lin 1 1e3 1e3
+let c_all = -imag(i(Vin) + i(Vvc)) / (2 * pi * 1e3)
+echo "c_all = \$&c_all"
+.endc
+.end
+EOF
+run_deck filter.sp
+filter_value() {
+    awk -v key="$1" -v number="$number" '$1 == key && $2 == "=" && $3 ~ number && $3 > 0 { value = $3; found++ }
+        END { if (found != 1) exit 1; print value }' filter.log || fail "filter.log: no $1"
+}
+c_in=$(filter_value c_in)
+c_vc=$(filter_value c_vc)
+c_one=$(calc "$(filter_value c_all) - $c_in - $c_vc")
+awk -v a="$c_in" -v b="$c_vc" -v c="$c_one" 'BEGIN { exit !(c > 10 * (a + b)) }' ||
+    fail "filter: C1 $c_one F against $c_in F and $c_vc F"
+shift_v=$(calc "-($charge) / ($c_in + $c_vc + $cvar)")
 
 # DECK
 write_deck() {
@@ -139,7 +187,8 @@ Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
 * edge then paired with the reference edge after it.
 .ic v(xpll.xpfd.rstb)=0
 
-* KLU failed this operating point at fast (doc/notes/loop_op_klu.md); the default solver is used.
+* KLU loses this operating point (note "Loop bench operating point failed at fast with KLU");
+* the default solver is used.
 .options method=trap
 .control
 set noaskquit
@@ -308,10 +357,10 @@ awk -v s="$step_meas_ps" -v p="$step_ps" 'BEGIN { exit !(s - p < 20 && p - s < 2
 
 # FIRST CHARGE
 # Charge on the filter from just before the pump comes on to the end of cycle 0: C2 on the
-# pump node, C1 behind R1, and C3 with 2.35 pF of varactors (qvco at 0.9 V) on vctrl.
-first_charge=$(calc "2e-12 * ($(log_value icp_after) - $(log_value icp_before)) \
-    + 120e-12 * ($(log_value n1_after) - $(log_value n1_before)) \
-    + 2.85e-12 * ($(log_value vctrl_after) - $(log_value vctrl_before))")
+# pump node, C1 behind R1, and C3 with the varactors on vctrl, as measured at the start.
+first_charge=$(calc "$c_in * ($(log_value icp_after) - $(log_value icp_before)) \
+    + $c_one * ($(log_value n1_after) - $(log_value n1_before)) \
+    + ($c_vc + $cvar) * ($(log_value vctrl_after) - $(log_value vctrl_before))")
 
 # CORRECTION
 "$meas" correction --ref ref_judged.txt --div div.txt --mash ratios.txt --step "$step_meas_ps" \
