@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who got only the specification and the
 plan. They worked concrete cases by hand (loop equations, a MASH model and phase-domain loop
-models); nothing was simulated at that stage. A second reading of the plan added DR10 to DR13.
+models); nothing was simulated at that stage. A second reading of the plan added DR10 to DR13. The
+review of the first loop added DR14 to DR23; DR15 and DR17 are in the table, and the others wait
+for the parts that they concern.
 Each fault below is kept with the test or run that covers it, and the column "state" says
 plainly whether that test exists yet.
 
@@ -59,8 +61,8 @@ plainly whether that test exists yet.
      - false lock
      - win is a sticky flag set when up or dn outlives the other by 1.5 ns, held until the
        logic samples and clears it.
-     - ``pfd_win`` reads win through a clk_ref flip-flop for 0.5, 2 and 5 ns of each sign. The
-       model run at slow with spread on waits for the model.
+     - ``pfdcp`` runs the pfd_win deck, which reads win through a clk_ref flip-flop for 0.5, 2
+       and 5 ns of each sign. The model run at slow with spread on waits for the model.
      - PFD built; model run pending
    * - DR6
      - Spread off mid-triangle is a 12.5 MHz step, and the MASH kept dithering after it.
@@ -93,9 +95,11 @@ plainly whether that test exists yet.
        33 for the loop bench.
      - blocks landing
      - One process for a corner's block decks, a loop bench that measures only what it needs,
-       a CPU budget of 150 minutes a landing.
-     - CI prints the CPU time of every bench and corner.
-     - built
+       a CPU budget of 180 minutes a landing and 15 a bench run.
+     - CI prints the CPU time of every bench and corner, decks included. The settle bench (about
+       2000 s a corner) and the loop bench (about 1000 s) are over their 15 minutes, and the
+       landing is over 180 minutes.
+     - printed; budget open, listed
    * - DR10
      - The chosen band needs 40 MHz on each side of f(vmid); a 90 MHz band leaves 5 MHz a side
        for drift from -40 to 125 C and 10% of supply after lock, and no row searches at one
@@ -134,3 +138,23 @@ plainly whether that test exists yet.
      - ``bias_dc`` prints bias_start_ns and ``qvco_start`` the oscillator's start. The sequencer
        and model are not built.
      - measured; logic pending
+   * - DR15
+     - The PFD and pump held -8 to -12 ps of static offset inside the +-20 ps settle window, so
+       the settle row missed at typical and slow.
+     - misses a row at two corners
+     - Static offset within +-3 ps (aligned-edge charge within +-0.3 fC) at every corner and
+       vctrl 0.4 to 1.3 V.
+     - The ``cp_offset`` deck (``make cp-offset``) prints the charge at 0.4, 0.85 and 1.3 V.
+       The cascoded dump buffer brought its spread over vctrl to 0.4 fC or less, but the charge
+       is still +0.6 to +1.7 fC, from the out switches' unequal timing at slow. The settle bench
+       runs at every corner.
+     - in part; open, listed
+   * - DR17
+     - The settle and loop benches read their oscillator fit, band and start from files that an
+       older run left in the tree.
+     - stale figures
+     - Each bench fits from its own short decks at the corner it runs.
+     - ``settle`` and ``loop`` run the QVCO fit (band search, tuning points, varactor load and
+       charge) and ``settle`` an MMD delay deck at their own corner; the committed fit and band
+       files are gone.
+     - built

@@ -22,27 +22,27 @@ third-order passive filter. Everything runs from 1.8 V ± 5% over -40 to 125 °C
 ## Results
 
 The table holds the figures of the runs named beside them (`signoff sim` of the bench at that
-corner, on the schematic, with the tree of the commit named). CI's own run of every bench at
-every corner is the one that judges; its values are in build/signoff/rushquadspread/.
+corner, on the schematic). Runs marked "this change" were made on the working tree of the
+change that added the benches' own fits, with the pump as committed; CI's own run of every bench
+at every corner is the one that judges, and its values are in build/signoff/rushquadspread/.
 
-| Row | Limit | Figure | Run (bench, corner, commit) | Source |
+| Row | Limit | Figure | Run (bench, corner, tree) | Source |
 |---|---|---|---|---|
-| band_low | ≤ 2.45 GHz | 2.267 / 2.173 / 2.357 GHz | qvco, typical / slow / fast, CI of 0991c17 | schematic |
-| band_high | ≥ 2.56 GHz | 2.880 / 2.801 / 2.946 GHz | qvco, typical / slow / fast, CI of 0991c17 | schematic |
-| band_overlap | ≥ 0.3334 | 0.684 / 0.641 / 0.704 | qvco, typical / slow / fast, CI of 0991c17 | schematic |
-| quadrature error, no mismatch (no row) | | 0.26° | qvco, typical, CI of 0991c17 | schematic |
-| band margin (no row) | | -3.8 MHz against the greatest step | qvco, typical, CI of 0991c17 | schematic |
-| reference_spur | ≤ -45 dBc | -85.6 / -85.6 / -84.9 dBc | pfdcp, typical / slow / fast (Kvco 100 MHz/V), c4c289c | schematic |
-| power | ≤ 50 mW | 35.6 mW (33.7 slow, 38.7 fast; logic not included) | loop, typical, c4c289c | schematic |
-| lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+53.9 fC) opposed the 495 ps step, and the correction reached 132 ps after ten cycles | loop, typical, c4c289c | schematic |
-| lock_corners | 1 | 1 / 1: corrections of 96 ps (slow, band 6) and 129 ps (fast, band 11) after ten cycles | loop, slow / fast, c4c289c | schematic |
-| settle_time | ≤ 6 µs | not met: 6.15 / 6.22 / 3.96 µs | settle, typical / slow / fast, c4c289c | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted to the qvco tables |
-| settle_drift | ≤ 10 ps | 0.002 / 0.085 / 0.002 ps | settle, typical / slow / fast, c4c289c | as above |
+| band_low | ≤ 2.45 GHz | 2.266 / 2.173 / 2.357 GHz | qvco, typical / slow / fast, bias resistors on high_po (30db2b7) | schematic |
+| band_high | ≥ 2.56 GHz | 2.879 / 2.801 / 2.946 GHz | as above | schematic |
+| band_overlap | ≥ 0.3334 | 0.685 / 0.641 / 0.704 | as above | schematic |
+| quadrature error, no mismatch (no row) | | 0.25° | qvco, typical, 30db2b7 | schematic |
+| reference_spur | ≤ -45 dBc | -86.4 dBc at typical (-86.2 / -85.9 / -86.0 with the 10 ps step) | pfdcp, typical, this change; the figures in brackets at typical / slow / fast before the step change | schematic |
+| power | ≤ 50 mW | 35.7 mW (33.8 slow, 38.8 fast; logic not included) | loop, typical / slow / fast, this change | schematic |
+| lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+50.3 fC) opposed the 495 ps step, and the correction reached 122 ps after ten cycles | loop, typical, this change (band 8 from the bench's own fit, one retune) | schematic |
+| lock_corners | 1 | 1 / 1: corrections of 99 ps (slow, band 6) and 125 ps (fast, band 11) after ten cycles | loop, slow / fast, this change | schematic |
+| settle_time | ≤ 6 µs | 5.71 / 6.14 / 3.88 µs (not met at slow) | settle, typical / slow / fast, this change with 9.5 µs of run, read over its first 8 µs as the bench now runs | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own QVCO and MMD decks |
+| settle_drift | ≤ 10 ps | 3.5 / 3.7 / 0.9 ps | as above | as above |
 | quadrature_error, bandwidth, peaking, jitter, lock_time, model_agreement | | not built | | |
 
-The settling error closes on a static offset of -8, -12 and -4 ps (typical, slow, fast) in steps
-about 1 µs apart, and one step sits on the -20 ps edge of the window at typical and slow
-(doc/notes/settle_static_offset.md).
+The settling error closes on a static offset of -6.3, -12.6 and -3.8 ps (typical, slow, fast).
+With aligned edges the pump still puts +0.6 to +1.7 fC a cycle into the filter, most at slow,
+where the up and dn out switches turn on 69 ps apart (note "Aligned-edge charge of the PFD and pump").
 
 Other figures of the blocks, all on the schematic:
 
@@ -52,19 +52,23 @@ Other figures of the blocks, all on the schematic:
 | bias | power | 0.61 mW | 0.58 mW | 0.65 mW | bias_dc |
 | cml_buf | swing at the serializer load | 501 mV | 594 mV | 416 mV | cml_buf_tb |
 | cml_buf | power | 7.16 mW | 6.83 mW | 7.39 mW | cml_buf_tb |
+| cml_buf | input capacitance | 19.1 fF | 20.0 fF | 18.3 fF | cml_buf_tb, 30db2b7 |
 | seq_det | output margin | ±196 mV | ±235 mV | ±160 mV | seq_det_tb |
-| mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio |
+| mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio, 30db2b7 |
 | mmd | power | 3.30 mW | 3.04 mW | 3.52 mW | mmd_ratio |
-| cp | up / dn current at 0.85 V, default code | 98.4 / 98.6 µA | 78.3 / 78.7 µA | 123.4 / 123.3 µA | cp_tb |
-| cp | aligned-edge charge at vctrl 0.4 / 0.85 / 1.3 V, output held | +0.70 / -0.19 / -1.36 fC | +0.19 / -0.50 / -1.87 fC | +1.40 / +0.15 / -0.94 fC | scratch deck of doc/notes/pfd_cp_static_offset.md, 9a01fb4 |
+| cp | worst up/dn mismatch, codes 00 to 11, 0.4 to 1.3 V | -0.40% | -0.57% | not run | cp_tb, this change |
+| cp | power | 0.60 mW | 0.49 mW | not run | cp_tb, this change |
+| cp | aligned-edge charge at vctrl 0.4 / 0.85 / 1.3 V | +1.17 / +0.88 / +0.79 fC | +1.68 / +1.45 / +1.34 fC | +0.65 / +0.64 / +0.73 fC | cp_offset (`make cp-offset`), this change |
 | loop_filter | C1 at vctrl 0.4 / 0.85 / 1.3 V | 110.5 / 120.1 / 126.3 pF | 106.8 / 117.8 / 124.8 pF | 112.3 / 121.3 / 127.0 pF | lf_ac |
-| pfd | reset pulse with aligned edges | 479 ps | 649 ps | 371 ps | pfdcp, c4c289c |
-| pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp, c4c289c |
+| pfd | reset pulse with aligned edges | 481 ps | 649 ps | 371 ps | pfdcp (typical this change, slow and fast c4c289c) |
+| pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp, this change |
 
-Every figure above names the bench and corner that made it. "Schematic" means the transistor
-netlists of circuits/ with junction areas and estimated wire loads; nothing is extracted yet, and
-the C++ model does not exist yet. The full list of what is not met or not built is
-`signoff/pending`, which CI prints.
+Figures with no tree named come from CI's run of c4c289c or 0991c17, before this change. Every
+figure above names the bench and corner that made it. "Schematic" means the transistor netlists of
+circuits/ with junction areas and estimated wire loads; nothing is extracted yet, and the C++
+model does not exist yet. The full list of what is not met or not built is `signoff/pending`,
+which CI prints. The benches together take about 200 CPU minutes a landing, over the plan's 180
+(pending: landing_cpu).
 
 The tuning curves and the settling run are drawn in
 doc/plots/ (generators beside them, `make plot-tuning` and `make plot-settle` after the benches).
@@ -94,10 +98,10 @@ that failed is on the pending list.
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; mmd.sp and pll.sp are the levels above |
-| benches/ | ngspice decks and the scripts of command benches |
+| benches/ | ngspice decks, the scripts of command benches, and sweeps.toml with the longer runs that make runs outside sign-off (`make mmd-fmax`, `make pfd-win`, `make cp-offset`) |
 | rtl/ | pll_mash and its package |
 | meas/ | the measurement tool rqs_meas (C++) |
 | sizing/ | gm/ID and delay sweep decks, their generator and the tables |
-| signoff/ | the configuration, the copy of the locked limits, the pending list |
+| signoff/ | the configurations (the PLL, and the CML 2/3 cell, not drawn yet), the copies of the locked limits, the pending list |
 | tests/ | tests; tests/cases holds the inputs the project writes |
 | doc/ | block notes, the design review, design-failure notes, plots |
