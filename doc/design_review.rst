@@ -96,10 +96,10 @@ plainly whether that test exists yet.
      - blocks landing
      - One process for a corner's block decks, a loop bench that measures only what it needs,
        a CPU budget of 180 minutes a landing and 15 a bench run.
-     - CI prints the CPU time of every bench and corner, decks included. The settle bench (about
-       2000 s a corner) and the loop bench (about 1000 s) are over their 15 minutes, and the
-       landing is over 180 minutes.
-     - printed; budget open, listed
+     - CI prints the CPU time of every bench and corner it runs. CI's run of ffe90fc took 163
+       minutes in all, within 180; the settle bench (1328 to 1430 s a corner) and the loop bench
+       (992 to 1299 s) are over their 15 minutes.
+     - printed; per-bench budget open, listed
    * - DR10
      - The chosen band needs 40 MHz on each side of f(vmid); a 90 MHz band leaves 5 MHz a side
        for drift from -40 to 125 C and 10% of supply after lock, and no row searches at one

@@ -21,26 +21,28 @@ third-order passive filter. Everything runs from 1.8 V ± 5% over -40 to 125 °C
 
 ## Results
 
-The table holds the figures of the runs named beside them (`signoff sim` of the bench at that
-corner, on the schematic). Runs marked "this change" were made on the working tree of the
-change that added the benches' own fits, with the pump as committed; CI's own run of every bench
-at every corner is the one that judges, and its values are in build/signoff/rushquadspread/.
+The table holds the figures of the runs named beside them, on the schematic: CI's `signoff run`
+of a commit, or `signoff sim` of one bench at one corner. Runs marked "this change" were made on
+the working tree of the change that added the benches' own fits, with the pump as committed.
+CI's own run of every bench at every corner is the one that judges, and its values are in
+build/signoff/rushquadspread/.
 
 | Row | Limit | Figure | Run (bench, corner, tree) | Source |
 |---|---|---|---|---|
-| band_low | ≤ 2.45 GHz | 2.266 / 2.173 / 2.357 GHz | qvco, typical / slow / fast, bias resistors on high_po (30db2b7) | schematic |
-| band_high | ≥ 2.56 GHz | 2.879 / 2.801 / 2.946 GHz | as above | schematic |
+| band_low | ≤ 2.45 GHz | 2.266 / 2.172 / 2.357 GHz | qvco, typical / slow / fast, CI of ffe90fc | schematic |
+| band_high | ≥ 2.56 GHz | 2.879 / 2.800 / 2.945 GHz | as above | schematic |
 | band_overlap | ≥ 0.3334 | 0.685 / 0.641 / 0.704 | as above | schematic |
-| quadrature error, no mismatch (no row) | | 0.25° | qvco, typical, 30db2b7 | schematic |
-| reference_spur | ≤ -45 dBc | -86.4 dBc at typical (-86.2 / -85.9 / -86.0 with the 10 ps step) | pfdcp, typical, this change; the figures in brackets at typical / slow / fast before the step change | schematic |
-| power | ≤ 50 mW | 35.7 mW (33.8 slow, 38.8 fast; logic not included) | loop, typical / slow / fast, this change | schematic |
-| lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+50.3 fC) opposed the 495 ps step, and the correction reached 122 ps after ten cycles | loop, typical, this change (band 8 from the bench's own fit, one retune) | schematic |
-| lock_corners | 1 | 1 / 1: corrections of 99 ps (slow, band 6) and 125 ps (fast, band 11) after ten cycles | loop, slow / fast, this change | schematic |
-| settle_time | ≤ 6 µs | 5.71 / 6.14 / 3.88 µs (not met at slow) | settle, typical / slow / fast, this change with 9.5 µs of run, read over its first 8 µs as the bench now runs | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own QVCO and MMD decks |
+| quadrature error, no mismatch (no row) | | 0.25° | qvco, typical, CI of ffe90fc | schematic |
+| reference_spur | ≤ -45 dBc | -86.4 / -85.9 / -86.5 dBc | pfdcp, typical / slow / fast, CI of ffe90fc (Kvco 100 MHz/V) | schematic |
+| power | ≤ 50 mW | 35.7 mW (33.8 slow, 38.8 fast; logic not included) | loop, typical / slow / fast, CI of ffe90fc | schematic |
+| lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+50.3 fC) opposed the 495 ps step, and the correction reached 122 ps after ten cycles | loop, typical, CI of ffe90fc (band 8 from the bench's own fit, one retune) | schematic |
+| lock_corners | 1 | 1 / 1: corrections of 99 ps (slow, band 6) and 125 ps (fast, band 11) after ten cycles | loop, slow / fast, CI of ffe90fc | schematic |
+| settle_time | ≤ 6 µs | 5.71 / 6.14 / 3.88 µs (not met at slow) | settle, typical / slow / fast, CI of ffe90fc | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own QVCO and MMD decks |
 | settle_drift | ≤ 10 ps | 3.5 / 3.7 / 0.9 ps | as above | as above |
 | quadrature_error, bandwidth, peaking, jitter, lock_time, model_agreement | | not built | | |
 
-The settling error closes on a static offset of -6.3, -12.6 and -3.8 ps (typical, slow, fast).
+The settling error closes on a static offset of -6.3, -12.6 and -3.8 ps (typical, slow, fast; the
+last 100 cycles of settle runs of this change over 9.5 µs).
 With aligned edges the pump still puts +0.6 to +1.7 fC a cycle into the filter, most at slow,
 where the up and dn out switches turn on 69 ps apart (note "Aligned-edge charge of the PFD and pump").
 
@@ -67,8 +69,9 @@ Figures with no tree named come from CI's run of c4c289c or 0991c17, before this
 figure above names the bench and corner that made it. "Schematic" means the transistor netlists of
 circuits/ with junction areas and estimated wire loads; nothing is extracted yet, and the C++
 model does not exist yet. The full list of what is not met or not built is `signoff/pending`,
-which CI prints. The benches together take about 200 CPU minutes a landing, over the plan's 180
-(pending: landing_cpu).
+which CI prints. CI's run of ffe90fc took 9771 CPU s (163 minutes) for the benches, within the
+plan's 180, but the settle and loop benches each take more than the 15 minutes a run that the
+plan allows (pending: bench_cpu).
 
 The tuning curves and the settling run are drawn in
 doc/plots/ (generators beside them, `make plot-tuning` and `make plot-settle` after the benches).
