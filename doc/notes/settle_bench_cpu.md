@@ -46,4 +46,4 @@ The 12 µs run at typical read 6.06 µs, 0.013 ps of drift and a static offset o
 
 ## Not fixed
 
-At 9.5 µs the whole bench, fits included, printed cpu_s = 2248.6 at typical, 2246.5 at slow and 2517.7 at fast (schematic, with the pump's replica change, the corners running at the same time beside other helpers' runs), two and a half to nearly three times the 900 s budget. The bench entry keeps its 60-minute limit, and the landing's CPU budget does not hold with this bench in it. The settle figure also sits on the window's edge: in the 12 µs run the error lay between −22 and −20 ps from 5 to 6 µs, so half a ps moves the figure by up to 1 µs, and the committed step control is itself about 5 ps from the tighter run in the transient. Both point to the same fix outside this bench: a static offset near zero (design review DR15) takes the figure off the window's edge, and then a shorter run would hold.
+At 9.5 µs the whole bench, fits included, printed cpu_s = 2248.6 at typical, 2246.5 at slow and 2517.7 at fast (schematic, with the pump's replica change, the corners running at the same time beside other helpers' runs), two and a half to nearly three times the 900 s budget. At 8 µs, in CI's run of ffe90fc, it printed 1430.0, 1328.3 and 1426.0 s (typical, slow, fast), still over 900 s, and the whole landing came to 9771 CPU s, within 180 minutes. The bench entry keeps its 60-minute limit. The settle figure also sits on the window's edge: in the 12 µs run the error lay between −22 and −20 ps from 5 to 6 µs, so half a ps moves the figure by up to 1 µs, and the committed step control is itself about 5 ps from the tighter run in the transient. Both point to the same fix outside this bench: a static offset near zero (design review DR15) takes the figure off the window's edge, and then a shorter run would hold.
