@@ -1,0 +1,141 @@
+// Widths, register map and timing constants of the PLL control logic.
+package pll_ctrl_pkg;
+
+    // Every module imports the whole package and uses a part of it.
+    // verilator lint_off UNUSEDPARAM
+
+    // WIDTHS
+    localparam int BAND_BITS  = 4;
+    localparam int COUNT_BITS = 10;  // 160 cycles at 116 MHz of clk_div is 186 counts
+    localparam int STATE_BITS = 4;
+
+    localparam logic [BAND_BITS-1:0] BAND_FIRST = '0;
+    localparam logic [BAND_BITS-1:0] BAND_LAST  = '1;
+    localparam logic [BAND_BITS-1:0] BAND_MID   = BAND_BITS'(1 << (BAND_BITS - 1));
+
+    // SEQUENCER TIMING (clk_ref cycles)
+    // The start wait is ten times the 0.3 us start that qvco_start measured at
+    // typical from a 45 degree kick; slower starts at the corners need a longer one.
+    localparam int START_WAIT_DEFAULT = 300;
+    localparam int PRESET_WAIT        = 10;
+    localparam int PRESET_BOUND       = 64;    // leave preset even if clk_div never acknowledges
+    localparam int ORDER_WAIT         = 20;
+    localparam int LOCK_TIMEOUT       = 2000;
+    localparam int CHECK_WAIT         = 16;
+    localparam int BAND_STEPS         = 2;     // window steps before cal_fail
+
+    // A phase that slips slowly can pass the lock detector and fail later, so
+    // searches are counted until a lock has held for LOCK_HOLD cycles.
+    localparam int SEARCH_ATTEMPTS    = 3;
+    localparam int LOCK_HOLD          = 1000;
+
+    // COUNTING
+    // The aim is the spread's centre, 2.49375 GHz, or 159.6 counts of f/25 over
+    // 160 reference cycles. It is compared as 5 x count against 798.
+    localparam int SEARCH_WINDOW = 160;
+    localparam int KVCO_WINDOW   = 160;
+    localparam int STEP_SETTLE   = 10;
+    localparam int AIM_SCALE     = 5;
+    localparam int AIM           = 798;
+
+    // A count above the aim is AIM_HIGH or more. Its distance from the aim is
+    // 5 x (c - AIM_HIGH) + 2 above, and 5 x (AIM_HIGH - 1 - c) + 3 below, so the
+    // counts rank by those steps alone, the nearer side first on equal steps.
+    localparam int AIM_HIGH       = AIM / AIM_SCALE + 1;
+    localparam bit ABOVE_NEARER   = (AIM_SCALE * AIM_HIGH - AIM) < (AIM - AIM_SCALE * (AIM_HIGH - 1));
+
+    // PUMP CODE
+    // Nominal Icp x Kvco is 100 uA at 100 MHz/V over the presets' 0.9 V, a count
+    // difference of 5.76 at W = 160, kept here as uA x counts. The code nearest
+    // the nominal product falls as the difference rises, so it is applied as
+    // three thresholds on the difference.
+    localparam int KVCO_TARGET = 576;
+    localparam logic [1:0] CODE_NOMINAL = 2'd1;
+
+    function automatic int icp_ua(input logic [1:0] code);
+        return 75 + 25 * int'(code);
+    endfunction
+
+    function automatic int nearest_code(input int difference);
+        int best, best_distance, distance;
+        best = 3;
+        best_distance = -1;
+        if (difference > 0) begin
+            for (int k = 0; k < 4; k++) begin
+                distance = icp_ua(2'(k)) * difference - KVCO_TARGET;
+                distance = distance < 0 ? -distance : distance;
+                if (best_distance < 0 || distance < best_distance) begin
+                    best = k;
+                    best_distance = distance;
+                end
+            end
+        end
+        return best;
+    endfunction
+
+    // Smallest difference whose code is at most code
+    function automatic int code_limit(input int code);
+        for (int d = 1; d < 1 << COUNT_BITS; d++)
+            if (nearest_code(d) <= code)
+                return d;
+        return 1 << COUNT_BITS;
+    endfunction
+
+    localparam int LIMIT_CODE_0 = code_limit(0);
+    localparam int LIMIT_CODE_1 = code_limit(1);
+    localparam int LIMIT_CODE_2 = code_limit(2);
+
+    // PRESET SELECT
+    localparam logic [1:0] PRESET_VMID = 2'd0;
+    localparam logic [1:0] PRESET_LOW  = 2'd1;
+    localparam logic [1:0] PRESET_HIGH = 2'd2;
+
+    // LOCK DETECT
+    localparam int LOCK_SAMPLES   = 64;
+    localparam int UNLOCK_SAMPLES = 4;
+
+    // SEQUENCER STATES
+    typedef enum logic [STATE_BITS-1:0] {
+        ST_OFF     = 4'd0,
+        ST_START   = 4'd1,
+        ST_PRESET  = 4'd2,
+        ST_ORDER   = 4'd3,
+        ST_SEARCH  = 4'd4,
+        ST_ACQUIRE = 4'd5,
+        ST_CHECK   = 4'd6,
+        ST_LOCKED  = 4'd7,
+        ST_FAIL    = 4'd8
+    } seq_state_t;
+
+    // FAIL CAUSES
+    localparam logic [2:0] FAIL_NONE       = 3'd0;
+    localparam logic [2:0] FAIL_ABOVE_BANK = 3'd1;  // aim above band 0
+    localparam logic [2:0] FAIL_BELOW_BANK = 3'd2;  // aim below the last band
+    localparam logic [2:0] FAIL_TIMEOUT    = 3'd3;
+    localparam logic [2:0] FAIL_WINDOW     = 3'd4;  // no band left for the window check
+    localparam logic [2:0] FAIL_ATTEMPTS   = 3'd5;  // no lock held after SEARCH_ATTEMPTS searches
+
+    // MASH WORD
+    localparam logic [4:0]  RATIO_RESET = 5'd25;
+    localparam int          WORD_BITS   = 30;  // spread, ratio[4:0], frac[23:0]
+
+    // REGISTER ADDRESSES
+    localparam logic [3:0] ADDR_CONTROL = 4'h0;
+    localparam logic [3:0] ADDR_RATIO   = 4'h1;
+    localparam logic [3:0] ADDR_FRAC    = 4'h2;
+    localparam logic [3:0] ADDR_SPREAD  = 4'h3;
+    localparam logic [3:0] ADDR_BAND    = 4'h4;
+    localparam logic [3:0] ADDR_ICP     = 4'h5;
+    localparam logic [3:0] ADDR_STATUS  = 4'h6;
+    localparam logic [3:0] ADDR_COUNTS  = 4'h7;
+    localparam logic [3:0] ADDR_KVCO    = 4'h8;
+
+    // CONTROL BITS
+    localparam int CTRL_ENABLE      = 0;
+    localparam int CTRL_MANUAL_BAND = 1;
+    localparam int CTRL_MANUAL_CODE = 2;
+    localparam int CTRL_RESTART     = 3;  // write 1 to calibrate again, reads 0
+
+    // verilator lint_on UNUSEDPARAM
+
+endpackage
