@@ -46,3 +46,42 @@ print_cpu() {
         printf "cpu_s = %.1f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2]
     }' cpu_times.txt
 }
+
+# MMD DRIVE
+# `mmd_drive FREQ` prints the MMD at ratio 25, clocked through a tap by core I's swing at FREQ as
+# the mmd_ratio bench drives it, with out loaded by the PFD's input buffer. The supplies ramp
+# from zero, since the fast corner's operating point fails with the clock at rest, and the tap's
+# and the first stage's clock couplings start at their bias (0.82 and 2/3 of vdd), or they take
+# over 40 ns to settle. The caller includes circuits/mmd.sp.
+mmd_drive() {
+    local freq=$1 vbg vck
+    vbg=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", 0.82 * vdd }')
+    vck=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", vdd * 2 / 3 }')
+    cat <<DRIVE
+Vdd vdd 0 pwl(0 0 0.2n {vdd})
+Iib vdd ib pwl(0 0 0.2n 20u)
+Iibt vdd ibt pwl(0 0 0.2n 20u)
+Xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
+.ic v(xtap.vbg)=$vbg v(xtap.gp)=$vbg v(xtap.gn)=$vbg
+.ic v(xmmd.xd1.vck)=$vck v(xmmd.xd1.gp)=$vck v(xmmd.xd1.gn)=$vck
+Vinp sp cm sin(0 0.4 $freq)
+Vinn sn cm sin(0 -0.4 $freq)
+Vcm cm 0 0.9
+Rsp sp vip 100
+Rsn sn vin 100
+Xtap vdd 0 vip vin ckp ckn ibt cml_tap
+Xmmd vdd 0 ckp ckn hi lo lo hi out ib mmd
+Xload out 0 0 vdd vdd outk sky130_fd_sc_hd__buf_1
+Cwire_out out 0 15f
+DRIVE
+}
+
+# SUBCIRCUIT PORTS
+# `subckt_ports NAME FILE` prints NAME's port list from FILE, continuation lines included.
+subckt_ports() {
+    awk -v name="$1" '
+        /^\+/ && going { sub(/^\+/, ""); line = line " " $0; next }
+        going { exit }
+        tolower($1) == ".subckt" && $2 == name { line = $0; going = 1 }
+        END { n = split(line, word); for (i = 3; i <= n; i++) printf "%s ", word[i] }' "$2"
+}
