@@ -12,6 +12,8 @@ enter_run
 
 freq_of() {
     local f
+    awk 'NR == 1 { v = ($2 < 0) ? -$2 : $2; exit !(NF == 2 && v < 0.05) } END { if (NR == 0) exit 1 }' "$1" ||
+        fail "$1: the run does not start from a balanced operating point"
     f=$("$meas" freq "$1" --skip "$2" | awk '$1 == "freq_hz" { print $3 }')
     [ -n "$f" ] || fail "$1: no frequency"
     echo "$f"
@@ -21,6 +23,8 @@ freq_of() {
 source "$root/benches/qvco_circuit.sh"
 
 # TUNING TABLE
+# Every run starts from reset: an operating point searched from the last run's end state can
+# land on a false one with the tanks latched (qvco_latched_op note).
 # One run from the operating point for each band and control voltage: the varactor gates then
 # start at their bias, which a ramp or a step would leave behind by their 6 ns time constant.
 # The step gives 50 points a cycle at the band's highest frequency at fast.
@@ -33,8 +37,10 @@ source "$root/benches/qvco_circuit.sh"
     for b in $(seq 0 15); do
         step=$(awk -v b="$b" 'BEGIN { printf "%.3gp", 1e12 / (50 * (3.0e9 - 35e6 * b)) }')
         echo "let b = $b"
-        band_lines '$&b'
         echo "foreach vc $vlo $vmid $vhi"
+        echo "  reset"
+        echo "  option method=trap"
+        band_lines '$&b'
         echo "  alter Vctrl dc = \$vc"
         echo "  tran $step 6n 0 $step"
         echo "  let vdi = v(ip) - v(in)"
@@ -71,14 +77,19 @@ gain_vcs="0.625 1.075"
     echo ".control"
     echo "option method=trap"
     echo "let b = $band"
-    band_lines '$&b'
     echo "foreach vc $gain_vcs"
+    echo "  reset"
+    echo "  option method=trap"
+    band_lines '$&b'
     echo "  alter Vctrl dc = \$vc"
     echo "  tran 7p 6n 0 7p"
     echo "  let vdi = v(ip) - v(in)"
     echo "  wrdata gain_{\$vc}.txt vdi"
     echo "  destroy all"
     echo "end"
+    echo "reset"
+    echo "option method=trap"
+    band_lines '$&b'
     echo "alter Vctrl dc = $vmid"
     echo "tran 7p 30n 0 7p"
     echo "let vci = v(clk_i_p) - v(clk_i_n)"
@@ -93,6 +104,9 @@ gain_vcs="0.625 1.075"
     echo "echo \"qvco_power_mw = \$&qvco_power_mw\""
     echo "echo \"q_leads_v = \$&q_leads_v\""
     echo "destroy all"
+    echo "reset"
+    band_lines '$&b'
+    echo "alter Vctrl dc = $vmid"
     echo "op"
     echo "ac lin 1 1e6 1e6"
     echo "let cvar_pf = -1e12 * imag(i(Vctrl)) / (2 * pi * 1e6)"

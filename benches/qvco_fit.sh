@@ -12,6 +12,9 @@
 # come from one 39 ns run at the crossing of the tune rows (SETTLED below):
 #   f_settled_hz F               frequency read over 25 to 35 ns
 #   varactor_charge_settled_c Q  charge as varactor_charge_c, mean over 37 to 39 ns
+# With settled and a third argument, a list of the QVCO's inner nodes, qvco_fit.log also holds
+#   fit_node NODE OP EARLY LATE  the node at the operating point, and its means over the whole
+#                                cycles in 2 to 4 ns and in 37 to 39 ns of the same run
 # Any failed run or reading voids the bench through fail.
 
 # POINT
@@ -19,7 +22,10 @@
 # qvco bench does, with 50 points a cycle at the band's fast-corner frequency. Leaves
 # f - target in $fit_df. The level is 0 on the differential tank voltage.
 qvco_fit_run() {
+    # From reset, as the qvco bench's runs (qvco_latched_op note).
     cat <<'EOF'
+    reset
+    option method=trap
     let b = $fit_b
 EOF
     band_lines '$&b'
@@ -70,10 +76,11 @@ EOF
 
 qvco_fit() {
     # circuit() starts Vctrl at vmid; every run here sets its own vctrl.
-    local target=${1:-} mode=${2:-} vmid=0.85
+    local target=${1:-} mode=${2:-} nodes=${3:-} vmid=0.85
     awk -v t="$target" 'BEGIN { exit !(t ~ /^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ && t > 1e9 && t < 5e9) }' ||
         fail "qvco_fit: target '$target' is not a frequency in Hz"
     [ -z "$mode" ] || [ "$mode" = settled ] || fail "qvco_fit: second argument '$mode' is not settled"
+    [ -z "$nodes" ] || [ "$mode" = settled ] || fail "qvco_fit: nodes are read in the settled run only"
     {
         echo "QVCO fit at $target Hz"
         if [ "$mode" = settled ]; then
@@ -273,12 +280,19 @@ EOF
         # As the qvco bench reads cvar_pf. The charge is the mean over 3 to 6 ns of what the
         # source has moved since the operating point, the window the frequencies are read in.
         cat <<'EOF'
+reset
+let b = $fit_band
+EOF
+        band_lines '$&b'
+        cat <<'EOF'
 alter Vctrl dc = $fit_vc
 op
 ac lin 1 1e6 1e6
 let cvar = -imag(i(Vctrl)) / (2 * pi * 1e6)
 echo "fit_cvar $&cvar"
 destroy all
+reset
+option method=trap
 set fit_v = "$fit_vc"
 let b = $fit_band
 EOF
@@ -305,7 +319,13 @@ EOF
         if [ "$mode" = settled ]; then
             cat <<'EOF'
 destroy all
+reset
+option method=trap
 let b = $fit_band
+EOF
+            band_lines '$&b'
+            cat <<'EOF'
+alter Vctrl dc = $fit_vc
 let step = 1 / (50 * (3.0e9 - 35e6 * b))
 tran $&step 39n 0 $&step
 let vdi = v(ip) - v(in)
@@ -324,6 +344,20 @@ let q = integ(-i(Vctrl))
 meas tran fit_qs avg q from=37n to=39n
 echo "fit_charge_settled $&fit_qs"
 EOF
+            if [ -n "$nodes" ]; then
+                cat <<EOF
+meas tran fit_e1 when vdi=0 rise=1 td=2n
+meas tran fit_e2 when vdi=0 rise=last to=4n
+meas tran fit_l1 when vdi=0 rise=1 td=37n
+meas tran fit_l2 when vdi=0 rise=last to=39n
+foreach node $nodes
+  meas tran fit_ne avg v(xvco.\$node) from=\$&fit_e1 to=\$&fit_e2
+  meas tran fit_nl avg v(xvco.\$node) from=\$&fit_l1 to=\$&fit_l2
+  let fit_no = v(xvco.\$node)[0]
+  echo "fit_node \$node \$&fit_no \$&fit_ne \$&fit_nl"
+end
+EOF
+            fi
         fi
         cat <<'EOF'
 echo "fit_done"

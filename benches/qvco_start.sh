@@ -4,8 +4,8 @@ set -euo pipefail
 bench=qvco_start
 source benches/bench_common.sh
 vmid=0.85
-# band 8 holds 2.5 GHz at 0.85 V at typical (the qvco bench's quad_band)
-band=8
+# band 6 holds 2.5 GHz at 0.85 V at typical (the qvco bench's quad_band)
+band=6
 
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
 enter_run

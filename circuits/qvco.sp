@@ -1,8 +1,8 @@
 .subckt qvco vdd vss vctrl band3 band2 band1 band0 ip in xi qp qn xq ib
 
-* Each core's tail gate is AC coupled to the other core's centre tap. This is the superharmonic
-* coupling: a PMOS pair from a centre tap to a tail injects with the wrong sign at this swing and
-* locks the cores in phase (qvco_coupling_sign note).
+* Each coupling gate (gci, gcq) takes the other core's tail through a MIM and is held at vss.
+* On the tail's DC, as the thesis draws it, the PMOS would run at the pair's Vgs with fT below
+* 2f, and its gate capacitance then pulls the cores in phase (qvco_coupling_recycling note).
 
 * TAIL MIRROR
 * A 100 uA second diode drives the tail gates, so they settle within a few ns when the tails'
@@ -13,22 +13,29 @@ XMb2 pb ib vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=5 ad=1.74 as=1.74 pd=13
 * gmid_pfet_01v8_lvt L 0.50, Vgs 0.70: 5.9 uA/um
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 100 uA, 5 uA/um
 XMpm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 1:1 of XMpb
-XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 100 uA, 1 kOhm at the tail gates
-XMti vsi tgi vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=220 nf=110 ad=31.9 as=32.48 pd=251.9 ps=256.5 ; 22 x XMnb, 2.2 mA, 2.4 mA with its gate swing
-XMtq vsq tgq vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=220 nf=110 ad=31.9 as=32.48 pd=251.9 ps=256.5 ; 22 x XMnb, 2.2 mA, 2.4 mA with its gate swing
-XRgi tgi nb vss sky130_fd_pr__res_high_po w=0.35 l=0.5 ; 1.5 kOhm, 30x the MIM at 2f, 2.5 ns with the gate
-XRgq tgq nb vss sky130_fd_pr__res_high_po w=0.35 l=0.5 ; 1.5 kOhm, 30x the MIM at 2f, 2.5 ns with the gate
-XCgi xq tgi sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF, passes half of xq's 2f swing to the gate
-XCgq xi tgq sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF, passes half of xi's 2f swing to the gate
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 100 uA
+XMti vsi tgi vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=200 ad=58 as=58.58 pd=458 ps=462.6 ; 40 x XMnb, 2Ia + Ib = 4.2 mA
+XMtq vsq tgq vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=200 ad=58 as=58.58 pd=458 ps=462.6 ; 40 x XMnb, 2Ia + Ib = 4.2 mA
+* Each tail's Cgd puts its own 2f on its gate; the resistors keep it off the other tail's gate.
+XRgi tgi nb vss sky130_fd_pr__res_high_po w=0.35 l=0.5 ; 1.5 kOhm, 1.7 ns with the tail gate
+XRgq tgq nb vss sky130_fd_pr__res_high_po w=0.35 l=0.5 ; 1.5 kOhm, 1.7 ns with the tail gate
 
 * CORE I
-* gmid_nfet_01v8_lvt L 0.15, Vgs 0.70: 16.8 uA/um, gm/ID 13.6
-XMnia ip in vsi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 1.25 mA at balance, 17 mS
-XMnib in ip vsi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 1.25 mA at balance, 17 mS
-* gmid_pfet_01v8_lvt L 0.35, Vgs 0.55: 5.7 uA/um, gm/ID 6.3
-XMpia ip in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; 1.25 mA at balance, 7.6 mS, start-up at slow
-XMpib in ip vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; 1.25 mA at balance, 7.6 mS, start-up at slow
-XCfi ip in sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF across the tank, centres the bank on 2.5 GHz
+* The NMOS pair sits in its own p-well on vsi, which takes its body effect away: at the output
+* peaks it is then in deep triode and vsi follows the low node, so vsi's 2f peaks at the
+* crossings, the sign the coupling needs (thesis, chapter III C). The well's junction to its
+* deep n-well is left out: the kit's pw2dn diode stops the operating point converging at fast.
+* gmid_nfet_01v8_lvt L 0.15, Vgs 0.60 to 0.65: 3.2 to 7.9 uA/um, gm/ID 19.8 to 17
+XMnia ip in vsi vsi sky130_fd_pr__nfet_01v8_lvt L=0.15 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.9 ; Ia 1.65 mA at balance, 30 mS
+XMnib in ip vsi vsi sky130_fd_pr__nfet_01v8_lvt L=0.15 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.9 ; Ia 1.65 mA at balance, 30 mS
+* gmid_pfet_01v8_lvt L 0.35, Vgs 0.70: 12.5 uA/um, gm/ID 4.6
+XMpia ip in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; Ia + Ib/2 = 2.1 mA at balance
+XMpib in ip vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; Ia + Ib/2 = 2.1 mA at balance
+* gmid_pfet_01v8 L 0.15, Vgs 1.05: 24.3 uA/um, gm/ID 4.8, fT 16.8 GHz
+XM3a vsi gci xi xi sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; Ib 0.9 mA, 4.5 mS, own n-well on xi
+XCci vsq gci sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF, 94% of vsq's 2f past the gate
+XRci gci vss vss sky130_fd_pr__res_high_po w=0.35 l=20.74 ; 21.6 kOhm, 18 ns with the MIM
+XCfi ip in sky130_fd_pr__cap_mim_m3_1 W=17 L=17 ; 0.58 pF across the tank, centres the bank on 2.5 GHz
 
 * VARACTORS I
 * Three groups a side, biased 0.4 V apart, so their sum tunes evenly over 0.4 to 1.3 V while
@@ -107,13 +114,17 @@ XMdi3n si3n band3 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as
 XMui3n si3n band3 vbk vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC hold only
 
 * CORE Q
-* gmid_nfet_01v8_lvt L 0.15, Vgs 0.70: 16.8 uA/um, gm/ID 13.6
-XMnqa qp qn vsq vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 1.25 mA at balance, 17 mS
-XMnqb qn qp vsq vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 1.25 mA at balance, 17 mS
-* gmid_pfet_01v8_lvt L 0.35, Vgs 0.55: 5.7 uA/um, gm/ID 6.3
-XMpqa qp qn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; 1.25 mA at balance, 7.6 mS, start-up at slow
-XMpqb qn qp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; 1.25 mA at balance, 7.6 mS, start-up at slow
-XCfq qp qn sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF across the tank, centres the bank on 2.5 GHz
+* gmid_nfet_01v8_lvt L 0.15, Vgs 0.60 to 0.65: 3.2 to 7.9 uA/um, gm/ID 19.8 to 17
+XMnqa qp qn vsq vsq sky130_fd_pr__nfet_01v8_lvt L=0.15 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.9 ; Ia 1.65 mA at balance, 30 mS
+XMnqb qn qp vsq vsq sky130_fd_pr__nfet_01v8_lvt L=0.15 W=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.9 ; Ia 1.65 mA at balance, 30 mS
+* gmid_pfet_01v8_lvt L 0.35, Vgs 0.70: 12.5 uA/um, gm/ID 4.6
+XMpqa qp qn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; Ia + Ib/2 = 2.1 mA at balance
+XMpqb qn qp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; Ia + Ib/2 = 2.1 mA at balance
+* gmid_pfet_01v8 L 0.15, Vgs 1.05: 24.3 uA/um, gm/ID 4.8, fT 16.8 GHz
+XM3b vsq gcq xq xq sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; Ib 0.9 mA, 4.5 mS, own n-well on xq
+XCcq vsi gcq sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.82 pF, 94% of vsi's 2f past the gate
+XRcq gcq vss vss sky130_fd_pr__res_high_po w=0.35 l=20.74 ; 21.6 kOhm, 18 ns with the MIM
+XCfq qp qn sky130_fd_pr__cap_mim_m3_1 W=17 L=17 ; 0.58 pF across the tank, centres the bank on 2.5 GHz
 
 * VARACTORS Q
 * Three groups a side, biased 0.4 V apart, so their sum tunes evenly over 0.4 to 1.3 V while

@@ -10,6 +10,6 @@ The first cut of qvco coupled the cores as the plan draws it (architecture, Bloc
 | PMOS 90 um, source on other tap, drain on own tail | 180° | equal |
 | PMOS 90 um, same, tails at 40 uA (1.4 V peak) | 181° | equal |
 
-Cause: we replaced the pair by ideal transconductors that carry no DC current and injected into each core's tail a current proportional to one node of the other core. A current that rises with the other core's centre tap locks the cores in phase (180°), and one that falls with it locks them in quadrature (270°, equal swings), at 20 and at 40 uA. The tail node's term changes sign between the two swings: at 0.45 V a side the tail peaks with the swing, and only at the thesis's larger swing does it peak at the zero crossing (thesis, chapter III C). A PMOS whose source sits on a centre tap always carries the in-phase term, whatever drives its gate, so no sizing of the pair gives quadrature at our swing.
+Cause: we replaced the pair by ideal transconductors that carry no DC current and injected into each core's tail a current proportional to one node of the other core. A current that rises with the other core's centre tap locks the cores in phase (180°), and one that falls with it locks them in quadrature (270°, equal swings), at 20 and at 40 uA. The tail node's term changes sign between the two swings: at 0.45 V a side the tail peaks with the swing, and only at the thesis's larger swing does it peak at the zero crossing (thesis, chapter III C). A PMOS whose source sits on a centre tap always carries the in-phase term, whatever drives its gate, so no sizing of the pair gives quadrature at our swing. (Superseded by the qvco_coupling_recycling note: an ideal transconductor drawn from the centre tap and driven by the other tail locks quadrature at 0.65 V a side; the real pair pulled in phase through its gate capacitance, since on the tail's DC it runs with fT below 2f.)
 
-Fix: no coupling pair. Each core's tail transistor takes the other core's centre tap on its gate through a 0.82 pF MIM, so its current rises with that tap, and the current it injects falls with it. From a quarter-period kick the cores settle at 90° or 270° with equal swings within 40 ns, and the bench reads 0.26°, -0.03° and 0.19° at the buffer outputs at typical, slow and fast. Both pairs now switch the whole tail current, so the current recycling of the thesis (chapter III) is gone and the power is unchanged.
+Fix (superseded by the qvco_coupling_recycling note, which puts the pair back with its gate AC coupled): no coupling pair. Each core's tail transistor takes the other core's centre tap on its gate through a 0.82 pF MIM, so its current rises with that tap, and the current it injects falls with it. From a quarter-period kick the cores settle at 90° or 270° with equal swings within 40 ns, and the bench reads 0.26°, -0.03° and 0.19° at the buffer outputs at typical, slow and fast. Both pairs now switch the whole tail current, so the current recycling of the thesis (chapter III) is gone and the power is unchanged.

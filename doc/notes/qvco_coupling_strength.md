@@ -15,4 +15,4 @@ Cause: at 9 mW the tanks swing 0.45 V a side, and the nodes that carry 2f (centr
 | ideal 10 mS, same | 90.6° | 73.4° at 40 ns, still falling |
 | ideal 20 mS, same | no lock: the two centre taps and tails form a loop that oscillates | |
 
-Not fixed. The quadrature row (qvco_mismatch) needs either a stronger 2f source than these nodes, which costs power or swing, or a smaller tank mismatch than the plan allows. The nominal error, with no mismatch, is -0.03° to 0.26° at the buffer outputs over the corners. The weak pull also slows the start: from a 45° kick 24 ns after the bias steps on, quadrature settles within 1° at 296 ns (qvco_start bench, typical), with a time constant near 85 ns.
+Not fixed with this coupling, which is superseded by the qvco_coupling_recycling note. The quadrature row (qvco_mismatch) needs either a stronger 2f source than these nodes, which costs power or swing, or a smaller tank mismatch than the plan allows. The nominal error, with no mismatch, is -0.03° to 0.26° at the buffer outputs over the corners. The weak pull also slows the start: from a 45° kick 24 ns after the bias steps on, quadrature settles within 1° at 296 ns (qvco_start bench, typical), with a time constant near 85 ns.
