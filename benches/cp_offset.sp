@@ -7,16 +7,16 @@ vmid vmid 0 0.85
 * CLOCKS
 * ref as the loop has it: 100 ps edges through 50 Ohm, crossing mid-rail at 2.5 ns + k x 10 ns.
 * fdiv from a source with 100 ps edges through 200 Ohm and the MMD's inv_1, inv_2, as in the
-* settle bench. tdf is set by the calibration run so that fdiv crosses with ref at the PFD.
-.param tdf = 2.3n
+* settle bench. The two fdiv sources sit 70 ps apart, so the skews read at the PFD's pins lie
+* on either side of zero at every corner (-13 and +57 ps slow, -39 and +31 typical, -56 and
+* +14 fast), inside the reset overlap where the charge is linear in the skew.
 vref refs 0 pulse(0 {vdd} 2.45n 100p 100p 4.9n 10n)
-vfdal fdal 0 pulse(0 {vdd} {tdf} 100p 100p 4.9n 10n)
-vfdlt fdlt 0 pulse(0 {vdd} {tdf + 20p} 100p 100p 4.9n 10n)
-vfdel fdel 0 pulse(0 {vdd} {tdf - 20p} 100p 100p 4.9n 10n)
+vfdlo fdlo 0 pulse(0 {vdd} 2.29n 100p 100p 4.9n 10n)
+vfdhi fdhi 0 pulse(0 {vdd} 2.36n 100p 100p 4.9n 10n)
 
 * CHAINS
-* One PFD and pump a case, with its own input chains: a at 0.4 V, b at 0.85 V, c at 1.3 V,
-* aligned; d at 0.85 V with fdiv 20 ps late, e with fdiv 20 ps early.
+* One PFD and pump a case, each with its own input chain and tie cell, as in the loop:
+* a at 0.4 V, b at 0.85 V, c at 1.3 V, each with fdiv early (lo) and late (hi).
 .subckt cpo_chain vdd vss vmid refs fds out ib
 xtie vss vss vdd vdd hi lo sky130_fd_sc_hd__conb_1
 rref refs ref 50
@@ -30,25 +30,27 @@ Cwire_ref ref vss 10f
 Cwire_fdiv fdiv vss 15f
 .ends cpo_chain
 
-iiba vdd iba 20u
-iibb vdd ibb 20u
-iibc vdd ibc 20u
-iibd vdd ibd 20u
-iibe vdd ibe 20u
-xa vdd 0 vmid refs fdal outa iba cpo_chain
-xb vdd 0 vmid refs fdal outb ibb cpo_chain
-xc vdd 0 vmid refs fdal outc ibc cpo_chain
-xd vdd 0 vmid refs fdlt outd ibd cpo_chain
-xe vdd 0 vmid refs fdel oute ibe cpo_chain
-vha outa 0 0.4
-vhb outb 0 0.85
-vhc outc 0 1.3
-vhd outd 0 0.85
-vhe oute 0 0.85
+iibal vdd ibal 20u
+iibah vdd ibah 20u
+iibbl vdd ibbl 20u
+iibbh vdd ibbh 20u
+iibcl vdd ibcl 20u
+iibch vdd ibch 20u
+xal vdd 0 vmid refs fdlo outal ibal cpo_chain
+xah vdd 0 vmid refs fdhi outah ibah cpo_chain
+xbl vdd 0 vmid refs fdlo outbl ibbl cpo_chain
+xbh vdd 0 vmid refs fdhi outbh ibbh cpo_chain
+xcl vdd 0 vmid refs fdlo outcl ibcl cpo_chain
+xch vdd 0 vmid refs fdhi outch ibch cpo_chain
+vhal outal 0 0.4
+vhah outah 0 0.4
+vhbl outbl 0 0.85
+vhbh outbh 0 0.85
+vhcl outcl 0 1.3
+vhch outch 0 1.3
 
 * PUMP CURRENTS
-* Two more pumps hold up or dn on at 0.85 V: Icp, the slope's own answer. Each pump and chain has
-* its own tie cell, as in the loop.
+* Two more pumps hold up or dn on at 0.85 V: Icp, which the charge slope must match.
 xtiu 0 0 vdd vdd hiu lou sky130_fd_sc_hd__conb_1
 xtin 0 0 vdd vdd hin lon sky130_fd_sc_hd__conb_1
 iibu vdd ibu 20u
@@ -63,104 +65,56 @@ vhn outn 0 0.85
 iknown 0 kn pulse(0 30u 3n 100p 100p 300p 10n)
 vhk kn 0 0.85
 
+* STEP CONTROL
+* A 10 ps limit reads the charge within 0.1 fC of 2 ps runs at slow. The 200 ps limit read it
+* 0.2 to 0.4 fC off, and breakpoints every 10 ps over the edges up to 0.3 fC off at twice the CPU.
 .options trtol=1
-
 .control
 set num_threads=1
-* cycles skipped, then averaged; the charge settles to 0.02 fC in two
-set nskip = 2
-set navg = 2
-
-* CALIBRATION
-* One edge; fdiv's source moves by the skew read at the PFD's pins.
-tran 10p 5n 0 200p
+tran 1p 30n 0 10p
 let vh = v(vdd)[0] / 2
-set vh = "$&vh"
-meas tran tsrc when v(fdal)=$vh rise=1
-meas tran tra when v(xb.ref)=$vh rise=1
-meas tran tfa when v(xb.fdiv)=$vh rise=1
-let tdf_new = tsrc - 50p - (tfa - tra)
-let cal_ps = (tfa - tra) * 1e12
-echo "offset_cal_skew_ps = $&cal_ps"
-alterparam tdf = $&tdf_new
-reset
 
-* CHARGE
-let tend = ($nskip + $navg) * 10n
-let t0 = $nskip * 10n
-let tmid = ($nskip + $navg / 2) * 10n
-set tend = "$&tend"
-set t0 = "$&t0"
-set tmid = "$&tmid"
-tran 10p $tend 0 200p
-let icp = (i(vhu)[0] - i(vhn)[0]) / 2
-set icp = "$&icp"
-let icp_ua = icp * 1e6
-echo "offset_icp_ua = $&icp_ua"
-meas tran qa integ i(vha) from=$t0 to=$tend
-meas tran qb integ i(vhb) from=$t0 to=$tend
-meas tran qc integ i(vhc) from=$t0 to=$tend
-meas tran qd integ i(vhd) from=$t0 to=$tend
-meas tran qe integ i(vhe) from=$t0 to=$tend
-meas tran qk integ i(vhk) from=$t0 to=$tend
-meas tran qa1 integ i(vha) from=$t0 to=$tmid
-meas tran qa2 integ i(vha) from=$tmid to=$tend
-meas tran qb1 integ i(vhb) from=$t0 to=$tmid
-meas tran qb2 integ i(vhb) from=$tmid to=$tend
-meas tran qc1 integ i(vhc) from=$t0 to=$tmid
-meas tran qc2 integ i(vhc) from=$tmid to=$tend
-meas tran qbsecond integ i(vhb) from=10n to=20n
+* PIN SKEWS
+* third rising edge, fdiv late positive
+meas tran rref when v(xbl.ref)=$&vh rise=3
+meas tran rlo when v(xbl.fdiv)=$&vh rise=3
+meas tran rhi when v(xbh.fdiv)=$&vh rise=3
+let skew_lo = (rlo - rref) * 1e12
+let skew_hi = (rhi - rref) * 1e12
+echo "offset_skew_lo_ps = $&skew_lo"
+echo "offset_skew_hi_ps = $&skew_hi"
 
-* skews at the PFD's pins in the last cycle, fdiv late positive
-let nlast = $nskip + $navg
-set nlast = "$&nlast"
-meas tran rb when v(xb.ref)=$vh rise=$nlast
-meas tran fb when v(xb.fdiv)=$vh rise=$nlast
-meas tran rd when v(xd.ref)=$vh rise=$nlast
-meas tran fd when v(xd.fdiv)=$vh rise=$nlast
-meas tran re when v(xe.ref)=$vh rise=$nlast
-meas tran fe when v(xe.fdiv)=$vh rise=$nlast
-let skew_b_ps = (fb - rb) * 1e12
-let skew_d_ps = (fd - rd) * 1e12
-let skew_e_ps = (fe - re) * 1e12
-echo "offset_skew_ps = $&skew_b_ps"
-echo "offset_skew_late_ps = $&skew_d_ps"
-echo "offset_skew_early_ps = $&skew_e_ps"
+* CHARGE A CYCLE
+* Positive into out (up). The third cycle is read; the second is kept for the settling check.
+meas tran qal integ i(vhal) from=20n to=30n
+meas tran qah integ i(vhah) from=20n to=30n
+meas tran qbl integ i(vhbl) from=20n to=30n
+meas tran qbh integ i(vhbh) from=20n to=30n
+meas tran qcl integ i(vhcl) from=20n to=30n
+meas tran qch integ i(vhch) from=20n to=30n
+meas tran qbl2 integ i(vhbl) from=10n to=20n
+meas tran qbh2 integ i(vhbh) from=10n to=20n
+meas tran qk integ i(vhk) from=20n to=30n
 
-* charge a cycle, positive into out (up)
-let offset_known_fc = qk / $navg * 1e15
-let offset_fc_0p4 = qa / $navg * 1e15
-let offset_fc_0p85 = qb / $navg * 1e15
-let offset_fc_1p3 = qc / $navg * 1e15
-let late_fc = qd / $navg * 1e15
-let early_fc = qe / $navg * 1e15
-let offset_slope_fc_ps = (late_fc - early_fc) / (skew_d_ps - skew_e_ps)
-let offset_slope_ratio = offset_slope_fc_ps / ($icp * 1e3)
-let halves_a = (qa2 - qa1) / ($navg / 2) * 1e15
-let halves_b = (qb2 - qb1) / ($navg / 2) * 1e15
-let halves_c = (qc2 - qc1) / ($navg / 2) * 1e15
-let second200 = qbsecond * 1e15
-set second200 = "$&second200"
-echo "offset_known_fc = $&offset_known_fc"
+* ALIGNED EDGES
+* Each pair is read at zero skew along the line through its two points.
+let span = skew_hi - skew_lo
+let offset_fc_0p4 = (qal - skew_lo * (qah - qal) / span) * 1e15
+let offset_fc_0p85 = (qbl - skew_lo * (qbh - qbl) / span) * 1e15
+let offset_fc_1p3 = (qcl - skew_lo * (qch - qcl) / span) * 1e15
+let second_fc = (qbl2 - skew_lo * (qbh2 - qbl2) / span) * 1e15
+let offset_settle_fc = offset_fc_0p85 - second_fc
+let offset_known_fc = qk * 1e15
+let offset_slope_fc_ps = (qbh - qbl) / span * 1e15
+let icp_ua = (i(vhu)[length(time) - 1] - i(vhn)[length(time) - 1]) / 2 * 1e6
+let offset_slope_ratio = offset_slope_fc_ps * 1e3 / icp_ua
 echo "offset_fc_0p4 = $&offset_fc_0p4"
 echo "offset_fc_0p85 = $&offset_fc_0p85"
 echo "offset_fc_1p3 = $&offset_fc_1p3"
-echo "offset_late_fc = $&late_fc"
-echo "offset_early_fc = $&early_fc"
+echo "offset_settle_fc = $&offset_settle_fc"
+echo "offset_known_fc = $&offset_known_fc"
+echo "offset_icp_ua = $&icp_ua"
 echo "offset_slope_fc_ps = $&offset_slope_fc_ps"
 echo "offset_slope_ratio = $&offset_slope_ratio"
-echo "offset_halves_fc_0p4 = $&halves_a"
-echo "offset_halves_fc_0p85 = $&halves_b"
-echo "offset_halves_fc_1p3 = $&halves_c"
-
-* STEP CHECK
-* The second cycle at 0.85 V again with a 20 ps limit. The first, from the operating point, is not
-* compared: at slow it read 0.02 fC at 200 ps against 1.05 fC at 20 ps.
-tran 10p 20n 0 20p
-meas tran qbstep integ i(vhb) from=10n to=20n
-let second20 = qbstep * 1e15
-let offset_step_check_fc = second20 - $second200
-echo "offset_second_cycle_fc = $second200"
-echo "offset_step_check_fc = $&offset_step_check_fc"
 .endc
 .end

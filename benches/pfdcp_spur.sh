@@ -3,98 +3,135 @@ set -euo pipefail
 
 bench=pfdcp_spur
 source benches/bench_common.sh
-kvco=${PFDCP_KVCO_HZ_PER_V:-100e6}
+source "$root/benches/qvco_circuit.sh"
+source "$root/benches/qvco_fit.sh"
+target=2.5e9
+volts="0.4 0.85 1.3"
 
 [ -f "$root/benches/pfd_win.sp" ] || fail "no benches/pfd_win.sp"
-[[ $kvco =~ ^[0-9.]+([eE][+-]?[0-9]+)?$ ]] || fail "bad Kvco '$kvco'"
+selftest=${PFDCP_SELFTEST:-0}
+[[ $selftest =~ ^[0-3]$ ]] || fail "PFDCP_SELFTEST is '$selftest', not 0 to 3"
+[ "$selftest" != 0 ] || [ -z "${PFDCP_TUNE:-}" ] || fail "PFDCP_TUNE is for the self-test only"
 enter_run
 dir=$PWD
 
-# SELF-TEST
-# With PFDCP_SELFTEST=1 the chains are replaced by known ripples on vctrla, vctrlb and vctrlc
-# (2 mV with a ramp, 0.5 mV beside 3 mV at 2 f_ref, and 1 mV), so the same reading and
-# conversion run alone.
-# Modes 2 and 3 move the largest ripple to the other chains, so each worst is taken from each side.
-selftest=${PFDCP_SELFTEST:-0}
-big='0.85 + 2m * sin(2 * pi * 100meg * time) - 0.1m * time / 10n'
-small='0.85 + 0.5m * cos(2 * pi * 100meg * time) + 3m * sin(2 * pi * 200meg * time)'
-mid='0.85 + 1m * sin(2 * pi * 100meg * time + 1)'
-if [ "$selftest" = 1 ]; then
-    chains="bselfa vctrla 0 v = $big
-bselfb vctrlb 0 v = $small
-bselfc vctrlc 0 v = $mid"
-elif [ "$selftest" = 2 ]; then
-    chains="bselfa vctrla 0 v = $small
-bselfb vctrlb 0 v = $mid
-bselfc vctrlc 0 v = $big"
-elif [ "$selftest" = 3 ]; then
-    chains="bselfa vctrla 0 v = $small
-bselfb vctrlb 0 v = $big
-bselfc vctrlc 0 v = $mid"
+# OSCILLATOR GAIN
+# Kvco at each lock voltage is the steepest tune segment that touches it, from the QVCO fit at
+# this corner. The self-test reads its tune rows from PFDCP_TUNE and its cvar is the plan's.
+if [ "$selftest" = 0 ]; then
+    qvco_fit "$target"
+    tune=qvco_fit.txt
+    cvar=$(awk '$1 == "cvar_f" && NF == 2 { print $2; n++ } END { exit n != 1 }' qvco_fit.txt) ||
+        fail "qvco_fit.txt: no single cvar_f"
 else
-    chains=$(cat <<EOF
-* SUPPLIES AND BIAS
+    tune=${PFDCP_TUNE:-}
+    [ -f "$tune" ] || fail "self-test needs a tune table in PFDCP_TUNE"
+    cvar=1.5e-12
+fi
+kvco_table=$(awk -v volts="$volts" '
+    function num(x) { return x ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
+    $1 == "tune" {
+        if (NF != 3 || !num($2) || !num($3)) { bad = 1; exit }
+        n++; v[n] = $2 + 0; f[n] = $3 + 0
+        if (n > 1 && (v[n] <= v[n - 1] || f[n] <= f[n - 1])) { bad = 1; exit }
+    }
+    END {
+        if (bad || n < 2) exit 1
+        m = split(volts, want)
+        for (j = 1; j <= m; j++) {
+            x = want[j] + 0; k = 0
+            for (i = 1; i < n; i++)
+                if (v[i] <= x + 1e-6 && x - 1e-6 <= v[i + 1]) {
+                    s = (f[i + 1] - f[i]) / (v[i + 1] - v[i])
+                    if (s > k) k = s
+                }
+            if (k <= 0) exit 1
+            printf "%s %.6e\n", want[j], k
+        }
+    }' "$tune") || fail "$tune: need rising tune rows from 0.4 to 1.3 V"
+
+# CHAINS
+# One PFD, pump and filter for each lock voltage and each sign of a 5% (5 uA) mismatch. The
+# extra current follows the gate of the out switch it adds to, so up and dn carry it for the
+# same time. fdiv comes from a source whose phase follows the filter's charge, as an
+# oscillator's would: fdiv moves half of any skew back each cycle, so the loop settles where the
+# net charge a cycle is zero within 5 cycles, and vctrl stays within 1 mV of its lock voltage.
+# The phase reads the charge on all three capacitors, since C1's voltage alone lags by R1 C2
+# (24 ns) and rang for 150 ns. The first cycles' charge then drains from out into C1 over about
+# 90 ns (R1 against C2, C3, the varactors and the pump's own load), a slow ramp that the reading
+# removes. fdiv's edges are 100 ps and pass through the MMD's output cells.
+# The self-test puts known ripples on the six vctrl nodes instead: 2 mV with a ramp, 0.5 mV beside
+# 3 mV at 2 f_ref, and 0.7 mV, moved from chain to chain by the mode so that each worst is taken
+# from each side.
+big='2m * sin(2 * pi * 100meg * time) - 0.1m * time / 10n'
+small='0.5m * cos(2 * pi * 100meg * time) + 3m * sin(2 * pi * 200meg * time)'
+mid='0.7m * sin(2 * pi * 100meg * time + 1)'
+quiet='0.1m * sin(2 * pi * 100meg * time)'
+chains=""
+case=0
+for volt in $volts; do
+    for sign in up dn; do
+        case=$((case + 1))
+        name=${volt/./p}_$sign
+        if [ "$selftest" != 0 ]; then
+            wave=$quiet
+            [ "$selftest" = 1 ] && [ $case = 1 ] && wave=$big
+            [ "$selftest" = 1 ] && [ $case = 4 ] && wave=$small
+            [ "$selftest" = 1 ] && [ $case = 6 ] && wave=$mid
+            [ "$selftest" = 2 ] && [ $case = 6 ] && wave=$big
+            [ "$selftest" = 2 ] && [ $case = 1 ] && wave=$mid
+            [ "$selftest" = 3 ] && [ $case = 4 ] && wave=$big
+            chains+="bself_$name vctrl_$name 0 v = $volt + $wave"$'\n'
+            continue
+        fi
+        if [ $sign = up ]; then
+            mismatch="bmis_$name 0 out_$name i = 5u * 0.5 * (1 + tanh((v(vdd) / 2 - v(xcp_$name.gupo)) / 0.05))"
+        else
+            mismatch="bmis_$name out_$name 0 i = 5u * 0.5 * (1 + tanh((v(xcp_$name.gdno) - v(vdd) / 2) / 0.05))"
+        fi
+        chains+=$(cat <<EOF
+
+* $volt V, 5% more $sign
+bq_$name q_$name 0 v = (120p * (v(xlf_$name.n1) - $volt) + 2p * (v(out_$name) - $volt) + (0.5p + $cvar) * (v(vctrl_$name) - $volt)) / (122.5p + $cvar)
+bfd_$name fds_$name 0 v = v(vdd) / 2 * (1 + tanh(35 * sin(2 * pi * (time - 2.35n + 0.62e-6 * v(q_$name)) / 10n)))
+rfd_$name fds_$name fdm_$name 200
+xfda_$name fdm_$name 0 0 vdd vdd fdmb_$name sky130_fd_sc_hd__inv_1
+xfdb_$name fdmb_$name 0 0 vdd vdd fdiv_$name sky130_fd_sc_hd__inv_2
+Cwire_fdiv_$name fdiv_$name 0 15f
+iib_$name vdd ib_$name 20u
+xpfd_$name vdd 0 ref fdiv_$name up_$name upb_$name dn_$name dnb_$name win_$name lo pfd
+xcp_$name vdd 0 up_$name upb_$name dn_$name dnb_$name hi lo vmid lo hi out_$name ib_$name cp
+xlf_$name out_$name vctrl_$name 0 loop_filter
+Cvar_load_$name vctrl_$name 0 $cvar
+$mismatch
+.ic v(out_$name)=$volt v(vctrl_$name)=$volt v(xlf_$name.n1)=$volt
+EOF
+)$'\n'
+    done
+done
+
+# SPUR DECK
+# The last 5 of 12 cycles are read, less the straight line through their ends, since the phase
+# still moves by 1 to 6 ps from cycle to cycle.
+{
+    echo "pfdcp reference spur in a settled lock"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    if [ "$selftest" = 0 ]; then
+        cat <<'EOF'
+
+* SUPPLIES, BIAS AND REFERENCE
 vdd vdd 0 {vdd}
 vmid vmid 0 0.85
 rhi vdd hi 1k
 rlo 0 lo 1k
-iiba vdd iba 20u
-iibb vdd ibb 20u
-iibc vdd ibc 20u
-
-* CLOCKS
-vref refs 0 pulse(0 {vdd} 9.95n 100p 100p 4.9n 10n)
+vref refs 0 pulse(0 {vdd} 2.45n 100p 100p 4.9n 10n)
 rref refs ref 50
-vfdiv fdivs 0 pulse(0 {vdd} 9.95n 100p 100p 4.9n 10n)
-rfdiv fdivs fdiv 50
-
-* OWN MISMATCH
-.ic v(outa)=0.85 v(outx)=0.85 v(outy)=0.85
-xpfda vdd 0 ref fdiv upa upba dna dnba wina clr pfd
-xcpa vdd 0 upa upba dna dnba hi lo vmid lo hi outa iba cp
-xlfa outa vctrla 0 loop_filter
-Cvar_loada vctrla 0 1.5p
-
-* FIVE PERCENT BUDGET
-* 5 uA more source while up is on, and 5 uA more sink while dn is on
-xpfdb vdd 0 ref fdiv upx upbx dnx dnbx winx clr pfd
-xcpb vdd 0 upx upbx dnx dnbx hi lo vmid lo hi outx ibb cp
-xlfb outx vctrlb 0 loop_filter
-Cvar_loadb vctrlb 0 1.5p
-bmisb 0 outx i = 5u * 0.5 * (1 + tanh((v(upbx) - v(vdd) / 2) / -0.05))
-xpfdc vdd 0 ref fdiv upy upby dny dnby winy clr pfd
-xcpc vdd 0 upy upby dny dnby hi lo vmid lo hi outy ibc cp
-xlfc outy vctrlc 0 loop_filter
-Cvar_loadc vctrlc 0 1.5p
-bmisc outy 0 i = 5u * 0.5 * (1 + tanh((v(dny) - v(vdd) / 2) / 0.05))
-
-* LOGIC
-vrst rsts 0 pwl(0 0 3n 0 3.1n {vdd})
-rrst rsts rstb 1k
-xclk ref 0 0 vdd vdd clkr sky130_fd_sc_hd__clkbuf_1
-xsa clkr wina vdd 0 0 vdd vdd winqa sky130_fd_sc_hd__dfrtn_1
-xsb clkr winx vdd 0 0 vdd vdd winqb sky130_fd_sc_hd__dfrtn_1
-xsc clkr winy vdd 0 0 vdd vdd winqc sky130_fd_sc_hd__dfrtn_1
-xtog clkr togb rstb 0 0 vdd vdd tog sky130_fd_sc_hd__dfrtn_1
-xtogi tog 0 0 vdd vdd togb sky130_fd_sc_hd__inv_1
-xcopy clkr tog rstb 0 0 vdd vdd togc sky130_fd_sc_hd__dfrtp_1
-xclr tog togc 0 0 vdd vdd clr sky130_fd_sc_hd__xor2_1
-
+Cwire_ref ref 0 20f
 EOF
-)
-fi
-
-# SPUR DECK
-# Three chains run side by side: the pump as drawn, and the pump with a 5% (5 uA) mismatch
-# of either sign. ref and fdiv are aligned, as in lock at ratio 25. The last of eight
-# cycles is read, less the straight line through its ends (net charge per cycle).
-cat > "$dir/spur.sp" <<EOF
-pfdcp reference spur in lock
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-
-$chains
-
+    fi
+    echo "$chains"
+    cat <<'EOF'
 * KNOWN ANSWER
 * 1 mV at f_ref, 0.5 mV at 2 f_ref and a ramp of 0.3 mV a cycle: the reading must be 1 mV.
 bknown kv 0 v = 0.85 + 1m * sin(2 * pi * 100meg * time + 0.7) + 0.5m * sin(2 * pi * 200meg * time) + 0.3m * time / 10n
@@ -103,50 +140,41 @@ bknown kv 0 v = 0.85 + 1m * sin(2 * pi * 100meg * time + 0.7) + 0.5m * sin(2 * p
 .options trtol=1
 .control
 set num_threads=1
-tran 10p 80n 0 100p
-linearize v(vctrla) v(vctrlb) v(vctrlc) v(kv)
-let t = time[7000,7999] - time[7000]
+tran 10p 120n 0 100p
+EOF
+    nodes="v(kv)"
+    for volt in $volts; do for sign in up dn; do nodes+=" v(vctrl_${volt/./p}_$sign)"; done; done
+    echo "linearize $nodes"
+    cat <<'EOF'
+let t = time[7000,11999] - time[7000]
 let ph = 2 * pi * t / 10n
-
-let x = v(kv)[7000,8000]
-let xd = x[0,999] - (x[0] + (x[1000] - x[0]) * t / 10n)
+let x = v(kv)[7000,12000]
+let xd = x[0,4999] - (x[0] + (x[5000] - x[0]) * t / 50n)
 let ca = 2 * mean(xd * cos(ph))
 let sa = 2 * mean(xd * sin(ph))
 let known_v1_mv = sqrt(ca * ca + sa * sa) * 1e3
-echo "known_v1_mv = \$&known_v1_mv"
-
-let x = v(vctrla)[7000,8000]
-let xd = x[0,999] - (x[0] + (x[1000] - x[0]) * t / 10n)
-let ca = 2 * mean(xd * cos(ph))
-let sa = 2 * mean(xd * sin(ph))
-let v1a = sqrt(ca * ca + sa * sa)
-let pfdcp_ripple_uv = v1a * 1e6
-let pfdcp_drift_uv = (x[1000] - x[0]) * 1e6
-echo "pfdcp_ripple_uv = \$&pfdcp_ripple_uv"
-echo "pfdcp_drift_uv = \$&pfdcp_drift_uv"
-
-let x = v(vctrlb)[7000,8000]
-let xd = x[0,999] - (x[0] + (x[1000] - x[0]) * t / 10n)
-let ca = 2 * mean(xd * cos(ph))
-let sa = 2 * mean(xd * sin(ph))
-let v1b = sqrt(ca * ca + sa * sa)
-let pfdcp_ripple_mis5up_uv = v1b * 1e6
-let pfdcp_drift_mis5up_uv = (x[1000] - x[0]) * 1e6
-echo "pfdcp_ripple_mis5up_uv = \$&pfdcp_ripple_mis5up_uv"
-echo "pfdcp_drift_mis5up_uv = \$&pfdcp_drift_mis5up_uv"
-
-let x = v(vctrlc)[7000,8000]
-let xd = x[0,999] - (x[0] + (x[1000] - x[0]) * t / 10n)
-let ca = 2 * mean(xd * cos(ph))
-let sa = 2 * mean(xd * sin(ph))
-let v1c = sqrt(ca * ca + sa * sa)
-let pfdcp_ripple_mis5dn_uv = v1c * 1e6
-let pfdcp_drift_mis5dn_uv = (x[1000] - x[0]) * 1e6
-echo "pfdcp_ripple_mis5dn_uv = \$&pfdcp_ripple_mis5dn_uv"
-echo "pfdcp_drift_mis5dn_uv = \$&pfdcp_drift_mis5dn_uv"
-.endc
-.end
+echo "known_v1_mv = $&known_v1_mv"
 EOF
+    for volt in $volts; do
+        for sign in up dn; do
+            name=${volt/./p}_$sign
+            cat <<EOF
+let x = v(vctrl_$name)[7000,12000]
+let xd = x[0,4999] - (x[0] + (x[5000] - x[0]) * t / 50n)
+let ca = 2 * mean(xd * cos(ph))
+let sa = 2 * mean(xd * sin(ph))
+let ripple_uv = sqrt(ca * ca + sa * sa) * 1e6
+let drift_uv = (x[5000] - x[0]) / 5 * 1e6
+let offset_mv = (mean(x) - $volt) * 1e3
+echo "ripple_$name = \$&ripple_uv"
+echo "drift_$name = \$&drift_uv"
+echo "vctrl_off_$name = \$&offset_mv"
+EOF
+        done
+    done
+    echo ".endc"
+    echo ".end"
+} > "$dir/spur.sp"
 
 # WINDOW DECK
 if [ "$selftest" = 0 ]; then
@@ -166,7 +194,7 @@ if [ "$selftest" = 0 ]; then
     logs="spur.log win.log"
 fi
 for log in $logs; do
-    if grep -qiE "^(error|.*fatal)|simulation interrupted|no such vector|measure .* failed" "$log"; then
+    if grep -qiE "^(error|.*fatal)|simulation interrupted|no such vector|measure .* failed|timestep too small" "$log"; then
         fail "$log reports an error"
     fi
 done
@@ -181,36 +209,41 @@ figure() {
 # SPUR
 # Narrowband FM: a ripple of V1 at f_ref gives sidebands of Kvco V1 / (2 f_ref).
 known=$(figure known_v1_mv spur.log)
-ripple=$(figure pfdcp_ripple_uv spur.log)
-drift=$(figure pfdcp_drift_uv spur.log)
-ripple_up=$(figure pfdcp_ripple_mis5up_uv spur.log)
-drift_up=$(figure pfdcp_drift_mis5up_uv spur.log)
-ripple_dn=$(figure pfdcp_ripple_mis5dn_uv spur.log)
-drift_dn=$(figure pfdcp_drift_mis5dn_uv spur.log)
 awk -v k="$known" 'BEGIN { exit !(k > 0.99 && k < 1.01) }' ||
     fail "known answer reads $known mV, not 1 mV"
-
 spur_awk='function spur(kv, v1) { return 20 * log(kv * v1 / (2 * 100e6)) / log(10) }'
 awk "$spur_awk"' BEGIN { s = spur(100e6, 1e-3); exit !(s > -66.03 && s < -66.01) }' ||
     fail "spur conversion fails its known answer (-66.02 dBc for 1 mV at 100 MHz/V)"
 
-awk -v kv="$kvco" -v v1="$ripple" -v vu="$ripple_up" -v vd="$ripple_dn" \
-    -v d="$drift" -v du="$drift_up" -v dd="$drift_dn" "$spur_awk"' BEGIN {
-    own = spur(kv, v1 * 1e-6)
-    up = spur(kv, vu * 1e-6)
-    dn = spur(kv, vd * 1e-6)
-    mis = (up > dn ? up : dn)
-    printf "pfdcp_kvco_mhz_v = %.4g\n", kv / 1e6
-    printf "pfdcp_ripple_uv = %.5g\n", v1
-    printf "pfdcp_ripple_mis5up_uv = %.5g\n", vu
-    printf "pfdcp_ripple_mis5dn_uv = %.5g\n", vd
-    printf "pfdcp_drift_uv = %.5g\n", d
-    printf "pfdcp_drift_mis5up_uv = %.5g\n", du
-    printf "pfdcp_drift_mis5dn_uv = %.5g\n", dd
-    printf "ref_spur_own_dbc = %.2f\n", own
-    printf "ref_spur_mis5_dbc = %.2f\n", mis
-    printf "ref_spur_dbc = %.2f\n", (own > mis ? own : mis)
-}'
+rows=""
+for volt in $volts; do
+    kvco=$(awk -v v="$volt" '$1 == v { print $2 }' <<< "$kvco_table")
+    [ -n "$kvco" ] || fail "no Kvco at $volt V"
+    for sign in up dn; do
+        name=${volt/./p}_$sign
+        rows+="$name $kvco $(figure "ripple_$name" spur.log) $(figure "drift_$name" spur.log) $(figure "vctrl_off_$name" spur.log)"$'\n'
+    done
+done
+awk "$spur_awk"'
+    NF == 5 {
+        s = spur($2, $3 * 1e-6)
+        printf "pfdcp_ripple_%s_uv = %.5g\n", $1, $3
+        printf "pfdcp_drift_%s_uv = %.5g\n", $1, $4
+        printf "pfdcp_vctrl_off_%s_mv = %.4g\n", $1, $5
+        printf "ref_spur_%s_dbc = %.2f\n", $1, s
+        split($1, part, "_")
+        kv[part[1]] = $2
+        if (n == 0 || s > worst) worst = s
+        d = $4 < 0 ? -$4 : $4
+        if (n == 0 || d > drift) drift = d
+        n++
+    }
+    END {
+        if (n != 6) { print "pfdcp: " n " chains read, need 6" > "/dev/stderr"; exit 1 }
+        for (v in kv) printf "pfdcp_kvco_%s_mhz_v = %.4g\n", v, kv[v] / 1e6
+        printf "pfdcp_drift_worst_uv = %.4g\n", drift
+        printf "ref_spur_dbc = %.2f\n", worst
+    }' <<< "$rows" || fail "spur table"
 
 # WINDOW
 [ "$selftest" != 0 ] && exit 0

@@ -96,11 +96,15 @@ xmng1k ng1 code1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 * current within a few ns of en. Each out switch gate goes through or2 and each dump switch gate
 * through and2, and the NMOS gates through one more inverter, so the up and dn pairs turn on the
 * same cell edges and the PFD's equal overlaps pass through.
+* The NMOS out switch conducts only above ns + 0.5 V, near the top of its gate swing. Behind an
+* inv_2, whose rise is slower than its fall, dn delivered about 1 fC a cycle less than up with
+* aligned edges. Its inverter is drawn here with a stronger, ratioed rise.
 xgpo upb enb vss vss vdd vdd gupo sky130_fd_sc_hd__or2_2
 xgpd up en vss vss vdd vdd gupd sky130_fd_sc_hd__and2_2
 xgno dnb enb vss vss vdd vdd gdnob sky130_fd_sc_hd__or2_2
 xgnd dn en vss vss vdd vdd gdndb sky130_fd_sc_hd__and2_2
-xgnoi gdnob vss vss vdd vdd gdno sky130_fd_sc_hd__inv_2
+xmgnoin gdno gdnob vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.7 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ twice inv_2's NMOS
+xmgnoip gdno gdnob vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ twice the NMOS: charge at 0.85 V within 0.3 fC, slow to fast
 xgndi gdndb vss vss vdd vdd gdnd sky130_fd_sc_hd__inv_2
 xmsuo out gupo ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 0.5 kOhm at out = 1.3 V: 0.08 V of the 0.41 V headroom at 150 uA
 xmsud dump gupd ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as xmsuo

@@ -9,5 +9,6 @@ mmd-fmax:
 pfd-win:
 	signoff sim $(SWEEP_CONFIG) pfd_win --corner $(SWEEP_CORNER)
 
+# cp_offset is a bench of the main configuration; this runs it alone at one corner.
 cp-offset:
-	signoff sim $(SWEEP_CONFIG) cp_offset --corner $(SWEEP_CORNER)
+	signoff sim signoff/rushquadspread.toml cp_offset --corner $(SWEEP_CORNER)

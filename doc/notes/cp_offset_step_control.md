@@ -28,3 +28,24 @@ Not fixed. A 20 ps limit over the whole deck would cost, we estimate, three time
 takes 210 to 230 s a corner now, against a target of 120 s; each of its three operating points
 needs gmin stepping). The rows on the deck's charge sit at +-0.3 fC, so the step must shrink before
 they can be trusted near their limits.
+
+## Fixed
+
+The deck now runs a 10 ps limit over three cycles and reads the third, and it no longer
+calibrates fdiv's source. Each voltage has two chains whose fdiv sources sit 70 ps apart, and the
+charge is read at zero skew along the line through the two. The step check is gone; the second
+cycle is compared with the third instead (offset_settle_fc).
+
+Pump before this change, slow, charge at 0.85 V in fC (schematic):
+
+| Run | Step | Charge | CPU s |
+|---|---|---|---|
+| old cp_offset, second cycle | 200 ps | +1.45 | 217 |
+| same run, second cycle again | 20 ps | +1.15 | |
+| scratch deck, one chain 1.3 ps late, less 0.0956 fC/ps x 1.3 ps | 2 ps | +1.09 | |
+| scratch deck, two chains, 10 ps breakpoints over each edge | 200 ps | +0.76, +4.6, +1.06 (three cycles) | 248 |
+| new cp_offset, third cycle | 10 ps | +1.16 | 331 |
+
+The breakpoint deck moved by up to 4 fC from cycle to cycle, and we did not find why; it was
+dropped. The new deck's second and third
+cycles agree within 0.001 fC at slow. Its CPU was read with six other runs on the eight cores.

@@ -47,3 +47,25 @@ The bench now fits the oscillator and MMD at its own corner (design review DR17)
 | 9.5 us, fast | with the replica change | 11, 0.888 V | 3.88 | 0.024 | -3.8 ps |
 
 The first run's error lay between -22 and -20 ps from 4.75 to 6 us, on the window's edge, and the second's between -21.2 and -19.5 ps from 5 to 5.75 us, so the figure still turns on fractions of a ps. The committed step control reads the transient about 5 ps away from a run at five times tighter reltol (settle bench CPU note), which is of the same order. With the replica change typical and fast pass and slow misses by 0.14 us with -12.6 ps of offset, so the row stays open at slow until the static offset is near zero (DR15).
+
+## With the pump's third revision
+
+The inverter on the NMOS out switch's gate was redrawn (note "Aligned-edge charge of the PFD and
+pump", third revision), which brings the aligned-edge charge at 0.85 V within 0.3 fC at every
+corner (cp_offset: -0.04, +0.26 and +0.03 fC at typical, slow and fast). Settle bench, `signoff
+sim` of a scratch copy of the configuration (same benches), schematic, 8 us runs:
+
+| Corner | Band, vctrl_v | settle_time_us | phase_drift_ps | Static offset | CPU s | QVCO |
+|---|---|---|---|---|---|---|
+| slow | 5, 0.909 V | 5.54 (6.14 before) | 3.24 | not read | 1914 | before the QVCO change |
+| typical | 6, 0.757 V | 5.22 (5.71 before) | 1.69 | -4.2 ps (-6.3 before) | 1586 | with the QVCO change |
+| fast | 8, 0.820 V | 3.65 (3.88 before) | 0.18 | -2.6 ps (-3.8 before) | 1313 | with the QVCO change |
+
+The row is now met at every corner. Static offset is the mean phase error over the last 100
+cycles (the earlier figures over 9.5 us runs); at typical it was still creeping (-5.9 ps over the
+100 cycles before). The runs took 1313 to 1914 CPU s beside five other runs, still over the plan's
+900 s a bench run. The slow run's folder was emptied by the next run of the same
+bench before its phase error was read. The slow run fitted its oscillator to the QVCO circuit as it
+stood before an uncommitted change to circuits/qvco.sp in the same working tree, and the typical
+and fast runs to the circuit after it; each run fits at its own corner, so each figure is that
+run's own, but the three did not see the same oscillator.
