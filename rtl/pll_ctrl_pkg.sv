@@ -45,11 +45,12 @@ package pll_ctrl_pkg;
     localparam bit ABOVE_NEARER   = (AIM_SCALE * AIM_HIGH - AIM) < (AIM - AIM_SCALE * (AIM_HIGH - 1));
 
     // PUMP CODE
-    // Nominal Icp x Kvco is 100 uA at 100 MHz/V over the presets' 0.9 V, a count
-    // difference of 5.76 at W = 160, kept here as uA x counts. The code nearest
-    // the nominal product falls as the difference rises, so it is applied as
-    // three thresholds on the difference.
-    localparam int KVCO_TARGET = 576;
+    // Nominal Icp x Kvco is 100 uA at a count difference of 5.6 (97 MHz/V over the
+    // presets' 0.9 V), kept here as uA x counts. The bands' secant gain reads 5 or 6
+    // counts while their slope inside the lock window is 105 to 113 MHz/V, and this
+    // target gives code 1 for both readings. The code nearest the nominal product
+    // falls as the difference rises, so it is applied as three thresholds.
+    localparam int KVCO_TARGET = 560;
     localparam logic [1:0] CODE_NOMINAL = 2'd1;
 
     function automatic int icp_ua(input logic [1:0] code);

@@ -173,7 +173,7 @@ module tb_band_search;
         dead = 1'b0;
 
         // PUMP CODE
-        // Products nearest 576 uA x counts: 6 -> 100 uA, 8 -> 75, 5 -> 125, 4 -> 150.
+        // Products nearest 560 uA x counts: 7 -> 75 uA, 5 and 6 -> 100, 4 -> 150.
         // The other bands carry a difference that picks another code.
         line(178, 2);
         set_gain(4, 9, 8);
@@ -181,7 +181,7 @@ module tb_band_search;
         set_gain(8, 9, 6);
         run_case("code_100ua", 4'd9, 1'b0, FAIL_NONE, 2'd1, 9);
         set_gain(8, 9, 5);
-        run_case("code_125ua", 4'd9, 1'b0, FAIL_NONE, 2'd2, 9);
+        run_case("code_100ua_5_counts", 4'd9, 1'b0, FAIL_NONE, 2'd1, 9);
         set_gain(8, 9, 4);
         run_case("code_150ua", 4'd9, 1'b0, FAIL_NONE, 2'd3, 9);
         set_gain(8, 9, -5);

@@ -190,7 +190,7 @@ module tb_logic_seq;
                                               trace, band, cp_code, swap, since_release(locked_time)));
         report("nominal_lock_time", since_release(locked_time) < 20.0 ? 0 : 1,
                $sformatf("%0.2f us with the bench's 1.5 us settling, against 20 us", since_release(locked_time)));
-        report("nominal_code", (cp_code === 2'd1 || cp_code === 2'd2) ? 0 : 1,
+        report("nominal_code", (cp_code === 2'd1) ? 0 : 1,
                $sformatf("code %0d for 5.76 counts of difference, read as 5 or 6", cp_code));
 
         // SEQUENCE CHECK, OTHER ORDER

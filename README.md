@@ -3,19 +3,25 @@
 rushquadspread is a 2.5 GHz spread-spectrum fractional-N charge-pump PLL in SKY130 that clocks a
 half-rate 5 Gb/s transmitter with four quadrature phases. A 100 MHz reference is multiplied by 25,
 and a 31.5 kHz triangle can spread the output down by 0.5%. The oscillator is a superharmonic-coupled
-quadrature LC VCO: the two cores are joined at their centre taps, which run at twice the output
-frequency. In this first cut each centre tap drives the other core's tail gate through a 0.82 pF
-MIM; the plan's PMOS coupling pair, which also recycles its bias current into the tanks, locked the
-cores in phase at our swing and is not in the circuit yet (doc/notes/qvco_coupling_sign.md). Each
-core tunes with three linearised varactor groups and a 4-bit switched MIM bank. A MASH 1-1-1 dithers a divider of four
+quadrature LC VCO with current recycling: each core's PMOS coupling device draws its current from
+that core's centre tap into its own tail and takes the other core's tail on its gate, so the two
+cores are pulled apart at twice the output frequency and the coupling current is switched back
+through the tank. The coupling gates are AC coupled and held at vss, since at the tail's DC level
+the device is too slow at 5 GHz (doc/notes/qvco_coupling_recycling.md). Each core tunes with three
+linearised varactor groups and a 4-bit switched MIM bank. A MASH 1-1-1 dithers a divider of four
 2/3 cells (one CML, three TSPC), and a tristate PFD drives a current-steering pump into a
-third-order passive filter. Everything runs from 1.8 V ± 5% over -40 to 125 °C.
+third-order passive filter. The control logic brings the loop up from reset: it waits for the
+oscillator, reads the quadrature order, searches the band, measures the band's gain to set the
+pump code, closes the loop, and checks vctrl against a window once locked. Everything runs from
+1.8 V ± 5% over -40 to 125 °C.
 
 ```
  ref ─► PFD ─up/dn─► CP ─icp─► LF ─vctrl─► QVCO (core I ⇄ core Q) ─► CML buffers ─► clk_i_p/n, clk_q_p/n
-         ▲  win              ▲ preset       ▲ band[3:0]   │ I tap      Q tap (dummy)
-         │                   │              │             ▼
+         ▲  win              ▲ preset    │  ▲ band[3:0]   │ I tap      Q tap (dummy) ─► seq_det ─► q_leads
+         │                   │           ▼  │             ▼
+         │                   │   vctrl window ─► vc_low, vc_high
          └──── fdiv ◄── MMD: CML 2/3 ► CML-to-CMOS ► 3 × TSPC 2/3 ◄── ratio[3:0] ◄── MASH + spread
+ logic (pll_ctrl on clk_ref and clk_div): sequencer, band search, gain count, MASH, lock detect, registers
  bias: beta multiplier with start-up, one 20 µA output a receiver, vmid preset for vctrl
 ```
 
@@ -86,7 +92,11 @@ Two commands matter:
 | Command | What it does |
 |---|---|
 | `signoff sim signoff/rushquadspread.toml loop --corner typical` | the main job: the whole transistor PLL for ten reference cycles at typical (after `make all`) |
+| `signoff sim signoff/rushquadspread.toml model --corner slow` | every block's short deck at one corner, then the C++ model's bandwidth, peaking, jitter estimate and cold start |
 | `make test` | builds and passes every test of the project; its last line is "N passed, N failed" |
+
+`build/model/rqs_model` runs the model on a parameter file (doc/model.md has its commands), and
+doc/logic.md has the logic's registers and states.
 
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` whole on each
 configuration in signoff/ and prints the CPU time of every bench and corner and the pending list.
@@ -101,8 +111,10 @@ that failed is on the pending list.
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; mmd.sp and pll.sp are the levels above |
-| benches/ | ngspice decks, the scripts of command benches, and sweeps.toml with the longer runs that make runs outside sign-off (`make mmd-fmax`, `make pfd-win`, `make cp-offset`) |
-| rtl/ | pll_mash and its package |
+| benches/ | ngspice decks, the scripts of command benches, and sweeps.toml with the longer runs that make runs outside sign-off |
+| rtl/ | the control logic (pll_ctrl and its modules) and pll_mash, with their packages |
+| model/ | the C++ phase-domain model rqs_model, which wraps the Verilated pll_ctrl |
+| fit/ | rqs_fit, which turns the model bench's deck readings into the model's parameter file |
 | meas/ | the measurement tool rqs_meas (C++) |
 | sizing/ | gm/ID and delay sweep decks, their generator and the tables |
 | signoff/ | the configurations (the PLL, and the CML 2/3 cell, not drawn yet), the copies of the locked limits, the pending list |

@@ -135,25 +135,28 @@ the oscillator.
 ## Gain measurement and pump code
 
 After the search the chosen band is counted at preset_sel 1 and 2, W = 160 each. The pump code is
-the one whose current times the count difference d is nearest 576 µA × counts, which is 100 µA at
-100 MHz/V over the presets' 0.9 V (5.76 counts). That code falls as d rises, so the package turns
-the rule into three thresholds on d at elaboration (7 or more for 75 µA, 6 for 100 µA, 5 for
-125 µA), and no product is formed in the logic. A difference of zero or less, from an oscillator
+the one whose current times the count difference d is nearest 560 µA × counts, which is 100 µA at
+5.6 counts (97 MHz/V over the presets' 0.9 V). The bands' secant gain over the presets reads 5 or 6
+counts, while their slope inside the lock window is 105 to 113 MHz/V (model bench, schematic), and
+the target sits where both readings take 100 µA. That code falls as d rises, so the package turns
+the rule into three thresholds on d at elaboration (7 or more for 75 µA, 5 and 6 for 100 µA, 4 for
+150 µA), and no product is formed in the logic. A difference of zero or less, from an oscillator
 that does not tune or from reversed presets, takes 150 µA. A manual code skips the measurement.
 
-| d (counts) | code | Icp | Icp × d / 576 |
+| d (counts) | code | Icp | Icp × d / 560 |
 |---|---|---|---|
-| 3 | 3 | 150 µA | 0.78 |
-| 4 | 3 | 150 µA | 1.04 |
-| 5 | 2 | 125 µA | 1.09 |
-| 6 | 1 | 100 µA | 1.04 |
-| 7 | 0 | 75 µA | 0.91 |
-| 8 | 0 | 75 µA | 1.04 |
-| 9 | 0 | 75 µA | 1.17 |
+| 3 | 3 | 150 µA | 0.80 |
+| 4 | 3 | 150 µA | 1.07 |
+| 5 | 1 | 100 µA | 0.89 |
+| 6 | 1 | 100 µA | 1.07 |
+| 7 | 0 | 75 µA | 0.94 |
+| 8 | 0 | 75 µA | 1.07 |
+| 9 | 0 | 75 µA | 1.21 |
 
-The difference is read to one count, 17% of its nominal value, so at exactly 100 MHz/V it reads 5
-or 6 and the product comes out 1.25 or 1.0 times nominal. The plan's ±10% needs a finer reading
-than W = 160 gives (note "Gain count resolution").
+The difference is read to one count, 18% of its nominal value, so the product can land 11% low or
+7% high of nominal before the code's own steps; the plan's ±10% needs a finer reading than W = 160
+gives (note "Gain count resolution"). The model judges bandwidth and peaking with either count at
+every lock point that the logic keeps.
 
 ## Lock detect and clear
 
