@@ -5,14 +5,20 @@ bench=loop
 source benches/bench_common.sh
 mash=$root/build/cosim/pll_mash_cosim.vvp
 
+fit=$root/build/bin/rqs_fit
+model=$root/build/model/rqs_model
+
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
+[ -x "$fit" ] || fail "$fit is missing (make fit)"
+[ -x "$model" ] || fail "$model is missing (make model)"
 [ -f "$mash" ] || fail "$mash is missing (make cosim)"
 for file in circuits/pll.sp circuits/mmd.sp benches/serializer_load.sp benches/loop_ratios.awk \
-        benches/qvco_circuit.sh benches/qvco_fit.sh; do
+        benches/loop_node_ic.awk benches/qvco_circuit.sh benches/qvco_fit.sh benches/model_decks.sh; do
     [ -f "$root/$file" ] || fail "$file is missing"
 done
 source "$root/benches/qvco_circuit.sh"
 source "$root/benches/qvco_fit.sh"
+source "$root/benches/model_decks.sh"
 enter_run
 
 calc() {
@@ -57,7 +63,25 @@ attempts=4
 # varactors) before R1 can move it, so vctrl and the pump node start shift_v below C1. The
 # start and the charge are read settled, with the bias block, where this bench reads f and
 # the imbalance.
-qvco_fit "$fvco" settled
+
+# The slow nodes of the QVCO: the coupling gates, the varactor and bank biases, the varactors'
+# gates and the bank's plates. The fit's settled run reads each at its operating point and over
+# 2 to 4 and 37 to 39 ns; this run starts each at its operating point plus the settling between
+# those windows (START below).
+qvco_nodes="gci gcq vbh vbm vbl vbk"
+for core in i q; do
+    for side in p n; do
+        qvco_nodes+=" g$core${side}l g$core${side}m g$core${side}h"
+        for bit in 0 1 2 3; do qvco_nodes+=" s$core$bit$side"; done
+    done
+done
+for node in $qvco_nodes; do
+    awk -v node="$node" 'tolower($1) == ".subckt" && $2 == "qvco" { inside = 1; next }
+        tolower($1) == ".ends" { inside = 0 }
+        inside { for (i = 2; i <= NF; i++) if ($i == node) found = 1 }
+        END { exit !found }' "$SIGNOFF_NETLIST" || fail "the qvco subcircuit has no node $node"
+done
+qvco_fit "$fvco" settled "$qvco_nodes"
 number='^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$'
 fit_value() {
     awk -v key="$1" -v number="$number" '$1 == key && NF == 2 && $2 ~ number { value = $2; found++ }
@@ -71,6 +95,8 @@ cvar=$(fit_value cvar_f)
 charge=$(fit_value varactor_charge_settled_c)
 f_settled=$(fit_value f_settled_hz)
 awk -v b="$band" 'BEGIN { exit !(b == int(b) && b >= 0 && b < 16) }' || fail "band $band"
+node_ic=$(awk -v nodes="$qvco_nodes" -v inst=xpll.xvco -f "$root/benches/loop_node_ic.awk" qvco_fit.log) ||
+    fail "qvco_fit.log: not one numeric fit_node line for each slow node"
 awk -v v="$vstart" -v k="$kvco" -v c="$cvar" 'BEGIN { exit !(v >= 0.4 && v <= 1.3 && k > 1e6 && c > 0) }' ||
     fail "fit: vctrl $vstart V, Kvco $kvco Hz/V, cvar $cvar F"
 band_pins=$(awk -v b="$band" 'BEGIN {
@@ -113,6 +139,43 @@ c_one=$(calc "$(filter_value c_all) - $c_in - $c_vc")
 awk -v a="$c_in" -v b="$c_vc" -v c="$c_one" 'BEGIN { exit !(c > 10 * (a + b)) }' ||
     fail "filter: C1 $c_one F against $c_in F and $c_vc F"
 shift_v=$(calc "-($charge) / ($c_in + $c_vc + $cvar)")
+
+# MODEL PARAMETERS
+# The model bench's block decks for what a step run reads: the pump at code 01, the PFD and the
+# MMD, with out held at the start vctrl, and the filter with the varactors of the chosen band at
+# the start. The band's tuning is the fit's own rows. The model's step file comes from these
+# alone, before the long run, so a deck that fails stops the bench early.
+pump_deck "$vstart" 1
+pfd_deck "$vstart"
+mmd_deck
+filter_deck "$band"
+{
+    echo "Model decks of the loop bench"
+    echo ".control"
+    echo "set noaskquit"
+    pump_control
+    pfd_control
+    mmd_control
+    filter_control "$vstart"
+    echo ".endc"
+    echo ".end"
+} > model_decks.sp
+ngspice -b model_decks.sp > model_decks.log 2> model_decks.err || fail "model_decks.sp: ngspice exit $?"
+if cat model_decks.log model_decks.err | grep -v "Dynamic gmin stepping failed" |
+        grep -i -E "error|failed|singular|abort|timestep too small"; then
+    fail "model_decks.sp: see model_decks.log and model_decks.err"
+fi
+{
+    echo "mb corner ${SIGNOFF_CORNER:?}"
+    echo "mb fref_hz $fref"
+    echo "mb temp_c ${SIGNOFF_TEMP:?}"
+    echo "mb vdd_v $vdd"
+    echo "mb tune_band $band"
+    awk '$1 == "tune" && NF == 3 { print "mb tune", $2, $3 }' qvco_fit.txt
+    grep "^mb " model_decks.log || fail "model_decks.log: no records"
+} > model_records.txt
+"$fit" step model_records.txt model_step.params > model_fit.txt ||
+    fail "rqs_fit step: $(cat model_fit.txt) (model_records.txt)"
 
 # DECK
 write_deck() {
@@ -180,6 +243,10 @@ Xr0 rb0 vss vss vdl vdl r0 sky130_fd_sc_hd__buf_2
 * as in lock. Q's tank is kicked a quarter cycle after I's, so the cores start in quadrature
 * (I, Q, Ib, Qb). The kicks are zero from 0.2 ns on.
 .ic v(xpll.xlf.n1)=$vstart v(vctrl)=$(calc "$vstart - $shift_v") v(xpll.icp)=$(calc "$vstart - $shift_v")
+* The QVCO's slow nodes start where the fit's own run had them at 37 to 39 ns, less the jump
+* that the start puts on them (note "The loop bench's oscillator drifts through the judged
+* cycles").
+$node_ic
 Ikick_i xpll.in xpll.ip pulse(0 2m 0 10p 10p 80p 1)
 Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
 * The PFD's reset is held low for the operating point, so both flip-flops start cleared. A
@@ -365,7 +432,18 @@ first_charge=$(calc "$c_in * ($(log_value icp_after) - $(log_value icp_before)) 
 # CORRECTION
 "$meas" correction --ref ref_judged.txt --div div.txt --mash ratios.txt --step "$step_meas_ps" \
     --offset-hz "$offset_hz" --fvco "$fvco" --cycles "$cycles" --first-charge "$first_charge" \
-    > correction.txt || fail "correction failed"
+    --slope-hz-s "$slope" > correction.txt || fail "correction failed"
+
+# MODEL
+# The same step, as measured, at fvco in the chosen band at code 01, from this run's step file
+"$model" step model_step.params --step-ps "$step_meas_ps" --cycles "$cycles" --band "$band" \
+    --fvco "$fvco" --code 1 > model_step.txt || fail "rqs_model step failed"
+for file in correction model_step; do
+    awk -v n="$cycles" '$1 ~ /^correction_ps_[0-9]+$/ && $2 == "=" { k = substr($1, 15) + 0; c[k] = $3; got++ }
+        END { if (got != n) exit 1; for (k = 1; k <= n; k++) { if (!(k in c)) exit 1; print c[k] } }' \
+        "$file.txt" > "$file.column" || fail "$file.txt: not $cycles corrections"
+done
+"$meas" compare correction.column model_step.column > compare.txt || fail "compare failed"
 
 # FIGURES
 supply=$(log_value supply_a)
@@ -379,6 +457,6 @@ echo "offset_slope_mhz_us = $(calc "$slope / 1e12")"
 echo "step_ps = $step_meas_ps"
 echo "first_charge_fc = $(calc "$first_charge * 1e15")"
 cat correction.txt
+cat compare.txt
 echo "power_mw = $(calc "-($supply) * $vdd * 1e3")"
 echo "q_leads = $(calc "$(log_value q_leads_v) > $half ? 1 : 0")"
-# model_error_pct waits for the C++ model, which is to run the same step.

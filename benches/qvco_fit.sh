@@ -315,12 +315,15 @@ EOF
         # SETTLED
         # The loop bench reads f from its divider edges near 25 and 35 ns, 25 cycles apart, and
         # vctrl against C1 over the 2 ns before its stop near 38 ns; this run reads both there.
-        # The oscillator is still climbing over the fit's 3 to 6 ns.
+        # The oscillator is still climbing over the fit's 3 to 6 ns. The kick is the loop bench's,
+        # 2 mA for 80 ps, since the nodes' jump at the start follows it.
         if [ "$mode" = settled ]; then
             cat <<'EOF'
 destroy all
 reset
 option method=trap
+alter @iki[pulse] = [ 0 2m 0 10p 10p 80p 1 ]
+alter @ikq[pulse] = [ 0 2m 100p 10p 10p 80p 1 ]
 let b = $fit_band
 EOF
             band_lines '$&b'

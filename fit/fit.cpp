@@ -1,4 +1,5 @@
 #include "fit.hpp"
+#include "noise.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -396,6 +397,126 @@ FilterFit fit_filter(const std::vector<TwoPort>& input)
 }
 
 // PARAMETER FILE
+namespace {
+
+// PIECES OF BOTH PARAMETER FILES
+struct Conditions {
+    std::string corner;
+    double fref, temp, vdd;
+};
+
+Conditions read_conditions(const Records& records)
+{
+    const auto corner = records.text.find("corner");
+    if (corner == records.text.end())
+        throw Error("no corner record");
+    return {corner->second, records.single("fref_hz"), records.single("temp_c"), records.single("vdd_v")};
+}
+
+void write_conditions(const Conditions& c, std::ostream& out)
+{
+    out << "corner = " << c.corner << "\n";
+    out << "fref_hz = " << text_of(c.fref) << "\n";
+    out << "temp_c = " << text_of(c.temp) << "\n";
+    out << "vdd_v = " << text_of(c.vdd) << "\n";
+}
+
+// mb icp CODE UP DN, each code once at most
+struct Pump {
+    std::vector<double> up = std::vector<double>(4, 0), down = std::vector<double>(4, 0);
+    std::vector<bool> have = std::vector<bool>(4, false);
+};
+
+Pump read_pump(const Records& records)
+{
+    Pump pump;
+    for (const auto& row : records.all("icp", 3)) {
+        const int code = static_cast<int>(row[0]);
+        if (code != row[0] || code < 0 || code > 3 || pump.have[code])
+            throw Error("icp: code " + text_of(row[0]) + " is not one of 0 to 3, once each");
+        if (!(row[1] > 0 && row[2] > 0))
+            throw Error("icp: currents must be positive and rise with the code");
+        pump.have[code] = true;
+        pump.up[code] = row[1];
+        pump.down[code] = row[2];
+    }
+    return pump;
+}
+
+struct Pfd {
+    double reset, slope, charge, win, mmd, offset, icp_mid;
+};
+
+// mb pfd_skew_charge SKEW Q: two cycles either side of aligned edges at the PFD's pins, with
+// the pump at code 01; the charge follows the skew at Icp, which a swapped edge or sign would
+// break.
+Pfd read_pfd(const Records& records, const Pump& pump)
+{
+    Pfd pfd{};
+    if (!pump.have[1])
+        throw Error("icp: no code 1, which the PFD deck runs at");
+    pfd.reset = records.single("pfd_reset_s");
+    const auto& skews = records.all("pfd_skew_charge", 2);
+    if (skews.size() != 2 || !(std::fabs(skews[1][0] - skews[0][0]) > 20e-12))
+        throw Error("pfd_skew_charge: need two cycles 20 ps apart or more");
+    pfd.icp_mid = 0.5 * (pump.up[1] + pump.down[1]);
+    pfd.slope = (skews[1][1] - skews[0][1]) / (skews[1][0] - skews[0][0]);
+    if (!(pfd.slope > 0.7 * pfd.icp_mid && pfd.slope < 1.5 * pfd.icp_mid))
+        throw Error("pfd_skew_charge: charge follows skew at " + text_of(pfd.slope / pfd.icp_mid, "%.3g") +
+                    " times Icp, outside 0.7 to 1.5");
+    pfd.charge = skews[0][1] - skews[0][0] * pfd.slope;
+    pfd.win = records.single("win_threshold_s");
+    pfd.mmd = records.single("mmd_delay_s");
+    if (!(pfd.reset > 0) || !(pfd.win > 0) || !(pfd.mmd > 0))
+        throw Error("PFD reset, window threshold and MMD delay must be positive");
+    pfd.offset = pfd.charge / pfd.icp_mid;
+    return pfd;
+}
+
+void write_pfd(const Pfd& pfd, std::ostream& out)
+{
+    out << "# PFD AND DIVIDER\n";
+    out << "pfd_reset_s = " << text_of(pfd.reset) << "\n";
+    out << "pfd_offset_s = " << text_of(pfd.offset) << "  # aligned-edge charge over Icp, positive adds charge\n";
+    out << "win_threshold_s = " << text_of(pfd.win) << "\n";
+    out << "mmd_delay_s = " << text_of(pfd.mmd) << "\n";
+}
+
+// mb y1 VCTRL F Y11 Y21 (in driven) and mb y2 VCTRL F Y12 Y22 (vctrl driven), each as real and
+// imaginary parts, paired by vctrl and frequency
+std::map<double, std::vector<TwoPort>> read_sweeps(const Records& records, std::size_t min_points)
+{
+    std::map<double, std::map<double, TwoPort>> driven;
+    std::map<double, std::map<double, int>> halves;
+    for (const char* key : {"y1", "y2"})
+        for (const auto& row : records.all(key, 6)) {
+            TwoPort& y = driven[row[0]][row[1]];
+            int& have_half = halves[row[0]][row[1]];
+            const int half = key[1] == '1' ? 1 : 2;
+            if (have_half & half)
+                throw Error(std::string(key) + ": " + text_of(row[0]) + " V, " +
+                            text_of(row[1]) + " Hz twice");
+            have_half |= half;
+            y.freq = row[1];
+            (half == 1 ? y.y11 : y.y12) = Complex(row[2], row[3]);
+            (half == 1 ? y.y21 : y.y22) = Complex(row[4], row[5]);
+        }
+    std::map<double, std::vector<TwoPort>> sweeps;
+    for (const auto& v : driven)
+        for (const auto& point : v.second) {
+            if (halves[v.first][point.first] != 3)
+                throw Error("y: " + text_of(v.first) + " V, " + text_of(point.first) +
+                            " Hz has only one of y1 and y2");
+            sweeps[v.first].push_back(point.second);
+        }
+    if (sweeps.size() < min_points)
+        throw Error("y: " + std::to_string(sweeps.size()) + " vctrl points, need " +
+                    std::to_string(min_points));
+    return sweeps;
+}
+
+}  // namespace
+
 void write_params(const Records& records, const Bounds& bounds, std::ostream& out,
                   std::ostream& figures)
 {
@@ -410,13 +531,7 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
     };
     std::vector<std::string> misses;
 
-    // CONDITIONS
-    const auto corner = records.text.find("corner");
-    if (corner == records.text.end())
-        throw Error("no corner record");
-    const double fref = records.single("fref_hz");
-    const double temp = records.single("temp_c");
-    const double vdd = records.single("vdd_v");
+    const Conditions conditions = read_conditions(records);
 
     // SMALL-SIGNAL TANK
     // mb cap BAND C L at the mid vctrl, every band from 0 once
@@ -521,24 +636,15 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
     }
 
     // PUMP
-    // mb icp CODE UP DN, codes 0 to 3 once each, both currents rising with the code
-    std::vector<double> up(4, 0), down(4, 0);
-    std::vector<bool> have(4, false);
-    for (const auto& row : records.all("icp", 3)) {
-        const int code = static_cast<int>(row[0]);
-        if (code != row[0] || code < 0 || code > 3 || have[code])
-            throw Error("icp: code " + text_of(row[0]) + " is not one of 0 to 3, once each");
-        have[code] = true;
-        up[code] = row[1];
-        down[code] = row[2];
-    }
-    for (int code = 0; code < 4; ++code) {
-        if (!have[code])
+    const Pump pump = read_pump(records);
+    for (int code = 0; code < 4; ++code)
+        if (!pump.have[code])
             throw Error("icp: no code " + std::to_string(code));
-        if (!(up[code] > 0 && down[code] > 0) ||
-            (code > 0 && !(up[code] > up[code - 1] && down[code] > down[code - 1])))
+    for (int code = 1; code < 4; ++code)
+        if (!(pump.up[code] > pump.up[code - 1] && pump.down[code] > pump.down[code - 1]))
             throw Error("icp: currents must be positive and rise with the code");
-    }
+    const std::vector<double>& up = pump.up;
+    const std::vector<double>& down = pump.down;
 
     // PRESETS AND PFD
     const double vmid = records.single("vmid_v");
@@ -548,56 +654,15 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
         throw Error("presets " + text_of(preset[0]) + ", " + text_of(vmid) + ", " +
                     text_of(preset[1]) + " V or window " + text_of(window[0]) + " to " +
                     text_of(window[1]) + " V out of order");
-    const double reset = records.single("pfd_reset_s");
-
-    // mb pfd_skew_charge SKEW Q: two cycles either side of aligned edges at the PFD's pins; the
-    // charge follows the skew at Icp, which a swapped edge or sign would break.
-    const auto& skews = records.all("pfd_skew_charge", 2);
-    if (skews.size() != 2 || !(std::fabs(skews[1][0] - skews[0][0]) > 20e-12))
-        throw Error("pfd_skew_charge: need two cycles 20 ps apart or more");
-    const double icp_mid = 0.5 * (up[1] + down[1]);
-    const double slope = (skews[1][1] - skews[0][1]) / (skews[1][0] - skews[0][0]);
-    if (!(slope > 0.7 * icp_mid && slope < 1.5 * icp_mid))
-        throw Error("pfd_skew_charge: charge follows skew at " + text_of(slope / icp_mid, "%.3g") +
-                    " times Icp, outside 0.7 to 1.5");
-    const double charge = skews[0][1] - skews[0][0] * slope;
-    const double win = records.single("win_threshold_s");
-    const double mmd = records.single("mmd_delay_s");
-    if (!(reset > 0) || !(win > 0) || !(mmd > 0))
-        throw Error("PFD reset, window threshold and MMD delay must be positive");
-    const double offset = charge / icp_mid;
+    const Pfd pfd = read_pfd(records, pump);
+    const double reset = pfd.reset, slope = pfd.slope, charge = pfd.charge, win = pfd.win,
+                 mmd = pfd.mmd, offset = pfd.offset, icp_mid = pfd.icp_mid;
 
     const bool start_measured = records.has("vco_start_s");
     const double start = records.single(start_measured ? "vco_start_s" : "vco_start_plan_s");
 
     // FILTER
-    // mb y1 VCTRL F Y11 Y21 (in driven) and mb y2 VCTRL F Y12 Y22 (vctrl driven), each as
-    // real and imaginary parts, paired by vctrl and frequency
-    std::map<double, std::map<double, TwoPort>> driven;
-    std::map<double, std::map<double, int>> halves;
-    for (const char* key : {"y1", "y2"})
-        for (const auto& row : records.all(key, 6)) {
-            TwoPort& y = driven[row[0]][row[1]];
-            int& have_half = halves[row[0]][row[1]];
-            const int half = key[1] == '1' ? 1 : 2;
-            if (have_half & half)
-                throw Error(std::string(key) + ": " + text_of(row[0]) + " V, " +
-                            text_of(row[1]) + " Hz twice");
-            have_half |= half;
-            y.freq = row[1];
-            (half == 1 ? y.y11 : y.y12) = Complex(row[2], row[3]);
-            (half == 1 ? y.y21 : y.y22) = Complex(row[4], row[5]);
-        }
-    std::map<double, std::vector<TwoPort>> sweeps;
-    for (const auto& v : driven)
-        for (const auto& point : v.second) {
-            if (halves[v.first][point.first] != 3)
-                throw Error("y: " + text_of(v.first) + " V, " + text_of(point.first) +
-                            " Hz has only one of y1 and y2");
-            sweeps[v.first].push_back(point.second);
-        }
-    if (sweeps.size() < 3)
-        throw Error("y: " + std::to_string(sweeps.size()) + " vctrl points, need 3");
+    const auto sweeps = read_sweeps(records, 3);
     std::vector<double> filter_v;
     std::vector<Filter> filters;
     double filter_err = 0;
@@ -616,10 +681,7 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
     };
 
     // PARAMETER FILE
-    out << "corner = " << corner->second << "\n";
-    out << "fref_hz = " << text_of(fref) << "\n";
-    out << "temp_c = " << text_of(temp) << "\n";
-    out << "vdd_v = " << text_of(vdd) << "\n";
+    write_conditions(conditions, out);
     out << "# OSCILLATOR\n";
     out << "# small-signal capacitance of every band at " << text_of(mid)
         << " V and the tuning curve of band " << curve << ", through " << fitting.size()
@@ -636,11 +698,7 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
     out << "preset_v = " << text_of(vmid) << " " << text_of(preset[0]) << " " << text_of(preset[1])
         << "  # vmid from the bias; the Kvco presets are plan values, not built\n";
     out << "vc_window_v = " << list(window) << "  # plan values, not built\n";
-    out << "# PFD AND DIVIDER\n";
-    out << "pfd_reset_s = " << text_of(reset) << "\n";
-    out << "pfd_offset_s = " << text_of(offset) << "  # aligned-edge charge over Icp, positive adds charge\n";
-    out << "win_threshold_s = " << text_of(win) << "\n";
-    out << "mmd_delay_s = " << text_of(mmd) << "\n";
+    write_pfd(pfd, out);
     out << "# FILTER\n";
     out << "filter_vctrl_v = " << list(filter_v, "%.4g") << "\n";
     out << "filter_r1_ohm = " << list(column(&Filter::r1)) << "\n";
@@ -648,6 +706,7 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
     out << "filter_c2_f = " << list(column(&Filter::c2)) << "\n";
     out << "filter_r3_ohm = " << list(column(&Filter::r3)) << "\n";
     out << "filter_c3_f = " << list(column(&Filter::c3)) << "\n";
+    write_noise(records, out, figures);
 
     // FIGURES
     figure("tank_l_nh", tank.l * 1e9);
@@ -689,6 +748,89 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
             message += (message.empty() ? "" : "; ") + m;
         throw Error(message);
     }
+}
+
+void write_step_params(const Records& records, const Bounds& bounds, std::ostream& out,
+                       std::ostream& figures)
+{
+    const Conditions conditions = read_conditions(records);
+
+    // TUNING
+    // mb tune_band B, then mb tune VCTRL F along that band, rising in both
+    const double band = records.single("tune_band");
+    if (band != std::round(band) || band < 0 || band > 15)
+        throw Error("tune_band: " + text_of(band) + " is not a band from 0 to 15");
+    std::vector<std::vector<double>> tune = records.all("tune", 2);
+    std::sort(tune.begin(), tune.end());
+    if (tune.size() < 2)
+        throw Error("tune: " + std::to_string(tune.size()) + " points, need 2");
+    for (std::size_t i = 1; i < tune.size(); ++i)
+        if (!(tune[i][0] > tune[i - 1][0]) || !(tune[i][1] > tune[i - 1][1]))
+            throw Error("tune: f must rise with vctrl, and each vctrl come once (" + text_of(tune[i][0]) + " V)");
+    if (!(tune.front()[1] > 0))
+        throw Error("tune: frequencies must be positive");
+
+    // PUMP AND PFD
+    const Pump pump = read_pump(records);
+    for (int code : {0, 2, 3})
+        if (pump.have[code])
+            throw Error("icp: a step file holds code 1 alone, which the PFD deck runs at");
+    const Pfd pfd = read_pfd(records, pump);
+
+    // FILTER
+    const auto sweeps = read_sweeps(records, 1);
+    std::vector<double> filter_v;
+    std::vector<Filter> filters;
+    double filter_err = 0;
+    for (const auto& sweep : sweeps) {
+        const FilterFit result = fit_filter(sweep.second);
+        filter_v.push_back(sweep.first);
+        filters.push_back(result.filter);
+        filter_err = std::max(filter_err, result.error_pct);
+    }
+    auto list = [&](double Filter::*member) {
+        std::string line;
+        for (const auto& f : filters)
+            line += (line.empty() ? "" : " ") + text_of(f.*member);
+        return line;
+    };
+
+    // STEP FILE
+    out << "scope = step\n";
+    write_conditions(conditions, out);
+    out << "# OSCILLATOR\n";
+    std::string v_line, f_line;
+    for (const auto& row : tune) {
+        v_line += (v_line.empty() ? "" : " ") + text_of(row[0], "%.4f");
+        f_line += (f_line.empty() ? "" : " ") + text_of(row[1], "%.9e");
+    }
+    out << "tune_vctrl_v = " << v_line << "\n";
+    out << "tune_band_" << static_cast<int>(band) << "_hz = " << f_line << "\n";
+    out << "# PUMP\n";
+    out << "icp_code = 1\n";
+    out << "icp_up_a = " << text_of(pump.up[1]) << "\n";
+    out << "icp_dn_a = " << text_of(pump.down[1]) << "\n";
+    write_pfd(pfd, out);
+    out << "# FILTER\n";
+    std::string fv;
+    for (double v : filter_v)
+        fv += (fv.empty() ? "" : " ") + text_of(v, "%.4g");
+    out << "filter_vctrl_v = " << fv << "\n";
+    out << "filter_r1_ohm = " << list(&Filter::r1) << "\n";
+    out << "filter_c1_f = " << list(&Filter::c1) << "\n";
+    out << "filter_c2_f = " << list(&Filter::c2) << "\n";
+    out << "filter_r3_ohm = " << list(&Filter::r3) << "\n";
+    out << "filter_c3_f = " << list(&Filter::c3) << "\n";
+
+    // FIGURES
+    figures << "icp_up_ua_c1 = " << text_of(pump.up[1] * 1e6, "%.5g") << "\n";
+    figures << "icp_dn_ua_c1 = " << text_of(pump.down[1] * 1e6, "%.5g") << "\n";
+    figures << "pfd_reset_ps = " << text_of(pfd.reset * 1e12, "%.5g") << "\n";
+    figures << "pfd_offset_ps = " << text_of(pfd.offset * 1e12, "%.3g") << "\n";
+    figures << "mmd_delay_ps = " << text_of(pfd.mmd * 1e12, "%.5g") << "\n";
+    figures << "filter_fit_err_pct = " << text_of(filter_err, "%.3g") << "\n";
+    if (filter_err > bounds.filter_pct)
+        throw Error("filter fit " + text_of(filter_err, "%.3g") + "%, bound " + text_of(bounds.filter_pct));
 }
 
 }  // namespace fit

@@ -83,4 +83,9 @@ struct Bounds {
 void write_params(const Records& records, const Bounds& bounds, std::ostream& params,
                   std::ostream& figures);
 
+// Writes a step file (the model's scope = step): one band's tuning from mb tune_band and mb tune
+// records, the pump at code 1, the PFD, the divider, and the filter at one vctrl or more.
+void write_step_params(const Records& records, const Bounds& bounds, std::ostream& params,
+                       std::ostream& figures);
+
 }  // namespace fit

@@ -9,6 +9,7 @@ namespace {
 
 const char* usage = R"(usage:
   rqs_fit params RECORDS OUT [--tank-check-mhz X] [--tank-kvco-pct X] [--filter-pct X]
+  rqs_fit step RECORDS OUT [--filter-pct X]
 )";
 
 }  // namespace
@@ -16,15 +17,16 @@ const char* usage = R"(usage:
 int main(int argc, char** argv)
 {
     try {
-        if (argc < 4 || std::string(argv[1]) != "params" || argc % 2 != 0)
+        const std::string command = argc > 1 ? argv[1] : "";
+        if (argc < 4 || (command != "params" && command != "step") || argc % 2 != 0)
             throw fit::Error(usage);
         fit::Bounds bounds;
         for (int i = 4; i + 1 < argc; i += 2) {
             const std::string name = argv[i];
             const double value = meas::parse_number(argv[i + 1], name);
-            if (name == "--tank-check-mhz")
+            if (name == "--tank-check-mhz" && command == "params")
                 bounds.tank_check_mhz = value;
-            else if (name == "--tank-kvco-pct")
+            else if (name == "--tank-kvco-pct" && command == "params")
                 bounds.tank_kvco_pct = value;
             else if (name == "--filter-pct")
                 bounds.filter_pct = value;
@@ -37,7 +39,10 @@ int main(int argc, char** argv)
         std::ostringstream params;
         std::string miss;
         try {
-            fit::write_params(records, bounds, params, std::cout);
+            if (command == "params")
+                fit::write_params(records, bounds, params, std::cout);
+            else
+                fit::write_step_params(records, bounds, params, std::cout);
         } catch (const fit::Error& error) {
             if (params.str().empty())
                 throw;

@@ -16,6 +16,8 @@ LoopResult loop_correction(const LoopRun& run)
         throw Error("need " + std::to_string(n) + " MASH ratios");
     if (!(run.fvco > 0) || run.step == 0)
         throw Error("fvco must be positive and the step nonzero");
+    if (!std::isfinite(run.slope_hz_s))
+        throw Error("the drift slope is not a number");
 
     const double t_vco = 1 / run.fvco;
     const double t_ref = (run.ref[n] - run.ref[0]) / n;
@@ -23,7 +25,7 @@ LoopResult loop_correction(const LoopRun& run)
         throw Error("reference edges do not advance");
     const double n_mean = t_ref / t_vco;
 
-    LoopResult result{{}, true, false};
+    LoopResult result{{}, 0, true, false};
     double mash = 0;
     for (std::size_t k = 0; k <= n; ++k) {
         const double error = run.div[k] - run.ref[k];
@@ -47,12 +49,19 @@ LoopResult loop_correction(const LoopRun& run)
         mash += (ratio - n_mean) * t_vco;
     }
 
-    // Lock: every divider cycle holds exactly the MASH ratio, the pump's first charge opposes the
-    // step (positive charge advances a late divider edge), and the last correction has the step's
-    // sign and at least 10% of its size.
+    // DRIFT
+    // The constant offset leaves the drift in: at slope s its phase after the judged span T is
+    // s T^2 / 2 cycles. A zero correction is floored at 1 fs, so the share stays a number.
+    const double span = run.ref[n] - run.ref[0];
+    const double drift_s = std::abs(run.slope_hz_s) * span * span / 2 / run.fvco;
     const double last = result.correction.back();
+    result.drift_share_pct = 100 * drift_s / std::max(std::abs(last), 1e-15);
+
+    // Lock: every divider cycle holds exactly the MASH ratio, the pump's first charge opposes the
+    // step (positive charge advances a late divider edge), the last correction has the step's
+    // sign and at least 10% of its size, and the drift is under 10% of it.
     result.lock = result.count_ok && run.first_charge * run.step > 0 && last * run.step > 0 &&
-                  std::abs(last) >= 0.1 * std::abs(run.step);
+                  std::abs(last) >= 0.1 * std::abs(run.step) && result.drift_share_pct < 10;
     return result;
 }
 

@@ -14,12 +14,14 @@ struct LoopRun {
     std::size_t cycles;
     double step;                 // s, positive for a late divider edge
     double offset_hz;            // VCO minus Nbar f_ref, open loop
+    double slope_hz_s;           // open-loop drift of the VCO at the stop, Hz/s
     double fvco;                 // Nbar f_ref, Hz
     double first_charge;         // C into the filter in cycle 0, positive raises vctrl
 };
 
 struct LoopResult {
     std::vector<double> correction;  // s, after cycles 1 to N
+    double drift_share_pct;          // the drift's phase over N cycles against c_N
     bool count_ok;
     bool lock;
 };

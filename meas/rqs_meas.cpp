@@ -25,7 +25,7 @@ const char* usage = R"(usage:
   rqs_meas bands FILE
   rqs_meas settle FILE --window N --tol PS
   rqs_meas correction --ref FILE --div FILE --mash FILE --step PS --offset-hz HZ --fvco HZ
-                      --cycles N --first-charge C
+                      --cycles N --first-charge C --slope-hz-s S
   rqs_meas compare A B
   rqs_meas spur FILE --fref HZ --kvco HZ_PER_V --skip S
 )";
@@ -151,7 +151,7 @@ void correction(int argc, char** argv)
 {
     const Args args = parse_args(argc, argv, 0,
                                  {"--ref", "--div", "--mash", "--step", "--offset-hz", "--fvco",
-                                  "--cycles", "--first-charge"});
+                                  "--cycles", "--first-charge", "--slope-hz-s"});
     for (const char* name : {"--ref", "--div", "--mash"})
         if (!args.has(name))
             throw Error(std::string("missing ") + name);
@@ -165,10 +165,12 @@ void correction(int argc, char** argv)
     run.offset_hz = args.number("--offset-hz");
     run.fvco = args.number("--fvco");
     run.first_charge = args.number("--first-charge");
+    run.slope_hz_s = args.number("--slope-hz-s");
 
     const LoopResult result = loop_correction(run);
     for (std::size_t k = 0; k < result.correction.size(); ++k)
         print("correction_ps_" + std::to_string(k + 1), result.correction[k] * 1e12);
+    print("drift_share_pct", result.drift_share_pct);
     print("count_ok", result.count_ok);
     print("lock", result.lock);
 }

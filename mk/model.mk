@@ -67,7 +67,7 @@ $(MODEL_BUILD)/pll_swapped.cpp: model/pll.cpp
 	grep -q 'return (dn_ ? up : 0) - (up_ ? down : 0);' $@
 
 $(MODEL_BUILD)/pll_swapped.o: $(MODEL_BUILD)/pll_swapped.cpp
-	$(CXX) $(CXXFLAGS) -Imodel -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Imodel -MMD -MP -c $< -o $@
 
 $(MODEL_BUILD)/test_swapped_pump.o: tests/model/test_swapped_pump.cpp
 	@mkdir -p $(@D)

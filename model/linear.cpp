@@ -144,6 +144,8 @@ LockPoint lock_point(const Params& params, const std::string& name, int band, do
     point.fvco_hz = tune_frequency(params, band, vctrl);
     point.kvco_hz_per_v = tune_slope(params, band, vctrl);
     point.code = code < 0 ? preset_code(params, band) : code;
+    if (!params.has_code(point.code))
+        throw Error("pump code " + std::to_string(point.code) + " is not in the step file");
     point.icp_a = (params.icp_up_a[point.code] + params.icp_dn_a[point.code]) / 2;
     point.ratio = point.fvco_hz / params.fref_hz;
     point.filter = filter_at(params, vctrl);
@@ -221,7 +223,8 @@ std::vector<LockPoint> judged_points(const Params& params, int code)
 // NOISE
 // One-sided phase spectra at the output, rad^2/Hz (2 L(f) in linear units):
 //   VCO        2 L(f0) (f0/f)^2 (1 + fc/f) |1 - T|^2
-//   pump       i_n^2 d (1 + fc/f) (2pi/Icp)^2 N^2 |T|^2, d the share of the cycle the pump is on
+//   pump       i_n^2 d (1 + d fc/f) (2pi/Icp)^2 N^2 |T|^2, d the share of the cycle the pump is on;
+//              the flicker part is slow against the on-time, so its charge goes with d^2
 //   resistors  4kTR |H_R|^2 (Kvco/f)^2 |1 - T|^2, H_R from the resistor to vctrl
 //   reference  2 L_ref(f) N^2 |T|^2, L_ref falling 20 dB a decade from 10 kHz onto its floor
 Jitter jitter(const Params& params, const LockPoint& point, double f_low, double f_high)
@@ -249,7 +252,7 @@ Jitter jitter(const Params& params, const LockPoint& point, double f_low, double
         const double vco = 2 * std::pow(10.0, noise.vco_dbc_hz / 10) *
                            std::pow(noise.vco_offset_hz / f, 2) * (1 + noise.vco_flicker_corner_hz / f) *
                            reject;
-        const double pump = noise.cp_a2_hz * duty * (1 + noise.cp_flicker_corner_hz / f) *
+        const double pump = noise.cp_a2_hz * duty * (1 + duty * noise.cp_flicker_corner_hz / f) *
                             std::pow(2 * pi / point.icp_a, 2) * n * n * pass;
 
         // R1 as a series source in its branch, R3 as a series source into C3

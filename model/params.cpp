@@ -150,12 +150,70 @@ std::array<double, n> fixed(const std::vector<double>& values)
     return result;
 }
 
+
+// PFD, DIVIDER AND FILTER, the same in both scopes
+void read_pfd_and_filter(Reader& in, Params& params)
+{
+    const std::string& source = in.source();
+    params.pfd_reset_s = in.number("pfd_reset_s");
+    params.pfd_offset_s = in.number("pfd_offset_s");
+    params.win_threshold_s = in.number("win_threshold_s");
+    params.mmd_delay_s = in.number("mmd_delay_s");
+    require(params.pfd_reset_s > 0 && params.win_threshold_s > 0 && params.mmd_delay_s >= 0, source,
+            "pfd_reset_s and win_threshold_s must be positive, mmd_delay_s not negative");
+
+    const auto vctrl = in.numbers("filter_vctrl_v", 0, 1);
+    require(rising(vctrl), source, "filter_vctrl_v must rise");
+    const std::size_t points = vctrl.size();
+    const auto r1 = in.numbers("filter_r1_ohm", points);
+    const auto c1 = in.numbers("filter_c1_f", points);
+    const auto c2 = in.numbers("filter_c2_f", points);
+    const auto r3 = in.numbers("filter_r3_ohm", points);
+    const auto c3 = in.numbers("filter_c3_f", points);
+    require(all(r1, positive) && all(c1, positive), source, "R1 and C1 must be positive");
+    require(all(c2, not_negative) && all(r3, not_negative) && all(c3, not_negative), source,
+            "C2, R3 and C3 must not be negative");
+    for (std::size_t i = 0; i < points; ++i)
+        params.filter.push_back({vctrl[i], r1[i], c1[i], c2[i], r3[i], c3[i]});
+}
+
+// STEP FILE
+// The pump at one code: icp_code, then one current each in icp_up_a and icp_dn_a. Nothing else
+// of the whole file may stand in it.
+Params parse_step_rest(Reader& in, Params& params)
+{
+    const std::string& source = in.source();
+    const double code = in.number("icp_code");
+    require(code == std::round(code) && code >= 0 && code <= 3, source,
+            "icp_code must be a whole number from 0 to 3");
+    params.step_code = static_cast<int>(code);
+    const double up = in.number("icp_up_a");
+    const double down = in.number("icp_dn_a");
+    require(up > 0 && down > 0, source, "pump currents must be positive");
+    params.icp_up_a[params.step_code] = up;
+    params.icp_dn_a[params.step_code] = down;
+    read_pfd_and_filter(in, params);
+    in.finish();
+    return params;
+}
+
 }  // namespace
+
+void require_full(const Params& params, const std::string& command)
+{
+    if (params.step_only)
+        throw Error(command + " needs the whole parameter file, not a step file");
+}
 
 Params parse_params(const std::string& text, const std::string& source)
 {
     Reader in(text, source);
     Params params;
+    if (in.has("scope")) {
+        const std::string scope = in.text("scope");
+        require(scope == "step", source, "scope must be step, not '" + scope + "'");
+        params.step_only = true;
+    }
 
     params.corner = in.text("corner");
     params.fref_hz = in.number("fref_hz");
@@ -165,18 +223,29 @@ Params parse_params(const std::string& text, const std::string& source)
     require(params.temp_c > -273.15, source, "temp_c below absolute zero");
 
     // OSCILLATOR
-    const double bands = in.number("band_count");
-    require(bands == std::round(bands) && bands >= 1 && bands <= 16, source,
-            "band_count must be a whole number from 1 to 16");
+    // A step file names its bands by their keys alone, with no band_count.
     params.tune_vctrl_v = in.numbers("tune_vctrl_v", 0, 2);
     require(rising(params.tune_vctrl_v), source, "tune_vctrl_v must rise");
-    for (int band = 0; band < static_cast<int>(bands); ++band) {
+    auto read_curve = [&](int band) {
         const std::string key = "tune_band_" + std::to_string(band) + "_hz";
         const auto curve = in.numbers(key, params.tune_vctrl_v.size());
         require(all(curve, positive), source, key + " must be positive");
         require(rising(curve), source, key + " must rise with vctrl");
-        params.tune_hz.push_back(curve);
+        params.tune_hz.resize(band + 1);
+        params.tune_hz[band] = curve;
+    };
+    if (params.step_only) {
+        for (int band = 0; band < 16; ++band)
+            if (in.has("tune_band_" + std::to_string(band) + "_hz"))
+                read_curve(band);
+        require(params.band_count() > 0, source, "a step file needs a tune_band_B_hz");
+        return parse_step_rest(in, params);
     }
+    const double bands = in.number("band_count");
+    require(bands == std::round(bands) && bands >= 1 && bands <= 16, source,
+            "band_count must be a whole number from 1 to 16");
+    for (int band = 0; band < static_cast<int>(bands); ++band)
+        read_curve(band);
     params.vco_start_s = in.number("vco_start_s");
     require(params.vco_start_s >= 0, source, "vco_start_s is negative");
     require(in.has("drift_cold_hz") == in.has("drift_hot_hz"), source,
@@ -198,28 +267,7 @@ Params parse_params(const std::string& text, const std::string& source)
     require(window[0] < window[1], source, "vc_window_v must rise");
     params.vc_window_v = fixed<2>(window);
 
-    // PFD AND DIVIDER
-    params.pfd_reset_s = in.number("pfd_reset_s");
-    params.pfd_offset_s = in.number("pfd_offset_s");
-    params.win_threshold_s = in.number("win_threshold_s");
-    params.mmd_delay_s = in.number("mmd_delay_s");
-    require(params.pfd_reset_s > 0 && params.win_threshold_s > 0 && params.mmd_delay_s >= 0, source,
-            "pfd_reset_s and win_threshold_s must be positive, mmd_delay_s not negative");
-
-    // FILTER
-    const auto vctrl = in.numbers("filter_vctrl_v", 0, 1);
-    require(rising(vctrl), source, "filter_vctrl_v must rise");
-    const std::size_t points = vctrl.size();
-    const auto r1 = in.numbers("filter_r1_ohm", points);
-    const auto c1 = in.numbers("filter_c1_f", points);
-    const auto c2 = in.numbers("filter_c2_f", points);
-    const auto r3 = in.numbers("filter_r3_ohm", points);
-    const auto c3 = in.numbers("filter_c3_f", points);
-    require(all(r1, positive) && all(c1, positive), source, "R1 and C1 must be positive");
-    require(all(c2, not_negative) && all(r3, not_negative) && all(c3, not_negative), source,
-            "C2, R3 and C3 must not be negative");
-    for (std::size_t i = 0; i < points; ++i)
-        params.filter.push_back({vctrl[i], r1[i], c1[i], c2[i], r3[i], c3[i]});
+    read_pfd_and_filter(in, params);
 
     // NOISE
     const std::vector<std::string> noise_keys = {"vco_pn_offset_hz", "vco_pn_dbc_hz",
@@ -276,6 +324,8 @@ void check_band(const Params& params, int band)
 {
     if (band < 0 || band >= params.band_count())
         throw Error("band " + std::to_string(band) + " is outside the tuning table");
+    if (!params.has_band(band))
+        throw Error("band " + std::to_string(band) + " is not in the step file");
 }
 
 }  // namespace

@@ -32,6 +32,11 @@ struct Noise {
 };
 
 struct Params {
+    // A step file (scope = step) holds only what a step run reads: the bands and the pump code
+    // it measured, the PFD, the divider and the filter.
+    bool step_only = false;
+    int step_code = -1;
+
     std::string corner;
     double fref_hz = 0;
     double temp_c = 0;
@@ -39,7 +44,7 @@ struct Params {
 
     // OSCILLATOR
     std::vector<double> tune_vctrl_v;
-    std::vector<std::vector<double>> tune_hz;  // band, then tuning point
+    std::vector<std::vector<double>> tune_hz;  // band, then tuning point; empty if not measured
     double vco_start_s = 0;
     double drift_cold_hz = 0;
     double drift_hot_hz = 0;
@@ -63,7 +68,15 @@ struct Params {
     std::optional<Noise> noise;
 
     int band_count() const { return static_cast<int>(tune_hz.size()); }
+    bool has_band(int band) const
+    {
+        return band >= 0 && band < band_count() && !tune_hz[band].empty();
+    }
+    bool has_code(int code) const { return code >= 0 && code < 4 && (!step_only || code == step_code); }
 };
+
+// Stops a command that needs the whole file when it is given a step file
+void require_full(const Params& params, const std::string& command);
 
 Params parse_params(const std::string& text, const std::string& source);
 Params read_params(const std::string& path);

@@ -99,13 +99,17 @@ void check(int argc, char** argv)
 {
     const Args args = parse_args(argc, argv, {});
     const Params params = read_params(args.params);
-    print("bands", params.band_count());
+    int bands = 0;
+    for (int band = 0; band < params.band_count(); ++band)
+        bands += params.has_band(band);
+    print("bands", bands);
 }
 
 void loop(int argc, char** argv)
 {
     const Args args = parse_args(argc, argv, {"--code"});
     const Params params = read_params(args.params);
+    require_full(params, "loop");
     for (const LockPoint& point : judged_points(params, code_option(args))) {
         const LoopFigures figures = loop_figures(point);
         std::printf("# %s: band %d, vctrl %.4f V, %.6g GHz, Kvco %.4g MHz/V, code %d, Icp %.4g uA\n",
@@ -123,6 +127,7 @@ void jitter_command(int argc, char** argv)
 {
     const Args args = parse_args(argc, argv, {"--code", "--spectrum"});
     const Params params = read_params(args.params);
+    require_full(params, "jitter");
     const int band = centre_band(params);
     const auto vctrl = tune_vctrl(params, band, nominal_ratio * params.fref_hz);
     if (!vctrl)
@@ -165,6 +170,21 @@ void step(int argc, char** argv)
         setup.fvco_hz = args.number("--fvco", 0);
     if (args.has("--code"))
         setup.code = code_option(args);
+    // A step file has no search or code choice: its one band and its code are the defaults.
+    if (params.step_only) {
+        if (!setup.band) {
+            int measured = 0;
+            for (int band = 0; band < params.band_count(); ++band)
+                if (params.has_band(band)) {
+                    setup.band = band;
+                    ++measured;
+                }
+            if (measured != 1)
+                throw Error("the step file holds " + std::to_string(measured) + " bands: give --band");
+        }
+        if (!setup.code || *setup.code < 0)
+            setup.code = params.step_code;
+    }
     if (setup.step_s == 0)
         throw Error("--step-ps must not be 0");
 
@@ -179,6 +199,7 @@ void coldstart(int argc, char** argv)
 {
     const Args args = parse_args(argc, argv, {"--limit-us", "--seed"});
     const Params params = read_params(args.params);
+    require_full(params, "coldstart");
     Chip chip(params, args.whole("--seed", 1, 0, 1 << 30));
     const ColdStart result = cold_start(chip, args.number("--limit-us", 100) * 1e-6);
     if (!result.locked)
@@ -195,6 +216,7 @@ void drift(int argc, char** argv)
 {
     const Args args = parse_args(argc, argv, {"--leg-us", "--seed"});
     const Params params = read_params(args.params);
+    require_full(params, "drift");
     if (!params.has_drift)
         throw Error("drift needs drift_cold_hz and drift_hot_hz");
     Chip chip(params, args.whole("--seed", 1, 0, 1 << 30));

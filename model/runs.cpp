@@ -20,7 +20,7 @@ StepResult step_response(const Params& params, const StepSetup& setup)
 {
     if (setup.cycles < 1)
         throw Error("step: cycles must be at least 1");
-    const int band = setup.band.value_or(centre_band(params));
+    const int band = setup.band ? *setup.band : centre_band(params);
     const double fvco = setup.fvco_hz.value_or(nominal_ratio * params.fref_hz);
     const auto vctrl = tune_vctrl(params, band, fvco);
     if (!vctrl)

@@ -324,6 +324,7 @@ LoopRun loop_case(double step, double share, double charge)
     run.cycles = 10;
     run.step = step;
     run.offset_hz = 2e6;
+    run.slope_hz_s = 0;
     run.fvco = 24.9 * fref;
     run.first_charge = charge;
 
@@ -360,6 +361,28 @@ void test_correction()
     check(!loop_correction(loop_case(step, -0.4, 1e-13)).lock, "correction: wrong sign, lock 0");
     check(!loop_correction(loop_case(step, 0.09, 1e-13)).lock, "correction: 9% of the step, lock 0");
     check(loop_correction(loop_case(step, 0.11, 1e-13)).lock, "correction: 11% of the step, lock 1");
+
+    // Drift over the judged 100 ns at 4.98 MHz/us is 10 ps, 5% of the 200 ps correction.
+    auto drifting = [&](double s, double slope) {
+        LoopRun run = loop_case(s, 0.4, s > 0 ? 1e-13 : -1e-13);
+        run.slope_hz_s = slope;
+        return loop_correction(run);
+    };
+    near("correction: no drift, share 0", good.drift_share_pct, 0, 1e-9);
+    for (double sign : {1.0, -1.0}) {
+        const std::string tag = sign > 0 ? "rising" : "falling";
+        const LoopResult small = drifting(step, sign * 4.98e12);
+        near("correction: " + tag + " drift 5% of the correction", small.drift_share_pct, 5, 0.05);
+        check(small.lock, "correction: " + tag + " drift 5%, lock 1");
+        near("correction: " + tag + " drift left in the correction", worst_miss(small, step, 0.4), 0, 2 * ps);
+        const LoopResult large = drifting(step, sign * 14.94e12);
+        near("correction: " + tag + " drift 15% of the correction", large.drift_share_pct, 15, 0.05);
+        check(!large.lock, "correction: " + tag + " drift 15%, lock 0");
+        near("correction: early step, " + tag + " drift 5%", drifting(-step, sign * 4.98e12).drift_share_pct, 5, 0.05);
+        check(!drifting(-step, sign * 14.94e12).lock, "correction: early step, " + tag + " drift 15%, lock 0");
+    }
+    check(drifting(step, 9.86e12).lock && !drifting(step, 10.06e12).lock, "correction: lock from 9.9% to 10.1% of drift");
+    fails("correction: drift not a number", [&] { drifting(step, std::nan("")); });
 
     LoopRun miscount = loop_case(step, 0.4, 1e-13);
     miscount.ratios[3] = 27;
@@ -488,9 +511,13 @@ void test_cli()
                                    write("div.txt", lines(loop.div)) + " --mash " +
                                    write("mash.txt", lines(loop.ratios)) +
                                    " --step 500 --offset-hz 2e6 --fvco 2.49e9 --cycles 10 --first-charge ";
-    cli_near(correction + "1e-13", "correction_ps_10", 200, 2);
-    cli_near(correction + "1e-13", "lock", 1, 0);
-    cli_near(correction + "-1e-13", "lock", 0, 0);
+    cli_near(correction + "1e-13 --slope-hz-s 0", "correction_ps_10", 200, 2);
+    cli_near(correction + "1e-13 --slope-hz-s 0", "lock", 1, 0);
+    cli_near(correction + "-1e-13 --slope-hz-s 0", "lock", 0, 0);
+    cli_near(correction + "1e-13 --slope-hz-s -4.98e12", "drift_share_pct", 5, 0.05);
+    cli_near(correction + "1e-13 --slope-hz-s 14.94e12", "lock", 0, 0);
+    cli_fails("correction without the drift slope", correction + "1e-13");
+    cli_fails("garbled drift slope", correction + "1e-13 --slope-hz-s 4e12x");
 
     const std::string a = write("a.txt", lines({1, 2, 3}));
     const std::string b = write("b.txt", lines({0.5, 1, 1.5}));

@@ -34,7 +34,15 @@ prints jitter_ps 1 jitter "$cases/slow.params" --spectrum "$work/spectrum.txt" &
 prints correction_ps_10 1 step "$cases/fast.params" --step-ps 500 --cycles 10 &&
     check "step prints ten corrections" ok || check "step prints ten corrections" "$(cat "$work/err.txt")"
 
+prints correction_ps_10 1 step "$cases/step_typical.params" --fvco 2.4935e9 &&
+    check "step on a step file prints ten corrections" ok ||
+    check "step on a step file prints ten corrections" "$(cat "$work/err.txt")"
+
 # BAD INPUT
+refuses loop "$cases/step_typical.params" && check "loop on a step file fails" ok ||
+    check "loop on a step file fails" "exit 0"
+refuses step "$cases/step_typical.params" --band 8 && check "step file, band not in it, fails" ok ||
+    check "step file, band not in it, fails" "exit 0"
 refuses loop "$cases/garbled.params" && check "garbled file fails" ok || check "garbled file fails" "exit 0"
 refuses loop "$cases/missing_key.params" && check "missing key fails" ok || check "missing key fails" "exit 0"
 refuses loop "$cases/no_such.params" && check "missing file fails" ok || check "missing file fails" "exit 0"

@@ -21,6 +21,7 @@ int passed = 0;
 int failed = 0;
 std::string cases;
 std::string typical_text;
+std::string step_text;
 
 // CHECKS
 void check(bool ok, const std::string& name, const std::string& detail = "")
@@ -234,7 +235,8 @@ void test_lock_points()
     // band 9: 92.3 MHz over 0.9 V is 5.91 counts, 5 or 6
     near("points: Kvco counts of band 9", kvco_counts(params, 9), (2.53002e9 - 2.43776e9) * 160 / 2.5e9, 1e-9);
     check(preset_code(params, 9) == 1, "points: code 1 at 6 counts");
-    check(possible_codes(params, 9) == std::vector<int>{2, 1}, "points: codes 2 and 1 at 5 or 6 counts");
+    check(possible_codes(params, 9) == std::vector<int>{1}, "points: code 1 at 5 or 6 counts");
+    check(code_for_counts(7) == 0 && code_for_counts(3) == 3, "points: codes 0 and 3 at 7 and 3 counts");
     check(code_for_counts(8) == 0 && code_for_counts(4) == 3 && code_for_counts(0) == 3 &&
               code_for_counts(-2) == 3,
           "points: codes 0, 3, 3, 3 at 8, 4, 0 and -2 counts");
@@ -304,6 +306,18 @@ void test_jitter()
     loud.noise->cp_a2_hz *= 4;
     near("jitter: four times the pump noise doubles its part", jitter(loud, point).pump_s, 2 * base.pump_s,
          1e-3 * base.pump_s);
+
+    // Twice the on-time: white charge noise goes with d, flicker with d^2
+    Params white = params, flicker = params;
+    white.noise->cp_flicker_corner_hz = 0;
+    flicker.noise->cp_flicker_corner_hz = 1e12;
+    Params white_long = white, flicker_long = flicker;
+    white_long.pfd_reset_s *= 2;
+    flicker_long.pfd_reset_s *= 2;
+    near("jitter: pump white part grows as the root of the on-time", jitter(white_long, point).pump_s,
+         std::sqrt(2.0) * jitter(white, point).pump_s, 1e-3 * jitter(white, point).pump_s);
+    near("jitter: pump flicker part grows with the on-time", jitter(flicker_long, point).pump_s,
+         2 * jitter(flicker, point).pump_s, 1e-2 * jitter(flicker, point).pump_s);
     Params silent = params;
     silent.noise.reset();
     fails("jitter: no noise keys", [&] { jitter(silent, point); });
@@ -399,6 +413,58 @@ void test_step()
     near("step: locked start holds at N = 24.9", step_response(matched, setup).correction_s.back(), 0, 0.05e-12);
 }
 
+// STEP FILE
+// band 9 and code 1 of typical.params, so a step run reads the same as on the whole file
+void test_step_file()
+{
+    const Params step = parse_params(step_text, "step");
+    check(step.step_only && step.step_code == 1, "step file: scope and code");
+    check(step.has_band(9) && !step.has_band(8) && !step.has_band(10), "step file: band 9 alone");
+    check(step.has_code(1) && !step.has_code(0) && !step.has_code(2), "step file: code 1 alone");
+
+    StepSetup setup;
+    setup.band = 9;
+    setup.code = 1;
+    setup.fvco_hz = 2.4935e9;
+    const auto from_step = step_response(step, setup).correction_s;
+    const auto from_full = step_response(typical(), setup).correction_s;
+    double worst = 0;
+    for (std::size_t k = 0; k < from_step.size(); ++k)
+        worst = std::max(worst, std::abs(from_step[k] - from_full[k]));
+    near("step file: corrections as from the whole file", worst, 0, 1e-18);
+
+    const Params strong = parse_params(
+        edited("icp_dn_a", "icp_dn_a = 199.2e-6", edited("icp_up_a", "icp_up_a = 200e-6", step_text)), "t");
+    setup.cycles = 3;
+    near("step file: twice its pump, twice the correction after 3 cycles",
+         step_response(strong, setup).correction_s[2] / from_step[2], 2, 0.1);
+
+    auto bad = [](const std::string& text) { return [text] { parse_params(text, "t"); }; };
+    fails("step file: band_count", bad(step_text + "band_count = 16\n"));
+    fails("step file: vco_start_s", bad(step_text + "vco_start_s = 3e-7\n"));
+    fails("step file: preset_v", bad(step_text + "preset_v = 0.85 0.4 1.3\n"));
+    fails("step file: a noise key", bad(step_text + "vco_pn_dbc_hz = -115\n"));
+    fails("step file: four pump currents", bad(edited("icp_up_a", "icp_up_a = 75e-6 100e-6 125e-6 150e-6", step_text)));
+    fails("step file: no icp_code", bad(edited("icp_code", "", step_text)));
+    fails("step file: icp_code 4", bad(edited("icp_code", "icp_code = 4", step_text)));
+    fails("step file: no band", bad(edited("tune_band_9_hz", "", step_text)));
+    fails("step file: no filter", bad(edited("filter_c3_f", "", step_text)));
+    fails("step file: scope full", bad(edited("scope", "scope = full", step_text)));
+    fails("whole file: icp_code", bad(typical_text + "icp_code = 1\n"));
+
+    setup.cycles = 10;
+    setup.band = 8;
+    fails("step file: band 8 not measured", [&] { step_response(step, setup); });
+    setup.band = 9;
+    setup.code = 2;
+    fails("step file: code 2 not measured", [&] { step_response(step, setup); });
+    setup.band.reset();
+    setup.code = 1;
+    fails("step file: no band search", [&] { step_response(step, setup); });
+    fails("step file: no judged points", [&] { judged_points(step); });
+    fails("step file: refused by loop", [&] { require_full(step, "loop"); });
+}
+
 // PFD, WINDOW AND PRESET
 void test_window()
 {
@@ -491,8 +557,9 @@ int main(int argc, char** argv)
     }
     cases = argv[1];
     typical_text = read(cases + "/typical.params");
-    if (typical_text.empty()) {
-        std::cerr << "no " << cases << "/typical.params\n";
+    step_text = read(cases + "/step_typical.params");
+    if (typical_text.empty() || step_text.empty()) {
+        std::cerr << "no " << cases << "/typical.params or step_typical.params\n";
         return 1;
     }
     group("params", test_params);
@@ -503,6 +570,7 @@ int main(int argc, char** argv)
     group("jitter", test_jitter);
     group("time domain", test_time_domain_bandwidth);
     group("step", test_step);
+    group("step file", test_step_file);
     group("window", test_window);
     group("start", test_start);
     std::cout << passed << " passed, " << failed << " failed\n";

@@ -52,4 +52,47 @@ else
     check "garbled option" ok
 fi
 
+# STEP FILE
+# The records the loop bench writes: code 1, the PFD, the MMD, the filter at 0.85 V and one band's rows
+awk '$2 ~ /^(corner|fref_hz|temp_c|vdd_v|pfd_reset_s|pfd_skew_charge|win_threshold_s|mmd_delay_s)$/ ||
+    ($2 == "icp" && $3 == 1) || (($2 == "y1" || $2 == "y2") && $3 == 0.85)' "$good" > "$out/step_records.txt"
+printf 'mb tune_band 8\nmb tune 0.4 2.40e9\nmb tune 0.85 2.45e9\nmb tune 1.3 2.5e9\n' >> "$out/step_records.txt"
+step_value() { awk -v key="$1" '$1 == key && $2 == "=" { print $3 }' "$out/step.params"; }
+if "$fit" step "$out/step_records.txt" "$out/step.params" > "$out/step_figures.txt"; then
+    check "step records pass" ok
+else
+    check "step records pass" "exit $?"
+fi
+grep -q '^scope = step$' "$out/step.params" && grep -q '^tune_band_8_hz = 2.4' "$out/step.params" &&
+    ! grep -q '^band_count' "$out/step.params" && check "step file: scope and band 8 alone" ok ||
+    check "step file: scope and band 8 alone" "$(head -3 "$out/step.params")"
+awk -v a="$(step_value icp_up_a)" -v b="$(awk '$2 == "icp" && $3 == 1 { print $4 }' "$good")" \
+    'BEGIN { exit !(a > 0 && a == b + 0) }' && check "step file: code 1's up current" ok ||
+    check "step file: code 1's up current" "$(step_value icp_up_a)"
+c_full=$(awk '$1 == "filter_c1_f" { print $4 }' "$out/params.txt")
+c_vctrl=$(awk '$1 == "filter_vctrl_v" { print $4 }' "$out/params.txt")
+awk -v a="$(step_value filter_c1_f)" -v b="$c_full" -v v="$c_vctrl" 'BEGIN { exit !(v == 0.85 && a == b) }' &&
+    check "step file: C1 at 0.85 V as in the whole file" ok ||
+    check "step file: C1 at 0.85 V as in the whole file" "$(step_value filter_c1_f) against $c_full at $c_vctrl V"
+[ -x build/model/rqs_model ] && build/model/rqs_model check "$out/step.params" | grep -q '^bands = 1$' &&
+    check "step file: the model reads it" ok || check "step file: the model reads it" "not read"
+step_fail() {
+    local name=$1
+    if "$fit" step "$2" "$out/step_bad.txt" > /dev/null 2>&1; then
+        check "$name" "passed"
+    else
+        check "$name" ok
+    fi
+}
+sed 's/^mb tune 1.3 2.5e9$/mb tune 1.3 2.44e9/' "$out/step_records.txt" > "$out/step_falling.txt"
+step_fail "step: falling tune rows" "$out/step_falling.txt"
+grep -v '^mb tune_band' "$out/step_records.txt" > "$out/step_no_band.txt"
+step_fail "step: no band" "$out/step_no_band.txt"
+{ cat "$out/step_records.txt"; grep '^mb icp 2 ' "$good"; } > "$out/step_two_codes.txt"
+step_fail "step: two pump codes" "$out/step_two_codes.txt"
+grep -v '^mb y1 ' "$out/step_records.txt" > "$out/step_half.txt"
+step_fail "step: filter driven at one port only" "$out/step_half.txt"
+grep -v '^mb mmd_delay_s' "$out/step_records.txt" > "$out/step_no_mmd.txt"
+step_fail "step: no MMD delay" "$out/step_no_mmd.txt"
+
 exit $failed

@@ -71,7 +71,7 @@ The judged points are the band centre (the band whose f at vmid is nearest the s
 Icp Kvco among the lock points that the logic keeps: every band and vctrl that puts the output
 between 2.4875 and 2.5 GHz with vctrl inside vc_window_v, with every pump code that the logic can
 pick for that band. The logic picks the code from the count difference between its two Kvco
-presets over 160 reference cycles, 5.76 counts at 100 MHz/V, and each count can gain or lose an
+presets over 160 reference cycles (100 µA nearest 5.6 counts, as the logic's package has it), and each count can gain or lose an
 edge with the phase at which its window opens, so both whole counts around the true difference
 are taken.
 
@@ -115,8 +115,30 @@ decimals (no hex, nan or inf).
 | filter_r1_ohm, filter_c1_f, filter_c2_f, filter_r3_ohm, filter_c3_f | F values each; C2, R3 and C3 may be 0 in the loop equations, never in a time-domain run |
 | vco_pn_offset_hz, vco_pn_dbc_hz, vco_flicker_corner_hz, cp_noise_a2_hz, cp_flicker_corner_hz, ref_pn_dbc_hz | optional, all six together; ref_pn_dbc_hz holds the level at 10 kHz and the floor |
 
-tests/cases/model/ holds three synthetic files (typical-, slow- and fast-like), written for the
-logic bench and the tests and labelled as such in their first line. They are not measurements.
+### Step file
+
+The loop bench runs the step alone and measures only what a step reads, so it writes a step file:
+`scope = step` and a subset of the keys above, with no other key allowed.
+
+| Key | Values |
+|---|---|
+| scope | step |
+| corner, fref_hz, temp_c, vdd_v | as above |
+| tune_vctrl_v | K tuning points, rising |
+| tune_band_B_hz | K frequencies, rising, for each band B that was measured (at least one); no band_count |
+| icp_code | the pump code that was measured, 0 to 3 |
+| icp_up_a, icp_dn_a | one current each, at icp_code |
+| pfd_reset_s, pfd_offset_s, win_threshold_s, mmd_delay_s | as above |
+| filter_vctrl_v and the five filter keys | as above, one point or more |
+
+Only `step` and `check` read a step file; every other command stops with a message. A band or
+code that the file does not hold stops the step. Its defaults are the file's one band and
+icp_code, since a step file has no search or code choice. `rqs_fit step RECORDS OUT` writes it
+from the loop bench's records.
+
+tests/cases/model/ holds three synthetic files (typical-, slow- and fast-like) and a synthetic step
+file (band 9 and code 1 of the typical one), written for the logic bench and the tests and labelled
+as such in their first line. They are not measurements.
 
 ## Commands
 
@@ -124,10 +146,10 @@ Each command prints `name = number` lines, and comment lines that start with `#`
 
 | Command | Prints |
 |---|---|
-| `check PARAMS` | `bands` |
+| `check PARAMS` | `bands` (the bands the file holds) |
 | `loop PARAMS [--code C]` | bw_mhz, peaking_db, crossover_mhz, phase_margin_deg at the band centre, the low-gain and the high-gain point, in that order |
 | `jitter PARAMS [--code C] [--spectrum FILE]` | jitter_vco_ps, jitter_pump_ps, jitter_resistors_ps, jitter_reference_ps, jitter_ps |
-| `step PARAMS [--step-ps PS] [--cycles N] [--band B] [--fvco HZ] [--code C]` | correction_ps_1 to correction_ps_N |
+| `step PARAMS [--step-ps PS] [--cycles N] [--band B] [--fvco HZ] [--code C]` | correction_ps_1 to correction_ps_N; reads a whole or a step file |
 | `coldstart PARAMS [--limit-us US] [--seed S]` | lock_time_us, band, code, swap, q_leads, order_ok (swap equal to q_leads); exits 1 without lock |
 | `drift PARAMS [--leg-us US] [--seed S]` | drift_held, drift_unlocks, drift_vctrl_min_v, drift_vctrl_max_v |
 

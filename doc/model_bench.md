@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench (`benches/model.sh`, command bench `model`) measures every block that the C++ model needs at one corner and runs the model on the result. One ngspice process builds six circuits in turn from the corner's header and netlist, and each deck echoes its readings as lines `mb KEY VALUE ...`. The bench collects those lines in records.txt with the corner's conditions and the plan values, `rqs_fit params` turns them into the corner's parameter file (model_params.txt), and `rqs_model` runs `check`, `loop` and `coldstart` on it. The bench fails when a deck reports an error, when a fit misses its bound, or when a model run fails or prints no figure. Nothing is read from an earlier run.
+The model bench (`benches/model.sh`, command bench `model`) measures every block that the C++ model needs at one corner and runs the model on the result. One ngspice process builds nine circuits in turn from the corner's header and netlist, and each deck echoes its readings as lines `mb KEY VALUE ...`. The bench collects those lines in records.txt with the corner's conditions and the plan values, `rqs_fit params` turns them into the corner's parameter file (model_params.txt), and `rqs_model` runs `check`, `loop`, `coldstart` and `jitter` on it. The bench fails when a deck reports an error, when a fit misses its bound, or when a model run fails or prints no figure. Nothing is read from an earlier run.
 
 ## Decks
 
@@ -12,8 +12,11 @@ The model bench (`benches/model.sh`, command bench `model`) measures every block
 | mmd | tap and MMD at ratio 25 clocked at 2.5 GHz, out loaded by the PFD's input buffer; 26.5 ns | mmd_delay_s |
 | filter | the loop filter with the QVCO and its coils on vctrl, band 8; six ac sweeps | filter_* |
 | tank | the QVCO with the qvco bench's loads; 16 ac runs, 11 transients of 6 ns | tune_band_N_hz |
+| pump noise | the pump at code 01 with up and dn on into 0.85 V; .noise from 10 kHz to 10 GHz | cp_noise_a2_hz, cp_flicker_corner_hz |
+| isf | the QVCO with its buffers, serializer loads and taps at the band and vctrl of 2.5 GHz; one transient of 66 ns with 24 charge kicks | the sensitivity in vco_pn_dbc_hz and vco_flicker_corner_hz |
+| frozen | the same circuit with the tank nodes held at 8 points of the cycle; 16 .noise runs | the sources in vco_pn_dbc_hz and vco_flicker_corner_hz |
 
-The bias start is the last time any receiver's channel current is more than 2% off its final value. The PFD reset is the up switch's on-time in a cycle where fdiv leads, which is the reset path alone. The window threshold runs from the flip-flops' XOR rising to wset rising, with fdiv 4 ns late. The MMD delay runs from the tank crossing that ends a count to out's second rising edge, traced back one stage at a time.
+The pump, PFD, MMD and filter decks are shell functions in benches/model_decks.sh, which the loop bench also runs for its step file (pump at code 01 only, out and the filter at its start vctrl, in its chosen band). The bias start is the last time any receiver's channel current is more than 2% off its final value. The PFD reset is the up switch's on-time in a cycle where fdiv leads, which is the reset path alone. The window threshold runs from the flip-flops' XOR rising to wset rising, with fdiv 4 ns late. The MMD delay runs from the tank crossing that ends a count to out's second rising edge, traced back one stage at a time.
 
 ## Tank
 
@@ -40,8 +43,57 @@ Three inputs of the parameter file are not measured, and the file marks each of 
 | preset_v (second and third) | 0.4, 1.3 V | the Kvco presets are not built in transistors |
 | vc_window_v | 0.6, 1.1 V | the lock window's comparators are not built |
 | vco_start_s | 1 µs | the qvco_start run (450 ns of the QVCO with its loads) took 1173 CPU s at typical, over twice this bench's budget |
+| ref_pn_dbc_hz | −135 dBc/Hz at 10 kHz, −150 dBc/Hz floor | the reference is not on the chip; the plan's figure |
 
-The noise group is not written, so the model prints no jitter_ps.
+## Noise
+
+The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench measures the oscillator's sensitivity and the devices' noise apart, and the model combines them with the loop's transfer (`rqs_model jitter`, spread off, at 25 fref in the band that the search aims at). The bench prints jitter_ps with its parts by source and writes the spectrum by source to phase_noise.txt in the run folder (plot below, `make plot-phase-noise`).
+
+### Impulse sensitivity
+
+The isf deck runs the QVCO with the qvco bench's buffers, serializer loads and taps. The dividers behind the taps and seq_det are left out, since they take half of the run's CPU and do not load the tank. Band and vctrl are the ones that give 2.5 GHz, taken from the tank deck's records in the same process: every band's frequency at 0.85 V on the line in 1/f² through bands 0 and 15 against its small-signal capacitance, then vctrl where band 8's curve, shifted onto that band in 1/f², crosses 2.5 GHz.
+
+One transient at 200 points a cycle starts from the qvco bench's kick. From 5 ns on, 24 kicks of 50 fC (a bench current source across core I's tank, 8 ps flat with 2 ps edges) come 6.382 cycles apart, so their phase steps by the golden section of a cycle and covers it evenly even when the period is a little off 400 ps. They alternate in sign. The rising crossings of v(ip) − v(in) are fitted together by least squares: a sixth-order drift of the unkicked oscillator, the tail of its start, and for each kick a step and a tail that dies out geometrically, at one rate for all kicks. The two crossings after each kick are left out, and so is a crossing that a kick's pulse reaches. A kick's settled step over its charge is the sensitivity s(θ) in rad/C at the phase θ of its centre after the last rising crossing. A Fourier series to the fourth harmonic gives Γ_rms and Γ_dc, with Γ = s·q_max and q_max the band's small-signal capacitance times the peak differential swing. With kicks of one sign, a synthetic run read the dc part 16% high, because its steps make a ramp that the drift takes up as a frequency offset (note "Reading the QVCO's impulse sensitivity from one kicked run").
+
+### Sources
+
+The frozen deck holds ip, in, qp and qn where they were at 8 points of the last whole cycle before the first kick, and every other node finds its operating point. .noise is read on half the difference of the currents in the holds at ip and in, which is the differential current that a kick across the tank stands for. The white density is read at 2.5 GHz with the coils' loss in. The flicker part is the density at 10 kHz less that at 100 MHz, with the coil's series resistors silent, because across two held nodes they would pass 4kT/R at low frequency. The coupling gates and the varactors' plates sit at their DC values, not at their place in the cycle.
+
+With K = 8 points, the form of "A general theory of phase noise in electrical oscillators" (Hajimiri and Lee, IEEE JSSC, 1998) with Γ/q_max = s and the noise weighted at each point of the cycle gives
+
+L(Δf) = 2 · mean(s(θ_k)² i_w²(θ_k)) / (2 (2πΔf)²)
+
+where the factor 2 stands for core Q, which adds its own noise through its own tank with the same sensitivity. The 1/f³ corner is f_lo · mean(s(θ_k) i_f(θ_k))² / mean(s(θ_k)² i_w²(θ_k)), with i_f the root of the flicker density at f_lo = 10 kHz.
+
+### Pump and reference
+
+The pump deck runs .noise of the pump at code 01 with up and dn both on, as they are in lock during the reset pulse, and out held at 0.85 V. The pump passes noise to out only during that pulse, so cp_noise_a2_hz is the density that gives the same charge noise in the window, 2T ∫ S(f) sinc²(fT) df with T = pfd_reset_s. The flicker corner is read at 10 kHz against that density. The model applies the on-time share d = pfd_reset_s · fref to the white part and d² to the flicker part, which is slow against the window. The reference is the plan's −135 dBc/Hz at 10 kHz falling onto −150 dBc/Hz.
+
+The estimate leaves out the divider and the buffers (0.3 ps of the budget), the bias block's noise on the QVCO and the pump (their decks take ideal 20 µA sources), and common-mode noise at the tank.
+
+### Noise results
+
+The figures come from the model bench at each corner on the working tree of this change (`signoff sim` on a copy of the configuration, schematic), each from its own run, and two runs at typical and slow gave the same figures; the jitter lines are the model's on that run's parameter file. The jitter row is judged at slow.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band and vctrl of the isf run | 6, 0.759 V | 5, 0.888 V | 8, 0.818 V |
+| frequency of the isf run | 2.504 GHz | 2.504 GHz | 2.504 GHz |
+| Γ_rms, Γ_dc | 0.753, −0.001 | 0.783, −0.001 | 0.733, +0.001 |
+| q_max (capacitance times peak swing) | 2.55 pC | 2.38 pC | 2.63 pC |
+| kick tail, and rms left in the crossing fit | 0.58 a cycle, 2.8 fs | 0.60 a cycle, 2.6 fs | 0.58 a cycle, 3.4 fs |
+| VCO L at 1 MHz, both cores, free running | −119.6 dBc/Hz | −118.1 dBc/Hz | −120.7 dBc/Hz |
+| VCO 1/f³ corner | 5.6 kHz | 5.0 kHz | 70 kHz |
+| pump noise over the reset window, and its flicker corner | 8.83 pA/√Hz, 976 kHz | 8.88 pA/√Hz, 534 kHz | 8.86 pA/√Hz, 1.67 MHz |
+| jitter of VCO, pump, filter resistors, reference (model) | 0.153, 0.256, 0.150, 0.096 ps | 0.194, 0.357, 0.189, 0.092 ps | 0.126, 0.161, 0.104, 0.105 ps |
+| jitter_ps, 10 kHz to 20 MHz (model) | 0.348 ps | 0.458 ps | 0.252 ps |
+| CPU of the bench, model included | 205 s | 202 s | 294 s |
+
+Every part sits inside its budget line (VCO 0.6, pump and PFD 0.8, resistors 0.4, reference 0.4 ps at slow). The pump sets the in-band floor near −107 dBc/Hz at slow. The noise decks add about 70 to 130 CPU s a corner to the bench, most of it the isf transient, and the whole stays under 300 s against the plan's 480. The same tree's CPU figures moved by up to 70 s from run to run on the shared machine (176, 205 and 248 s at typical).
+
+![phase noise by source](plots/phase_noise.png)
+
+The plot is the slow run's phase_noise.txt (`make plot-phase-noise NOISE_RUN=<run folder>`, slow by default from the project's configuration).
 
 ## Results
 
@@ -68,3 +120,5 @@ The figures below come from the model bench at each corner on the working tree o
 ## Tests
 
 `make test-model-fit` runs the fits and the parameter file on synthetic corners with known answers (a tank with a bank scale, the plan's filter, pump currents and skews): values come back to 0.01% or better, a worst error is taken in both orders, a charge of the wrong sign or of twice Icp fails, and missing, repeated, short or garbled records fail. `make test-model-records` runs `rqs_fit` on tests/cases/model_bench/records_synthetic.txt and on broken copies of it.
+
+`make test-model-noise` runs the ISF reader on synthetic kicked runs with a known sensitivity (0.1 + cos θ − 0.3 sin 2θ, a drifting period and a settling tail): the dc part, first cosine, second sine and rms come back within 1 to 3%, a swapped charge sign flips the sensitivity, and a crossing that a kick's pulse reaches is left out (kept in, it moves the dc part by more than 5%). The same test checks the phase noise level and corner against hand values, the pump's window on flat and falling spectra in both orders, the crossing reader on a sine with known crossings, and that out-of-order, lost or garbled crossings, too few kicks, kicks at one phase, three frozen points, a zero density, a missing pump record and a repeated record fail.

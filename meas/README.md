@@ -13,7 +13,7 @@ Waveforms are ngspice `wrdata` output: whitespace-separated columns, one row a t
 | `quad FILE [--skip S]` | `t vi t vq` (or `t vi vq`) | `quad_error_deg` |
 | `bands FILE` | 16 lines `band f_lo_hz f_hi_hz f_mid_hz` | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `band_step_max_mhz`, `band_margin_mhz` |
 | `settle FILE --window N --tol PS` | `t e` with e in seconds, one row a reference cycle | `settle_time_us`, `phase_drift_ps` |
-| `correction --ref F --div F --mash F --step PS --offset-hz HZ --fvco HZ --cycles N --first-charge C` | edge times, one a line; MASH ratios, one a line | `correction_ps_1` to `correction_ps_N`, `count_ok`, `lock` |
+| `correction --ref F --div F --mash F --step PS --offset-hz HZ --fvco HZ --cycles N --first-charge C --slope-hz-s S` | edge times, one a line; MASH ratios, one a line | `correction_ps_1` to `correction_ps_N`, `drift_share_pct`, `count_ok`, `lock` |
 | `compare A B` | corrections, one a line, A from transistors | `model_error_pct` |
 | `spur FILE --fref HZ --kvco HZ_PER_V --skip S` | `t vctrl` | `ref_spur_dbc` |
 
@@ -36,7 +36,8 @@ Edge k of each list pairs with edge k of the other, and MASH ratio i belongs to 
 | MASH phase | m_k = Σ_{i<k} (N_i − N̄) / f_vco |
 | offset drift | d_k = −(f_offset / f_vco) (t_ref,k − t_ref,0) |
 | correction | c_k = step − (e_k − m_k − d_k), k = 1 to N |
+| drift share | 100 \|s\| T² / (2 f_vco) / \|c_N\|, with s the open-loop drift in Hz/s and T = t_ref,N − t_ref,0; c_N is floored at 1 fs |
 
-`count_ok` is 1 when every divider period is within half a VCO period of N_i / f_vco. `lock` is 1 when `count_ok` is 1, the first charge has the sign of the step, and c_N has the sign of the step and at least 10% of its size (architecture, Benches). An edge more than half a reference period from its partner fails the run as unpaired.
+The correction removes the constant offset only; the drift is left in, and its share bounds what it can add. `count_ok` is 1 when every divider period is within half a VCO period of N_i / f_vco. `lock` is 1 when `count_ok` is 1, the first charge has the sign of the step, c_N has the sign of the step and at least 10% of its size (architecture, Benches), and the drift share is under 10% (design review, DR23). An edge more than half a reference period from its partner fails the run as unpaired.
 
 `model_error_pct` is 100 rms(A − B) / rms(A), so a model pump of 0, half, twice and inverted current reads 100, 50, 100 and 200.
