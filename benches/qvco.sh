@@ -21,7 +21,6 @@ freq_of() {
 
 # CIRCUIT, KICK AND BAND SOURCES
 source "$root/benches/qvco_circuit.sh"
-source "$root/benches/qvco_drift.sh"
 
 # TUNING TABLE
 # Every run starts from reset: an operating point searched from the last run's end state can
@@ -60,18 +59,13 @@ for b in $(seq 0 15); do
          "$(freq_of "tune_${b}_${vmid}.txt" 3e-9)" >> bands.txt
 done
 # band_margin_mhz is the rule from before the lock window check (step/2 + one count + 6.25 MHz
-# about f(vmid)); margin_with_drift_mhz below replaces it.
+# about f(vmid)); the qvco_drift bench's margin_with_drift_mhz replaces it.
 "$meas" bands bands.txt
 
 # The band whose f(vmid) is nearest 2.5 GHz carries the gain and quadrature runs.
 band=$(awk '{ d = $4 - 2.5e9; if (d < 0) d = -d; if (NR == 1 || d < best) { best = d; b = $1 } }
             END { print b }' bands.txt)
 echo "quad_band = $band"
-
-# DRIFT AND MARGIN
-# The quad band on the bias block, from this corner to -40 and 125 C at 1.71 and 1.89 V, and
-# the one-sided margins that the lock window leaves (qvco_band_margin_drift note).
-qvco_drift "$band" 2.5e9
 
 # GAIN AND QUADRATURE
 # Two more control voltages in that band give the local gain with the table's three. The

@@ -13,7 +13,7 @@ RTL_LINT_TOPS += pll_ctrl
 TESTS += test-logic-reset test-logic-units test-logic-synth
 
 # ICARUS BENCHES
-$(LOGIC_BUILD)/%.vvp: tests/rtl/%.sv $(LOGIC_PACKAGES) $(LOGIC_RTL)
+$(LOGIC_BUILD)/%.vvp: tests/rtl/%.sv tests/rtl/report.svh $(LOGIC_PACKAGES) $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $* -o $@ $(LOGIC_PACKAGES) $< $(LOGIC_RTL)
 

@@ -22,7 +22,7 @@ $(MEAS_BIN): $(BUILD)/meas/rqs_meas.o $(MEAS_LIB)
 
 $(BUILD)/meas/test_meas.o: tests/meas/test_meas.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imeas -MMD -MP -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Imeas -Itests/common -MMD -MP -c $< -o $@
 
 $(MEAS_TEST): $(BUILD)/meas/test_meas.o $(MEAS_LIB)
 	$(CXX) $(CXXFLAGS) $^ -o $@

@@ -51,7 +51,7 @@ $(LOGIC_BENCH): $(MODEL_BUILD)/logic_bench.o $(MODEL_BUILD)/sequence.o $(MODEL_B
 # TESTS
 $(MODEL_BUILD)/test_model.o: tests/model/test_model.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel -MMD -MP -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Imodel -Itests/common -MMD -MP -c $< -o $@
 
 $(MODEL_TEST): $(MODEL_BUILD)/test_model.o $(MODEL_LIB)
 	$(CXX) $(CXXFLAGS) $^ -o $@

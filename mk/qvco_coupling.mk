@@ -3,7 +3,7 @@ TESTS += test-qvco-2f test-qvco-coupling
 
 # DESIGN AID
 qvco-coupling: $(BUILD)/bin/rqs_meas
-	signoff sim $(QVCO_CONFIG) qvco_coupling --corner $(QVCO_CORNER)
+	signoff sim $(SWEEP_CONFIG) qvco_coupling --corner $(QVCO_CORNER)
 
 # TESTS
 test-qvco-2f:

@@ -2,7 +2,7 @@ RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 
 # The RTL carries no timescale and takes the bench's.
-IVERILOG       := iverilog -g2012 -Wall -Wno-timescale
+IVERILOG       := iverilog -g2012 -Wall -Wno-timescale -I tests/rtl
 RTL_PACKAGES   := $(sort $(wildcard rtl/*_pkg.sv))
 VERILATOR_LINT := verilator --lint-only -Wall -y rtl $(RTL_PACKAGES)
 

@@ -17,45 +17,11 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-int passed = 0;
-int failed = 0;
 std::string cases;
 std::string typical_text;
 std::string step_text;
 
-// CHECKS
-void check(bool ok, const std::string& name, const std::string& detail = "")
-{
-    ++(ok ? passed : failed);
-    std::cout << (ok ? "ok   " : "FAIL ") << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void near(const std::string& name, double got, double want, double tolerance)
-{
-    std::ostringstream detail;
-    detail.precision(10);
-    detail << got << " (want " << want << " +- " << tolerance << ")";
-    check(std::abs(got - want) <= tolerance, name, detail.str());
-}
-
-void fails(const std::string& name, const std::function<void()>& body)
-{
-    try {
-        body();
-        check(false, name, "no error");
-    } catch (const Error& error) {
-        check(true, name, error.what());
-    }
-}
-
-void group(const std::string& name, void (*body)())
-{
-    try {
-        body();
-    } catch (const std::exception& error) {
-        check(false, name, std::string("unexpected error: ") + error.what());
-    }
-}
+#include "checks.hpp"
 
 std::string read(const std::string& path)
 {

@@ -27,18 +27,7 @@ module tb_band_search;
 
     always #5 clk = ~clk;
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input int bad, input string detail);
-        if (bad == 0) begin
-            passed++;
-            $display("PASS %s (%s)", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL %s (%s)", name, detail);
-        end
-    endtask
+    `include "report.svh"
 
     // BEHAVIOURAL COUNTER
     // Counts per 160-cycle window at vmid and at the two presets, by band. The

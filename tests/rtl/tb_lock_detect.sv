@@ -20,18 +20,7 @@ module tb_lock_detect;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input int bad, input string detail);
-        if (bad == 0) begin
-            passed++;
-            $display("PASS %s (%s)", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL %s (%s)", name, detail);
-        end
-    endtask
+    `include "report.svh"
 
     // PFD WINDOW MODEL
     // error > 0: up leads (fdiv late), the one-sided pulse runs from the

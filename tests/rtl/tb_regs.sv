@@ -40,18 +40,7 @@ module tb_regs;
 
     always #5 clk = ~clk;
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input int bad, input string detail);
-        if (bad == 0) begin
-            passed++;
-            $display("PASS %s (%s)", name, detail);
-        end else begin
-            failed++;
-            $display("FAIL %s (%s)", name, detail);
-        end
-    endtask
+    `include "report.svh"
 
     task automatic write(input logic [3:0] addr, input logic [31:0] data);
         @(negedge clk);

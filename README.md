@@ -27,30 +27,43 @@ pump code, closes the loop, and checks vctrl against a window once locked. Every
 
 ## Results
 
-The table holds the figures of the runs named beside them, on the schematic: CI's `signoff run`
-of a commit, or `signoff sim` of one bench at one corner. Runs marked "this change" were made on
-the working tree of the change that added the benches' own fits, with the pump as committed.
-CI's own run of every bench at every corner is the one that judges, and its values are in
+The table holds figures of the runs named beside them, all on the schematic: `signoff sim` runs of
+one bench at one corner on the working tree of this change (the thesis's coupling pair in the
+QVCO, the logic and the model), or, where named, CI's run of an earlier commit. The model's rows
+come from the model bench, which measures every block at its corner and runs the C++ model on the
+result. CI's own run of every bench at every corner is the one that judges, and its values are in
 build/signoff/rushquadspread/.
 
-| Row | Limit | Figure | Run (bench, corner, tree) | Source |
+| Row | Limit | typical / slow / fast | Run | Source |
 |---|---|---|---|---|
-| band_low | ≤ 2.45 GHz | 2.266 / 2.172 / 2.357 GHz | qvco, typical / slow / fast, CI of ffe90fc | schematic |
-| band_high | ≥ 2.56 GHz | 2.879 / 2.800 / 2.945 GHz | as above | schematic |
-| band_overlap | ≥ 0.3334 | 0.685 / 0.641 / 0.704 | as above | schematic |
-| quadrature error, no mismatch (no row) | | 0.25° | qvco, typical, CI of ffe90fc | schematic |
-| reference_spur | ≤ -45 dBc | -86.4 / -85.9 / -86.5 dBc | pfdcp, typical / slow / fast, CI of ffe90fc (Kvco 100 MHz/V) | schematic |
-| power | ≤ 50 mW | 35.7 mW (33.8 slow, 38.8 fast; logic not included) | loop, typical / slow / fast, CI of ffe90fc | schematic |
-| lock_typical | 1 | 1: every divider period held its MASH ratio, the first charge (+50.3 fC) opposed the 495 ps step, and the correction reached 122 ps after ten cycles | loop, typical, CI of ffe90fc (band 8 from the bench's own fit, one retune) | schematic |
-| lock_corners | 1 | 1 / 1: corrections of 99 ps (slow, band 6) and 125 ps (fast, band 11) after ten cycles | loop, slow / fast, CI of ffe90fc | schematic |
-| settle_time | ≤ 6 µs | 5.71 / 6.14 / 3.88 µs (not met at slow) | settle, typical / slow / fast, CI of ffe90fc | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own QVCO and MMD decks |
-| settle_drift | ≤ 10 ps | 3.5 / 3.7 / 0.9 ps | as above | as above |
-| quadrature_error, bandwidth, peaking, jitter, lock_time, model_agreement | | not built | | |
+| band_low | ≤ 2.45 GHz | 2.236 / 2.173 / 2.303 GHz | qvco | schematic |
+| band_high | ≥ 2.56 GHz | 2.781 / 2.740 / 2.818 GHz | qvco | schematic |
+| band_overlap | ≥ 0.3334 | 0.661 / 0.606 / 0.691 | qvco | schematic |
+| quadrature_error | ≤ 3° at 3σ | QUAD_README (not met) | qvco_mismatch, typical, 20 samples, outside sign-off | schematic |
+| bandwidth | 0.7 to 1.4 MHz | 1.10 to 1.19 / 1.08 / 1.03 to 1.17 MHz | model (band centre and both worst lock points) | model |
+| peaking | ≤ 1.5 dB | 1.09 / 0.96 / 1.25 dB (worst) | model | model |
+| jitter | ≤ 2 ps (slow) | 0.35 / 0.46 / 0.28 ps | model; an estimate from the QVCO's simulated impulse sensitivity and .noise of the QVCO and pump | model |
+| lock_time | ≤ 20 µs | 16.5 / 14.9 / 17.3 µs | model, cold start through the Verilated logic, plan's 1 µs oscillator start | model |
+| reference_spur | ≤ -45 dBc | -99.4 / -96.7 / -98.5 dBc | pfdcp, settled at 0.4, 0.85 and 1.3 V with 5% mismatch | schematic |
+| power | ≤ 50 mW (typical) | 42.5 mW (40.2 slow, 46.3 fast; logic not included) | loop | schematic |
+| lock_typical, lock_corners | 1 | 0 / 0 / 0: every count right and the first charge opposing the step, corrections of 99, 74 and 72 ps, but the drift share is 12.8%, 10.6% and 19.0% against 10%, and at fast the first charge reads -8.9 fC | loop | schematic |
+| model_agreement | ≤ 20% | 22.0 / 46.6 / 79.7 % (not met) | loop, the model run on the bench's own step | model against schematic |
+| settle_time | ≤ 6 µs | 5.22 / 5.65 / 3.65 µs | settle | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own decks |
+| settle_drift | ≤ 10 ps | 1.69 / 2.38 / 0.18 ps | settle | as above |
+| logic_bench | 0 failures | 1 of 86 checks, a listed miss | logic, around the model on synthetic parameter files | model and RTL |
+| logic_reset | 0 | 0 unknown outputs | logic (Icarus) | RTL |
+| flow_setup, flow_hold, flow_route | | not built | | |
 
-The settling error closes on a static offset of -6.3, -12.6 and -3.8 ps (typical, slow, fast; the
-last 100 cycles of settle runs of this change over 9.5 µs).
-With aligned edges the pump still puts +0.6 to +1.7 fC a cycle into the filter, most at slow,
-where the up and dn out switches turn on 69 ps apart (note "Aligned-edge charge of the PFD and pump").
+Rows of the design review kept beside the specification's:
+
+| Row | Limit | typical / slow / fast | Run |
+|---|---|---|---|
+| margin_with_drift (DR16) | ≥ 0 MHz | -37.5 / -61.9 / -46.2 MHz (not met) | the drift step now in qvco_drift, outside sign-off |
+| cp_offset_0p4 / 0p85 / 1p3 (DR15) | ±0.3 fC | +0.92 / -0.04 / +0.05; +1.14 / +0.26 / +0.43; +1.12 / +0.03 / -1.35 fC | cp_offset, outside sign-off |
+| loop_drift_share (DR23) | ≤ 10% | 12.8 / 10.6 / 19.0 % (not met) | loop |
+| coupling, degrees per fF (DR14) | plan: about 1 | 4.8 / 17.1 / 2.5 | qvco_coupling, outside sign-off |
+| start to quadrature within 1° (DR21) | | START_README | qvco_start, outside sign-off |
+| vctrl window thresholds | 0.55 to 0.65, 1.03 to 1.17 V | 0.599 / 0.569 / 0.630 V and 1.101 / 1.046 / 1.156 V | vc_window_tb |
 
 Other figures of the blocks, all on the schematic:
 
@@ -66,24 +79,31 @@ Other figures of the blocks, all on the schematic:
 | mmd | power | 3.30 mW | 3.04 mW | 3.52 mW | mmd_ratio |
 | cp | worst up/dn mismatch, codes 00 to 11, 0.4 to 1.3 V | -0.40% | -0.57% | not run | cp_tb, this change |
 | cp | power | 0.60 mW | 0.49 mW | not run | cp_tb, this change |
-| cp | aligned-edge charge at vctrl 0.4 / 0.85 / 1.3 V | +1.17 / +0.88 / +0.79 fC | +1.68 / +1.45 / +1.34 fC | +0.65 / +0.64 / +0.73 fC | cp_offset (`make cp-offset`), this change |
+| cp | aligned-edge charge at vctrl 0.4 / 0.85 / 1.3 V | +0.92 / -0.04 / +0.05 fC | +1.14 / +0.26 / +0.43 fC | +1.12 / +0.03 / -1.35 fC | cp_offset (`make cp-offset`), this change |
 | loop_filter | C1 at vctrl 0.4 / 0.85 / 1.3 V | 110.5 / 120.1 / 126.3 pF | 106.8 / 117.8 / 124.8 pF | 112.3 / 121.3 / 127.0 pF | lf_ac |
-| pfd | reset pulse with aligned edges | 481 ps | 649 ps | 371 ps | pfdcp (typical this change, slow and fast c4c289c) |
+| pfd | reset pulse with aligned edges | 480 ps | 651 ps | 372 ps | pfdcp, this change |
 | pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp, this change |
+| qvco | power | 15.7 mW | 14.7 mW | 17.0 mW | qvco_coupling, this change |
+| qvco | swing a side, least of four nodes | 0.654 V | 0.605 V | 0.674 V | qvco_coupling, this change |
+| qvco | quadrature error with no mismatch | 0.38° | 0.25° | 0.13° | qvco, this change |
+| vc_window | power | 61.5 µW | 56.0 µW | 68.8 µW | vc_window_tb, this change |
 
 Figures with no tree named come from CI's run of c4c289c or 0991c17, before this change. Every
 figure above names the bench and corner that made it. "Schematic" means the transistor netlists of
-circuits/ with junction areas and estimated wire loads; nothing is extracted yet, and the C++
-model does not exist yet. The full list of what is not met or not built is `signoff/pending`,
-which CI prints. CI's run of ffe90fc took 9771 CPU s (163 minutes) for the benches, within the
-plan's 180, but the settle and loop benches each take more than the 15 minutes a run that the
-plan allows (pending: bench_cpu).
+circuits/ with junction areas and estimated wire loads; nothing is extracted yet. The full list of
+what is not met or not built is `signoff/pending`, which CI prints. The settle and loop benches
+each take more than the 15 CPU minutes a run that the plan allows, and the landing's benches come
+to more than its 180 minutes (pending: bench_cpu); the cp_offset, qvco_drift, qvco_coupling,
+qvco_start and qvco_mismatch benches run by make from benches/sweeps.toml, outside sign-off.
 
-The tuning curves and the settling run are drawn in
-doc/plots/ (generators beside them, `make plot-tuning` and `make plot-settle` after the benches).
+The tuning curves, the settling run and the model's phase noise by source are drawn in
+doc/plots/ (generators beside them: `make plot-tuning`, `make plot-settle` and
+`make plot-phase-noise` after the benches). The tuning curves come from a qvco run at typical of this change;
+the settling plot comes from a run before the new coupling pair and was not drawn again.
 
 ![tuning](doc/plots/tuning.png)
 ![settling](doc/plots/settle.png)
+![phase noise](doc/plots/phase_noise.png)
 
 ## Use
 

@@ -35,7 +35,11 @@ search's error no longer reaches the margin: the window bounds the lock point, w
 search chose. The step now sets only whether some band puts vctrl inside the window, which needs
 the window at least one step plus the spread wide (window_width_mhz).
 
-## How the qvco bench runs it
+## How the bench runs it
+
+These runs were made with the drift step inside the qvco bench. For CPU it is now a bench of its
+own, qvco_drift in benches/sweeps.toml (`make qvco-drift`), which picks its band with the shared
+QVCO fit for 2.5 GHz rather than the qvco bench's quad band.
 
 qvco_drift (benches/qvco_drift.sh) takes the quad band, the band whose f(vmid) is nearest
 2.5 GHz, with the PLL's bias block in place of the ideal 20 µA sources. At the corner it runs
