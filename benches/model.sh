@@ -22,8 +22,8 @@ enter_run
 half=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
 
 # PLAN VALUES
-# Not built in transistors yet: the Kvco presets, the lock window, and the start-up, whose
-# 450 ns qvco_start run alone takes over twice this bench's CPU budget.
+# Not built in transistors yet: the Kvco presets and the lock window's place in the PLL. The
+# start-up is the plan's, since the qvco_start run takes 650 to 2000 CPU s a corner.
 preset_plan="0.4 1.3"
 window_plan="0.6 1.1"
 start_plan=1e-6

@@ -1,4 +1,6 @@
-# usage: awk -v t0=S -v tol=DEG -f benches/qvco_start.awk I_RISING Q_RISING
+# usage: awk -v t0=S -v tol=DEG [-v final=DEG] -f benches/qvco_start.awk I_RISING Q_RISING
+# final, when given, is the settled error from 90 or 270 degrees, in place of the last ten
+# cycles' mean; a run stopped short of settling reads its start against it.
 
 function fail(msg) {
     print "qvco_start: " msg > "/dev/stderr"
@@ -36,11 +38,14 @@ END {
 
     # Both orders are legal, so the error is taken from 90 or 270 degrees. The start is the first
     # I edge after t0 from which every error stays within tol of the last ten cycles' mean.
-    final = 0
+    mean = 0
     for (c = n - 10; c < n; c++) {
         if (!valid[c]) fail("no single Q edge in I cycle " c " of the last ten")
-        final += ((phase[c] > 180) ? phase[c] - 270 : phase[c] - 90) / 10
+        mean += ((phase[c] > 180) ? phase[c] - 270 : phase[c] - 90) / 10
     }
+    if (final == "") final = mean
+    else if (final !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/) fail("final '" final "' is not a number")
+    else final += 0
     settled = n
     for (c = n - 1; c >= 0; c--) {
         if (!valid[c]) break

@@ -218,8 +218,10 @@ plainly whether that test exists yet.
      - start and sequence check
      - qvco_start from enable with the bias block, near in phase and near each order, at every
        corner; the sequencer waits longer than the slowest.
-     - START_RESULT
-     - START_STATE
+     - ``qvco_start`` (``make qvco-start``, outside sign-off for CPU): 0.22 / 0.98 / 0.12 us at
+       typical / slow / fast, the worst from near in phase; seq_det read the order reached in all
+       nine starts. The sequencer waits 300 reference cycles (3 us).
+     - built; the model's start time open, listed
    * - DR22
      - The crossings of the corners were never run on the QVCO, pump or loop.
      - hidden failure at a crossing

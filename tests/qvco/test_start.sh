@@ -72,4 +72,25 @@ head -15 i.txt > short.txt
 if awk -v t0=1e-9 -v tol=1 -f "$root/$awkfile" short.txt q.txt 2>/dev/null; then
     fail "short file passed"
 fi
+# A run stopped 0.6 degree short of settling: against its last cycles the start reads early,
+# against the given final it reads where the error crosses 1 degree of that final.
+awk 'BEGIN {
+    T = 400e-12
+    for (k = 0; k < 200; k++) {
+        t = 1e-9 + k * T
+        print t > "i.txt"
+        print t + (90 + 0.5 + 30 * exp(-(t - 1e-9) / 10e-9)) / 360 * T > "q.txt"
+    }
+}'
+# The error is 0.5 + 30 exp(-t / 10 ns); within 1 degree of 0.5 after ln(30) * 10 ns.
+got=$(awk -v t0=1e-9 -v tol=1 -v final=0.5 -f "$root/$awkfile" i.txt q.txt | awk '{ print $3 }')
+awk -v g="$got" -v e="$expect" 'BEGIN { exit !(g - e < 0.41 && e - g < 0.41) }' ||
+    fail "given final: $got ns, expected $expect ns"
+# The same run read against a final of -0.2, below the true one, settles later.
+late=$(awk -v t0=1e-9 -v tol=1 -v final=-0.2 -f "$root/$awkfile" i.txt q.txt | awk '{ print $3 }')
+awk -v l="$late" -v e="$expect" 'BEGIN { exit !(l > e + 5) }' || fail "low final read $late ns"
+if awk -v t0=1e-9 -v tol=1 -v final=x -f "$root/$awkfile" i.txt q.txt 2>/dev/null; then
+    fail "garbled final passed"
+fi
+
 echo "qvco_start: all cases pass"

@@ -39,7 +39,7 @@ build/signoff/rushquadspread/.
 | band_low | ≤ 2.45 GHz | 2.236 / 2.173 / 2.303 GHz | qvco | schematic |
 | band_high | ≥ 2.56 GHz | 2.781 / 2.740 / 2.818 GHz | qvco | schematic |
 | band_overlap | ≥ 0.3334 | 0.661 / 0.606 / 0.691 | qvco | schematic |
-| quadrature_error | ≤ 3° at 3σ | QUAD_README (not met) | qvco_mismatch, typical, 20 samples, outside sign-off | schematic |
+| quadrature_error | ≤ 3° at 3σ | mean -1.5°, 3σ 38.7° (not met) | qvco_mismatch, typical, 20 samples, outside sign-off | schematic |
 | bandwidth | 0.7 to 1.4 MHz | 1.10 to 1.19 / 1.08 / 1.03 to 1.17 MHz | model (band centre and both worst lock points) | model |
 | peaking | ≤ 1.5 dB | 1.09 / 0.96 / 1.25 dB (worst) | model | model |
 | jitter | ≤ 2 ps (slow) | 0.35 / 0.46 / 0.28 ps | model; an estimate from the QVCO's simulated impulse sensitivity and .noise of the QVCO and pump | model |
@@ -62,7 +62,7 @@ Rows of the design review kept beside the specification's:
 | cp_offset_0p4 / 0p85 / 1p3 (DR15) | ±0.3 fC | +0.92 / -0.04 / +0.05; +1.14 / +0.26 / +0.43; +1.12 / +0.03 / -1.35 fC | cp_offset, outside sign-off |
 | loop_drift_share (DR23) | ≤ 10% | 12.8 / 10.6 / 19.0 % (not met) | loop |
 | coupling, degrees per fF (DR14) | plan: about 1 | 4.8 / 17.1 / 2.5 | qvco_coupling, outside sign-off |
-| start to quadrature within 1° (DR21) | | START_README | qvco_start, outside sign-off |
+| qvco_start_time (DR21) | ≤ 1.5 µs | 0.22 / 0.98 / 0.12 µs, the worst from near in phase; seq_det read the reached order in all nine starts | qvco_start, outside sign-off |
 | vctrl window thresholds | 0.55 to 0.65, 1.03 to 1.17 V | 0.599 / 0.569 / 0.630 V and 1.101 / 1.046 / 1.156 V | vc_window_tb |
 
 Other figures of the blocks, all on the schematic:

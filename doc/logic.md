@@ -83,10 +83,10 @@ and the sequence goes straight to ORDER. After a loss of lock the order is alrea
 PRESET goes straight to SEARCH: the cores cannot change their order while they run, and a swap
 toggled under a running transmitter would be a glitch.
 
-The wait of 300 cycles (3 µs) is ten times the start that qvco_start measured at typical from a
-45° kick: quadrature within 1° at 296 ns (note "The superharmonic coupling is five to ten times
-weaker than planned"). Starts from near in phase and at the other corners have not been run, so
-the margin there is not known.
+The wait of 300 cycles (3 µs) is three times the slowest start that qvco_start measures from
+enable, with the bias block, near in phase and near each order: 0.22, 0.98 and 0.12 µs to
+quadrature within 1° at typical, slow and fast, the worst from near in phase at slow (qvco_start
+runs on the schematic, note "Start-up from enable, near in phase and near each order").
 
 ### Calibration time
 

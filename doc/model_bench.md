@@ -42,7 +42,7 @@ Three inputs of the parameter file are not measured, and the file marks each of 
 |---|---|---|
 | preset_v (second and third) | 0.4, 1.3 V | the Kvco presets are not built in transistors |
 | vc_window_v | 0.6, 1.1 V | the lock window's comparators are not built |
-| vco_start_s | 1 µs | the qvco_start run (450 ns of the QVCO with its loads) took 1173 CPU s at typical, over twice this bench's budget |
+| vco_start_s | 1 µs | the qvco_start run (three starts of the QVCO with its loads and the bias block) takes 650 to 2000 CPU s a corner, over this bench's budget; it reads 0.22 / 0.98 / 0.12 µs |
 | ref_pn_dbc_hz | −135 dBc/Hz at 10 kHz, −150 dBc/Hz floor | the reference is not on the chip; the plan's figure |
 
 ## Noise
