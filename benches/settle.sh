@@ -32,39 +32,13 @@ vlock=$(fit_value vctrl_v)
 # which read 27 ps short at typical. A copy of the bench's dac_bridge chain gives that
 # chain's own delay, and the d_buffer takes the rest.
 half=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
-vbg=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", 0.82 * vdd }')
-vck=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", vdd * 2 / 3 }')
 cat > mmd_fit.sp <<EOF
 MMD delay at ratio 25
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/circuits/mmd.sp
 
-* SUPPLIES
-* Ramped from zero as in the mmd_ratio bench, for the fast corner's operating point. The tap's
-* and the first stage's clock couplings start at their bias (0.82 and 2/3 of vdd), or they
-* take over 40 ns to settle.
-Vdd vdd 0 pwl(0 0 0.2n {vdd})
-Iib vdd ib pwl(0 0 0.2n 20u)
-Iibt vdd ibt pwl(0 0 0.2n 20u)
-Xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
-.ic v(xtap.vbg)=$vbg v(xtap.gp)=$vbg v(xtap.gn)=$vbg
-.ic v(xmmd.xd1.vck)=$vck v(xmmd.xd1.gp)=$vck v(xmmd.xd1.gn)=$vck
-
-* CLOCK
-* Core I's swing through the tank's impedance, into the tap that feeds the MMD in the PLL
-Vinp sp cm sin(0 0.4 $target)
-Vinn sn cm sin(0 -0.4 $target)
-Vcm cm 0 0.9
-Rsp sp vip 100
-Rsn sn vin 100
-Xtap vdd 0 vip vin ckp ckn ibt cml_tap
-
-* MMD
-* ratio 16 + 9
-Xmmd vdd 0 ckp ckn hi lo lo hi out ib mmd
-Xload out 0 0 vdd vdd outk sky130_fd_sc_hd__buf_1
-Cwire_out out 0 15f
+$(mmd_drive "$target")
 
 * STAND-IN CHAIN
 * As the settle deck from the d_buffer on, with the PFD's input buffer as its load
