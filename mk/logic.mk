@@ -9,8 +9,8 @@ NO_LATCH       := select -assert-none t:*latch* t:*LATCH*
 
 RTL_LINT_TOPS += pll_ctrl
 
-.PHONY: test-logic-reset test-logic-units test-logic-synth
-TESTS += test-logic-reset test-logic-units test-logic-synth
+.PHONY: test-logic-reset test-logic-units test-logic-synth test-logic-registers registers
+TESTS += test-logic-reset test-logic-units test-logic-synth test-logic-registers
 
 # ICARUS BENCHES
 $(LOGIC_BUILD)/%.vvp: tests/rtl/%.sv tests/rtl/report.svh $(LOGIC_PACKAGES) $(LOGIC_RTL)
@@ -28,6 +28,16 @@ test-logic-units: $(patsubst %,$(LOGIC_BUILD)/%.vvp,$(LOGIC_UNITS))
 		vvp -n $(LOGIC_BUILD)/$$unit.vvp | tee $(LOGIC_BUILD)/$$unit.log || exit 1; \
 		grep -qx '[1-9][0-9]* passed, 0 failed' $(LOGIC_BUILD)/$$unit.log || exit 1; \
 	done
+
+# REGISTER MAP
+# model/registers.hpp is committed, and generated from the package by `make registers`.
+registers: tools/registers_hpp.py rtl/pll_ctrl_pkg.sv
+	@mkdir -p $(LOGIC_BUILD)
+	python3 tools/registers_hpp.py rtl/pll_ctrl_pkg.sv > $(LOGIC_BUILD)/registers.hpp.new
+	mv $(LOGIC_BUILD)/registers.hpp.new model/registers.hpp
+
+test-logic-registers: tools/registers_hpp.py rtl/pll_ctrl_pkg.sv model/registers.hpp
+	bash tests/rtl/test_registers_hpp.sh rtl/pll_ctrl_pkg.sv model/registers.hpp $(LOGIC_BUILD)/registers
 
 # SYNTHESIS
 # The latch probe must fail the same check, or the check is blind.

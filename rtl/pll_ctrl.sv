@@ -68,7 +68,7 @@ module pll_ctrl
     logic                  cfg_busy;
 
     seq_state_t            state;
-    logic                  detector_locked, detector_enable;
+    logic                  detector_locked, detector_qualified, detector_enable;
     logic [2:0]            fail_cause;
     logic [1:0]            window_steps;
     logic [7:0]            loss_count;
@@ -98,7 +98,7 @@ module pll_ctrl
         .clk_ref, .rst_n(rst_ref_n),
         .enable, .restart, .manual_band, .manual_code, .band_manual, .code_manual,
         .q_leads, .vc_low, .vc_high,
-        .detector_locked, .detector_enable,
+        .detector_locked, .detector_qualified, .detector_enable,
         .search_start, .search_active, .search_band_mode, .search_kvco,
         .search_band, .search_done, .search_fail, .search_fail_cause, .search_code,
         .cfg_busy, .mash_run,
@@ -125,7 +125,7 @@ module pll_ctrl
 
     pll_lock_detect u_lock (
         .clk_ref, .rst_n(rst_ref_n), .enable(detector_enable), .win,
-        .clr, .win_sample, .locked(detector_locked)
+        .clr, .win_sample, .locked(detector_locked), .qualified(detector_qualified)
     );
 
     // MASH

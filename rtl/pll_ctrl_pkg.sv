@@ -95,6 +95,12 @@ package pll_ctrl_pkg;
     localparam int LOCK_SAMPLES   = 64;
     localparam int UNLOCK_SAMPLES = 4;
 
+    // A run of n low samples holds the phase inside the window's 3 ns for n - 1 cycles, so a
+    // loop that slips passes it only below 3 ns / ((n - 1) x 10 ns) x 2.5 GHz: 11.9 MHz at 64
+    // samples, 3.4 MHz at 224, half the 7 MHz of a loop whose pump can't pull it in.
+    localparam int LOCK_QUALIFY   = 224;
+    localparam int QUALIFY_BOUND  = LOCK_QUALIFY;  // cycles in QUALIFY before a broken run is a loss
+
     // SEQUENCER STATES
     typedef enum logic [STATE_BITS-1:0] {
         ST_OFF     = 4'd0,
@@ -105,7 +111,8 @@ package pll_ctrl_pkg;
         ST_ACQUIRE = 4'd5,
         ST_CHECK   = 4'd6,
         ST_LOCKED  = 4'd7,
-        ST_FAIL    = 4'd8
+        ST_FAIL    = 4'd8,
+        ST_QUALIFY = 4'd9
     } seq_state_t;
 
     // FAIL CAUSES
@@ -136,6 +143,27 @@ package pll_ctrl_pkg;
     localparam int CTRL_MANUAL_BAND = 1;
     localparam int CTRL_MANUAL_CODE = 2;
     localparam int CTRL_RESTART     = 3;  // write 1 to calibrate again, reads 0
+
+    // STATUS FIELDS
+    // Lowest bit of each field, and the width of each wider than one bit.
+    // model/registers.hpp is generated from these, the addresses and the control bits.
+    localparam int STATUS_STATE            = 0;
+    localparam int STATUS_STATE_BITS       = STATE_BITS;
+    localparam int STATUS_LOCKED           = 4;
+    localparam int STATUS_CAL_FAIL         = 5;
+    localparam int STATUS_SWAP             = 6;
+    localparam int STATUS_DETECTOR         = 7;   // the lock detector's own lock
+    localparam int STATUS_FAIL_CAUSE       = 8;
+    localparam int STATUS_FAIL_CAUSE_BITS  = 3;
+    localparam int STATUS_CFG_BUSY         = 11;
+    localparam int STATUS_STEPS            = 12;  // window steps since the search
+    localparam int STATUS_STEPS_BITS       = 2;
+    localparam int STATUS_LOSS             = 16;  // loss-of-lock count, saturating
+    localparam int STATUS_LOSS_BITS        = 8;
+    localparam int STATUS_BAND_CHOSEN      = 24;
+    localparam int STATUS_BAND_CHOSEN_BITS = BAND_BITS;
+    localparam int STATUS_CODE_CHOSEN      = 28;
+    localparam int STATUS_CODE_CHOSEN_BITS = 2;
 
     // verilator lint_on UNUSEDPARAM
 

@@ -8,7 +8,8 @@ module pll_lock_detect
     input  logic win,
     output logic clr,
     output logic win_sample,
-    output logic locked
+    output logic locked,
+    output logic qualified      // the run of low samples has reached LOCK_QUALIFY
 );
 
     // SAMPLE AND CLEAR
@@ -50,7 +51,8 @@ module pll_lock_detect
     // RUN COUNTERS
     // A sample is taken half a cycle before the rising edge that counts it,
     // which also gives a late set time to settle.
-    localparam int LOW_BITS  = $clog2(LOCK_SAMPLES + 1);
+    localparam int LOW_MAX   = LOCK_QUALIFY > LOCK_SAMPLES ? LOCK_QUALIFY : LOCK_SAMPLES;
+    localparam int LOW_BITS  = $clog2(LOW_MAX + 1);
     localparam int HIGH_BITS = $clog2(UNLOCK_SAMPLES + 1);
 
     logic [LOW_BITS-1:0]  low_run;
@@ -58,15 +60,18 @@ module pll_lock_detect
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            low_run  <= '0;
-            high_run <= '0;
-            locked   <= 1'b0;
+            low_run   <= '0;
+            high_run  <= '0;
+            locked    <= 1'b0;
+            qualified <= 1'b0;
         end else if (!enable) begin
-            low_run  <= '0;
-            high_run <= '0;
-            locked   <= 1'b0;
+            low_run   <= '0;
+            high_run  <= '0;
+            locked    <= 1'b0;
+            qualified <= 1'b0;
         end else if (win_sample) begin
-            low_run <= '0;
+            low_run   <= '0;
+            qualified <= 1'b0;
             if (high_run == HIGH_BITS'(UNLOCK_SAMPLES - 1))
                 locked <= 1'b0;
             if (high_run != HIGH_BITS'(UNLOCK_SAMPLES))
@@ -75,7 +80,9 @@ module pll_lock_detect
             high_run <= '0;
             if (low_run == LOW_BITS'(LOCK_SAMPLES - 1))
                 locked <= 1'b1;
-            if (low_run != LOW_BITS'(LOCK_SAMPLES))
+            if (low_run == LOW_BITS'(LOCK_QUALIFY - 1))
+                qualified <= 1'b1;
+            if (low_run != LOW_BITS'(LOW_MAX))
                 low_run <= low_run + 1'b1;
         end
     end

@@ -97,17 +97,17 @@ module pll_regs
                 reg_rdata[9:8] = cp_code;
             end
             ADDR_STATUS: begin
-                reg_rdata[STATE_BITS-1:0]  = state;
-                reg_rdata[4]               = locked;
-                reg_rdata[5]               = cal_fail;
-                reg_rdata[6]               = swap;
-                reg_rdata[7]               = detector_locked;
-                reg_rdata[10:8]            = fail_cause;
-                reg_rdata[11]              = cfg_busy;
-                reg_rdata[13:12]           = window_steps;
-                reg_rdata[23:16]           = loss_count;
-                reg_rdata[24 +: BAND_BITS] = band_chosen;
-                reg_rdata[29:28]           = code_chosen;
+                reg_rdata[STATUS_STATE +: STATUS_STATE_BITS]             = state;
+                reg_rdata[STATUS_LOCKED]                                 = locked;
+                reg_rdata[STATUS_CAL_FAIL]                               = cal_fail;
+                reg_rdata[STATUS_SWAP]                                   = swap;
+                reg_rdata[STATUS_DETECTOR]                               = detector_locked;
+                reg_rdata[STATUS_FAIL_CAUSE +: STATUS_FAIL_CAUSE_BITS]   = fail_cause;
+                reg_rdata[STATUS_CFG_BUSY]                               = cfg_busy;
+                reg_rdata[STATUS_STEPS +: STATUS_STEPS_BITS]             = window_steps;
+                reg_rdata[STATUS_LOSS +: STATUS_LOSS_BITS]               = loss_count;
+                reg_rdata[STATUS_BAND_CHOSEN +: STATUS_BAND_CHOSEN_BITS] = band_chosen;
+                reg_rdata[STATUS_CODE_CHOSEN +: STATUS_CODE_CHOSEN_BITS] = code_chosen;
             end
             ADDR_COUNTS: reg_rdata[COUNT_BITS-1:0] = count_best;
             ADDR_KVCO: begin

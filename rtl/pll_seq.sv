@@ -22,6 +22,7 @@ module pll_seq
 
     // LOCK DETECT
     input  logic                  detector_locked,
+    input  logic                  detector_qualified,
     output logic                  detector_enable,
 
     // BAND SEARCH
@@ -58,8 +59,9 @@ module pll_seq
     output logic [1:0]            code_chosen
 );
 
-    localparam int TIMER_MAX  = START_WAIT > LOCK_TIMEOUT ? START_WAIT : LOCK_TIMEOUT;
-    localparam int TIMER_BITS = $clog2((TIMER_MAX > LOCK_HOLD ? TIMER_MAX : LOCK_HOLD) + 1);
+    localparam int TIMER_WAIT = START_WAIT > LOCK_TIMEOUT ? START_WAIT : LOCK_TIMEOUT;
+    localparam int TIMER_HOLD = LOCK_HOLD > QUALIFY_BOUND ? LOCK_HOLD : QUALIFY_BOUND;
+    localparam int TIMER_BITS = $clog2((TIMER_WAIT > TIMER_HOLD ? TIMER_WAIT : TIMER_HOLD) + 1);
 
     // SYNCHRONISERS
     logic [1:0] q_leads_line, vc_low_line, vc_high_line;
@@ -151,7 +153,7 @@ module pll_seq
                     loss       = 1'b1;
                 end else if (timer_at(timer, CHECK_WAIT)) begin
                     if (manual_band || (!vc_low_sync && !vc_high_sync)) begin
-                        state_next = ST_LOCKED;
+                        state_next = ST_QUALIFY;
                     end else if ((vc_low_sync && vc_high_sync) || window_steps == 2'(BAND_STEPS)
                                  || (vc_high_sync && band_chosen == BAND_FIRST)
                                  || (vc_low_sync && band_chosen == BAND_LAST)) begin
@@ -162,6 +164,18 @@ module pll_seq
                         step_down  = vc_high_sync;
                         step_up    = vc_low_sync;
                     end
+                end
+
+            // A loop that slips can hold the 64 samples, not the longer run.
+            ST_QUALIFY:
+                if (!detector_locked) begin
+                    state_next = ST_PRESET;
+                    loss       = 1'b1;
+                end else if (detector_qualified) begin
+                    state_next = ST_LOCKED;
+                end else if (timer_at(timer, QUALIFY_BOUND)) begin
+                    state_next = ST_PRESET;
+                    loss       = 1'b1;
                 end
 
             ST_LOCKED:
@@ -251,7 +265,8 @@ module pll_seq
     // The detector starts a fresh count on each entry to acquire and on each band step.
     logic closed_next, relock;
 
-    assign closed_next = (state_next == ST_ACQUIRE) || (state_next == ST_CHECK) || (state_next == ST_LOCKED);
+    assign closed_next = (state_next == ST_ACQUIRE) || (state_next == ST_CHECK) || (state_next == ST_QUALIFY)
+                      || (state_next == ST_LOCKED);
     assign relock      = step_down || step_up || (state_next == ST_ACQUIRE && state != ST_ACQUIRE);
 
     // Not a flop, so the detector clears on the same edge that enters acquire

@@ -7,7 +7,7 @@ misses=$2
 [ -s "$out" ] || { echo "no bench output: $out"; exit 1; }
 grep -qE '^failures = [0-9]+$' "$out" || { echo "no failures line in $out"; exit 1; }
 sed -n 's/^FAIL //p' "$out" | sort > "$out.failed"
-grep -v '^#' "$misses" | cut -f1 | sed '/^$/d' | sort > "$out.listed"
+{ grep -v '^#' "$misses" || true; } | cut -f1 | sed '/^$/d' | sort > "$out.listed"
 status=0
 while IFS= read -r name; do
     echo "new failure: $name"

@@ -12,10 +12,10 @@ module tb_lock_detect;
     logic rst_n;
     logic enable = 1'b0;
     logic win;
-    logic clr, win_sample, locked;
+    logic clr, win_sample, locked, qualified;
 
     pll_lock_detect dut (
-        .clk_ref(clk), .rst_n, .enable, .win, .clr, .win_sample, .locked
+        .clk_ref(clk), .rst_n, .enable, .win, .clr, .win_sample, .locked, .qualified
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -52,9 +52,10 @@ module tb_lock_detect;
     real  error_of [0:EDGES-1];
     logic sample_of [0:EDGES-1];   // win_sample taken after edge k
     logic lock_of [0:EDGES-1];     // locked after the count of sample k
+    logic qual_of [0:EDGES-1];     // qualified after the count of sample k
     int   edge_now = 0;
 
-    real  pattern [0:255];
+    real  pattern [0:511];
     int   pattern_length;
 
     initial
@@ -86,6 +87,7 @@ module tb_lock_detect;
     always @(posedge clk) begin
         #0.1;
         lock_of[edge_now - 1] = locked;
+        qual_of[edge_now - 1] = qualified;
     end
 
     // Plays the pattern from edge first on, returns once its last sample is counted
@@ -115,6 +117,21 @@ module tb_lock_detect;
                 return i + 1;
         return -1;
     endfunction
+
+    function automatic int qualify_cycles(input int first, input int count, input logic want);
+        for (int i = 0; i < count; i++)
+            if (qual_of[first + i] === want)
+                return i + 1;
+        return -1;
+    endfunction
+
+    // A phase that slips by step ns a cycle, from start down to -3 ns
+    task automatic slip(input real start, input real step);
+        pattern_length = 0;
+        for (real e = start; e > -3.0; e -= step)
+            append(e);
+        repeat (10) append(-3.0);
+    endtask
 
 
     // CLEAR TIMING MONITOR
@@ -180,6 +197,66 @@ module tb_lock_detect;
         report("lock_64", cycles == LOCK_SAMPLES ? 0 : 1,
                $sformatf("locked on aligned sample %0d", cycles));
 
+        // QUALIFIED AFTER 224 LOW SAMPLES
+        enable = 1'b0;
+        @(posedge clk);
+        #0.2;
+        enable_edge = edge_now;
+        enable = 1'b1;
+        fill(300, 0.0);
+        play(first);
+        cycles = qualify_cycles(enable_edge, first + 300 - enable_edge, 1'b1);
+        bad = (cycles == LOCK_QUALIFY && cycles_until(enable_edge, 300, 1'b1) == LOCK_SAMPLES) ? 0 : 1;
+        report("qualify_224", bad, $sformatf("qualified on aligned sample %0d, locked on %0d", cycles,
+                                             cycles_until(enable_edge, 300, 1'b1)));
+
+        // One high sample drops qualified at once and keeps locked
+        fill(20, 0.0);
+        pattern[10] = 2.0;
+        play(first);
+        bad = (qual_of[first + 9] === 1'b1 && qual_of[first + 10] === 1'b0 && lock_of[first + 10] === 1'b1
+               && qual_of[first + 19] === 1'b0) ? 0 : 1;
+        report("qualify_drops", bad, "a 2 ns sample drops qualified on its own count, locked holds");
+
+        // Runs of 223 low samples between single high samples hold lock and never qualify
+        pattern_length = 0;
+        append(-2.0);
+        repeat (2) begin
+            repeat (LOCK_QUALIFY - 1) append(0.0);
+            append(-2.0);
+        end
+        play(first);
+        bad = 0;
+        for (int i = 0; i < pattern_length; i++)
+            if (qual_of[first + i] !== 1'b0 || lock_of[first + i] !== 1'b1) bad++;
+        report("qualify_consecutive", bad, "runs of 223 aligned samples hold lock and never qualify");
+
+        // SLIPPING PHASE
+        // 28 ps a cycle is 7 MHz at 2.5 GHz, inside the window for 107 samples; 14 ps (3.5 MHz)
+        // for 214; 12 ps (3.0 MHz) for 250. Each starts with lock dropped by 3 ns samples.
+        begin
+            real  steps [0:2];
+            logic want [0:2];
+            int   lock_seen, qual_seen;
+            steps = '{0.028, 0.014, 0.012};
+            want  = '{1'b0, 1'b0, 1'b1};
+            bad = 0;
+            foreach (steps[j]) begin
+                fill(UNLOCK_SAMPLES, 3.0);
+                play(first);
+                slip(1.6, steps[j]);
+                play(first);
+                lock_seen = cycles_until(first, pattern_length, 1'b1);
+                qual_seen = qualify_cycles(first, pattern_length, 1'b1);
+                if (lock_seen < 0 || (qual_seen > 0) !== want[j] || lock_of[first + pattern_length - 1] !== 1'b0) begin
+                    bad++;
+                    $display("  slip %0.0f ps a cycle: locked on %0d, qualified on %0d", steps[j] * 1000,
+                             lock_seen, qual_seen);
+                end
+            end
+            report("qualify_slip", bad, "slips of 28 and 14 ps a cycle lock and never qualify, 12 ps qualifies");
+        end
+
         // UNLOCK WITHIN 4 SAMPLES, EACH SIGN
         for (int sign = 0; sign < 2; sign++) begin
             real error;
@@ -231,21 +308,21 @@ module tb_lock_detect;
         report("win_stuck_high", bad, "200 samples with win held high never lock");
 
         // ENABLE LOW CLEARS
-        fill(70, 0.0);
+        fill(LOCK_QUALIFY + 6, 0.0);
         play(first);
-        bad = lock_of[first + 69] === 1'b1 ? 0 : 1;
+        bad = (lock_of[first + pattern_length - 1] === 1'b1 && qual_of[first + pattern_length - 1] === 1'b1) ? 0 : 1;
         @(negedge clk);
         enable = 1'b0;
         @(posedge clk);
         #0.1;
-        bad += locked ? 1 : 0;
+        bad += (locked || qualified) ? 1 : 0;
         enable_edge = edge_now;
         enable = 1'b1;
         fill(100, 0.0);
         play(first);
         cycles = cycles_until(enable_edge, first + 100 - enable_edge, 1'b1);
         report("enable_restarts", bad + (cycles == LOCK_SAMPLES ? 0 : 1),
-               $sformatf("a cycle of enable low clears lock; locked again on sample %0d", cycles));
+               $sformatf("a cycle of enable low clears lock and qualified; locked again on sample %0d", cycles));
 
         // CLEAR TIMING
         report("clr_timing", clr_bad + (clr_count > 500 ? 0 : 1),

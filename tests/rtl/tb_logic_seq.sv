@@ -67,7 +67,9 @@ module tb_logic_seq;
 
     // False lock: with false_lock set, win stays low for that many cycles after
     // the pump turns on, then goes high for good, as a slowly slipping phase does.
+    // With blip set, win is high for one cycle in every blip once the loop has settled.
     int false_lock = 0;
+    int blip = 0;
     int closed_cycles = 0;
 
     always @(posedge clk_ref)
@@ -76,6 +78,8 @@ module tb_logic_seq;
     always @(posedge clk_ref) begin
         if (false_lock > 0)
             win <= cp_en && closed_cycles >= false_lock;
+        else if (blip > 0 && cp_en && settle == SETTLE_CYCLES)
+            win <= closed_cycles % blip == blip - 1;
         else
             win <= cp_en && (settle < SETTLE_CYCLES || lock_vctrl() < 0.4 || lock_vctrl() > 1.3);
         vc_high <= vctrl > WINDOW_HIGH;
@@ -99,7 +103,8 @@ module tb_logic_seq;
     // State trace: each state entered, in order, as hex digits
     string   trace;
     realtime release_time, locked_time, fail_time;
-    int      acquire_cycles;
+    int      acquire_cycles, qualify_cycles;
+    logic    qualify_left_locked;
     int      search_ratio_bad;
 
     seq_state_t last_state = ST_OFF;
@@ -110,12 +115,18 @@ module tb_logic_seq;
             trace = {trace, $sformatf("%h", dut.state)};
             if (dut.state == ST_ACQUIRE)
                 acquire_cycles = 0;
+            if (dut.state == ST_QUALIFY)
+                qualify_cycles = 0;
             if (dut.state == ST_FAIL)
                 fail_time = $realtime;
             last_state = dut.state;
         end
         if (dut.state == ST_ACQUIRE)
             acquire_cycles++;
+        if (dut.state == ST_QUALIFY) begin
+            qualify_cycles++;
+            qualify_left_locked = dut.detector_locked;
+        end
         if (dut.state == ST_SEARCH && ratio !== 4'd9)
             search_ratio_bad++;
     end
@@ -173,7 +184,7 @@ module tb_logic_seq;
         // The aim sits between band 8 (2.52 GHz) and band 9 (2.485 GHz); 9 is nearer.
         setup(2.80, 0.0, 1'b1, 1'b1);
         settle_out(40_000);
-        bad = (locked === 1'b1 && band === 4'd9 && swap === 1'b1 && trace == "134567") ? 0 : 1;
+        bad = (locked === 1'b1 && band === 4'd9 && swap === 1'b1 && trace == "1345697") ? 0 : 1;
         bad += search_ratio_bad;
         report("nominal_lock", bad, $sformatf("states %s, band %0d, code %0d, swap %0d, locked %0.2f us after release",
                                               trace, band, cp_code, swap, since_release(locked_time)));
@@ -234,13 +245,22 @@ module tb_logic_seq;
                $sformatf("states %s, cause %0d, losses %0d, after %0.2f us", trace, dut.fail_cause,
                          dut.loss_count, since_release(fail_time)));
 
+        // Lost in the qualifying run, as a loop 7 MHz off is: never locked.
+        false_lock = 150;
+        setup(2.80, 0.0, 1'b1, 1'b1);
+        settle_out(100_000);
+        report("false_lock_in_qualify", (cal_fail === 1'b1 && dut.fail_cause === FAIL_ATTEMPTS && locked_time == 0
+                                         && dut.loss_count == 3 && trace == "134569245692456928") ? 0 : 1,
+               $sformatf("states %s, cause %0d, losses %0d, ever locked %0d", trace, dut.fail_cause,
+                         dut.loss_count, locked_time != 0));
+
         false_lock = 300;
         setup(2.80, 0.0, 1'b1, 1'b1);
         settle_out(100_000);
         while (cal_fail !== 1'b1 && since_release($realtime) < 100.0)
             #100;
         report("false_lock_after_locked", (cal_fail === 1'b1 && dut.fail_cause === FAIL_ATTEMPTS
-                                           && trace == "134567245672456728") ? 0 : 1,
+                                           && trace == "134569724569724569728") ? 0 : 1,
                $sformatf("states %s, cause %0d, losses %0d", trace, dut.fail_cause, dut.loss_count));
 
         false_lock = 1300;
@@ -251,6 +271,18 @@ module tb_logic_seq;
                $sformatf("locks held 1300 cycles: %0d losses and cal_fail %0d after %0.1f us",
                          dut.loss_count, cal_fail, since_release($realtime)));
         false_lock = 0;
+
+        // A run broken by single high samples holds the detector's lock but never qualifies,
+        // and QUALIFY gives up after its bound.
+        blip = 100;
+        setup(2.80, 0.0, 1'b1, 1'b1);
+        settle_out(100_000);
+        report("qualify_bound", (cal_fail === 1'b1 && dut.fail_cause === FAIL_ATTEMPTS && locked_time == 0
+                                 && qualify_cycles == QUALIFY_BOUND && qualify_left_locked === 1'b1
+                                 && trace == "134569245692456928") ? 0 : 1,
+               $sformatf("states %s, %0d cycles in the last qualify, detector locked %0d in its last cycle",
+                         trace, qualify_cycles, qualify_left_locked));
+        blip = 0;
 
         // LOCK TIME-OUT
         setup(2.80, 0.0, 1'b1, 1'b1);
@@ -289,7 +321,7 @@ module tb_logic_seq;
         #100;
         settle_out(40_000);
         losses = int'(dut.loss_count);
-        report("loss_of_lock", (locked === 1'b1 && losses == 1 && trace == "24567") ? 0 : 1,
+        report("loss_of_lock", (locked === 1'b1 && losses == 1 && trace == "245697") ? 0 : 1,
                $sformatf("states after the loss %s, losses %0d", trace, losses));
 
         // SPREAD THROUGH THE CROSSING

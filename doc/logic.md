@@ -1,11 +1,12 @@
 # Control logic
 
-pll_ctrl brings the PLL up from reset and keeps it locked. After reset it turns the bias on,
-waits for the oscillator, reads the quadrature order, picks the oscillator band by counting the
-divided clock against the reference, measures the band's gain and sets the pump code from it, then
-closes the loop and waits for lock. Once locked it checks that vctrl sits inside its window and
-moves one band if it does not. A loss of lock sends it back to preset and a new search. The MASH
-(pll_mash, in its own note) runs inside pll_ctrl on clk_div.
+pll_ctrl brings the PLL up from reset and keeps it locked. After reset it turns the bias on, waits
+for the oscillator, reads the quadrature order, picks the oscillator band by counting the divided
+clock against the reference, measures the band's gain and sets the pump code from it, then closes
+the loop and waits for lock. Once locked it checks that vctrl sits inside its window and moves one
+band if it does not, then raises locked once the phase has held inside the PFD's window for 224
+cycles. A loss of lock sends it back to preset and a new search. The MASH (pll_mash, in its own
+note) runs inside pll_ctrl on clk_div.
 
 The logic runs on two clocks. clk_ref is the 100 MHz reference and clocks everything except the
 MASH, the clk_div side of the configuration crossing and the divider counter. clk_div is the MMD
@@ -18,7 +19,7 @@ until then.
 | pll_seq | clk_ref | sequencer, synchronisers of q_leads, vc_low and vc_high |
 | pll_band_search | clk_ref | band search and gain measurement, both by 160-cycle counts |
 | pll_count | clk_div, clk_ref | Gray-coded clk_div counter and its synchroniser |
-| pll_lock_detect | clk_ref, both edges | win sampling, clr pulse, lock and unlock counts |
+| pll_lock_detect | clk_ref, both edges | win sampling, clr pulse, lock, qualify and unlock counts |
 | pll_regs | clk_ref | register block |
 | pll_cfg_cross | clk_ref, clk_div | double-buffered MASH word and run flag |
 | pll_mash | clk_div | MASH 1-1-1 and spread ramp |
@@ -63,7 +64,8 @@ is counted from the release of reset.
 | 3 | ORDER | 1 | 1 (vmid) | 0 | held | 20 cycles; swap takes q_leads | 20 |
 | 4 | SEARCH | 1 | 1 (search) | 0 | held | the search is done | about 1400 |
 | 5 | ACQUIRE | 1 | 0 | 1 | running | lock detected, or cal_fail after 2000 cycles | 2000 |
-| 6 | CHECK | 1 | 0 | 1 | running | 16 cycles, then locked, a band step back to ACQUIRE, or cal_fail | 16 |
+| 6 | CHECK | 1 | 0 | 1 | running | 16 cycles, then QUALIFY, a band step back to ACQUIRE, or cal_fail; loss of lock, to PRESET | 16 |
+| 9 | QUALIFY | 1 | 0 | 1 | running | 224 consecutive low samples, to LOCKED; loss of lock, or 224 cycles without the run, to PRESET | 224 |
 | 7 | LOCKED | 1 | 0 | 1 | running | loss of lock, to PRESET | |
 | 8 | FAIL | 1 | 1 (vmid) | 0 | held | restart or enable low | software |
 
@@ -102,15 +104,18 @@ settle before a window opens.
 | binary search, 4 windows | 684 | 6.84 |
 | neighbours not already counted, 0 to 2 windows, and their cache look-ups | 6 to 348 | 0.06 to 3.48 |
 | gain, 2 windows, and back to vmid | 353 | 3.53 |
-| ACQUIRE, 64 samples after the loop settles | 64 + settling | 0.64 + settling |
-| CHECK | 16 | 0.16 |
-| total without the loop's settling | about 1445 to 1790 | 14.5 to 17.9 |
+| ACQUIRE, CHECK and QUALIFY, 224 samples after the phase settles into the window | 224 + settling | 2.24 + settling |
+| total without the loop's settling | about 1590 to 1930 | 15.9 to 19.3 |
 
 The sequence bench (test-logic-units, tb_logic_seq, behavioural oscillator with 1.5 µs of loop
-settling) locks 17.73 µs after reset with one new neighbour counted. With the 2.5 µs of settling
-that the plan's lock-time budget gives, the worst case comes to 20.4 µs, over the specification's
-20 µs. The plan's budget assumed 1 µs for the start. The start wait is the one large term left,
-and it should be set from the slowest start that qvco_start measures at any corner.
+settling) locks 19.16 µs after reset with one new neighbour counted, 1.43 µs later than with the
+64-sample qualification alone. With two new neighbours and the 2.5 µs of settling that the plan's
+lock-time budget gives, the worst case comes to 21.9 µs, over the specification's 20 µs. The
+plan's budget assumed 1 µs for the start and 0.64 µs to qualify. In the model the phase enters
+the window within a few cycles of the loop closing, so most of the settling overlaps the 224
+samples; the model bench's lock times are in the note "Lock declared on a loop that is 7 MHz
+off". The start wait is the one large term left, and it should be set from the slowest start
+that qvco_start measures at any corner.
 
 ## Band search
 
@@ -169,18 +174,31 @@ well before the falling edge. The falling-edge flops leave reset on a falling ed
 half a cycle after the rest of the clk_ref logic.
 
 With the detector enabled, 64 consecutive low samples raise lock, and 4 consecutive high samples
-drop it. The detector is enabled in ACQUIRE, CHECK and LOCKED, and is cleared on the edge that
-enters ACQUIRE and on every band step (note "Window step read a stale lock").
+drop it. The detector is enabled in ACQUIRE, CHECK, QUALIFY and LOCKED, and is cleared on the
+edge that enters ACQUIRE and on every band step (note "Window step read a stale lock").
+
+The same run counter raises qualified at 224 consecutive low samples, and any high sample drops
+it. A run of n low samples holds the phase inside the window's 3 ns for n − 1 cycles, so a loop
+that slips passes it only below 3 ns / ((n − 1) × 10 ns) × 2.5 GHz: 11.9 MHz at 64 samples and
+3.4 MHz at 224, half the 7 MHz of a loop whose pump can't pull it in. Counting clk_div against
+the reference sees the same error far later: it gains one count in 357 cycles at 7 MHz, and a
+count read at the aligned reference edge needs two to tell it from ±1, 7.1 µs. The window is the
+finer ruler, 3 ns of phase against 10 ns.
+
+QUALIFY leaves to LOCKED on qualified. It leaves to PRESET as a loss of lock when the detector
+drops, or when 224 cycles pass without a whole run, which a run broken by single high samples
+does while the detector still holds. The qualified run is counted from the detector's clear, so
+the 64 samples and CHECK's 16 cycles count towards it.
 
 ## Lock window check
 
 Once the detector reports lock, CHECK waits 16 cycles and reads the synchronised vc_low and
 vc_high. vc_high means vctrl sits above its window, so the band is too slow, and the band steps
 down by one (higher frequency). vc_low steps it up. Each step goes back to ACQUIRE with a fresh
-2000-cycle time-out. A third step, a step past either end of the bank, or both flags high at once
-ends in cal_fail (cause 4). The flags are read only here, once after each lock. A drift that
-takes vctrl out of the window later shows as a loss of lock and a new search. A manual band
-skips the check.
+2000-cycle time-out. With both flags low the sequencer goes on to QUALIFY. A third step, a step
+past either end of the bank, or both flags high at once ends in cal_fail (cause 4). The flags are
+read only here, once after each lock. A drift that takes vctrl out of the window later shows as a
+loss of lock and a new search. A manual band skips the check.
 
 ## Crossings
 
@@ -204,7 +222,9 @@ the MASH then applies it at the top of its ramp as usual.
 ## Registers
 
 The register port writes on clk_ref's rising edge, and reads are combinational. Unmapped
-addresses read 0 and ignore writes.
+addresses read 0 and ignore writes. The addresses, control bits and status fields are parameters
+of pll_ctrl_pkg, and the model's register header is generated from them (`make registers`, by
+tools/registers_hpp.py); test-logic-registers fails when the two differ.
 
 | Address | Name | Bits | Access | Reset | Use |
 |---|---|---|---|---|---|
@@ -241,7 +261,8 @@ whole word at once. The crossing sends the word only when it differs from the la
 
 - cal_fail stops in FAIL with the pump preset at vmid and the bias on, until a restart or enable
   low. It never retries by itself.
-- A loss of lock is counted both in LOCKED and in CHECK.
+- A loss of lock is counted in CHECK, QUALIFY and LOCKED.
+- locked is raised after 224 consecutive samples inside the window, not the detector's 64.
 - Three searches are allowed until a lock holds for 10 µs, then cal_fail.
 - The band search counts the neighbours of b, not of the nearest trial.
 - The gain is measured at the chosen band only, and the pump code is set before the loop closes.
@@ -252,12 +273,13 @@ whole word at once. The crossing sends the word only when it differs from the la
 | Target | What runs | Result |
 |---|---|---|
 | test-logic-reset | Icarus reset test of pll_ctrl: inputs unknown through reset, clk_div stopped, then 25 µs of the sequence with every register read, spread writes and a second reset; every output bit checked every 0.5 ns; undriven probes must read unknown | 8 passed, reset_unknowns = 0 |
-| test-logic-units | tb_lock_detect: a PFD window model with 0.5, 2 and 5 ns of each sign, 64 samples to lock, sustained 3 ns errors of each sign, broken runs, win stuck high, clr timing | 9 passed |
+| test-logic-units | tb_lock_detect: a PFD window model with 0.5, 2 and 5 ns of each sign, 64 samples to lock and 224 to qualify, a high sample that drops qualified and keeps lock, runs of 223, phases slipping 28, 14 and 12 ps a cycle, sustained 3 ns errors of each sign, broken runs, win stuck high, enable low, clr timing | 13 passed |
 | | tb_band_search: a counter model that reads its table exactly; nearest in both orders, 160 against 159, ties both ways, aim beyond each end and just inside it, stopped clk_div, each pump code and the differences 3 and 7, presets reversed, manual band and code, cancel | 21 passed |
 | | tb_count: clk_div at 8.0, 8.6, 10.013 and 37 ns against the exact edge count, 160-cycle windows across the wrap, one bit per Gray step, stopped clk_div | 7 passed |
 | | tb_regs: reset values, write and read back, read-only and unmapped writes, restart pulse, every status field with two patterns | 5 passed |
-| | tb_logic_seq: pll_ctrl with a behavioural oscillator and loop; nominal lock, both orders, window steps of each sign and their limit, both flags, false locks lost in the window check and after LOCKED, held locks that clear the search count, time-out, bank too slow and too fast, no oscillator, loss of lock, spread through the crossing, search with spread on, manual band and code, disable, disable during the gain measurement | 21 passed |
-| test-logic-synth | Yosys 0.69 read_slang and synth -top pll_ctrl; no latch cell; a deliberate latch must fail the same check | 2751 generic cells, 644 flops, no latch |
+| | tb_logic_seq: pll_ctrl with a behavioural oscillator and loop; nominal lock, both orders, window steps of each sign and their limit, both flags, false locks lost in the window check, in QUALIFY and after LOCKED, a run broken by single high samples held to QUALIFY's bound, held locks that clear the search count, time-out, bank too slow and too fast, no oscillator, loss of lock, spread through the crossing, search with spread on, manual band and code, disable, disable during the gain measurement | 23 passed |
+| test-logic-synth | Yosys 0.69 read_slang and synth -top pll_ctrl; no latch cell; a deliberate latch must fail the same check | 2764 generic cells, 647 flops, no latch |
+| test-logic-registers | the model's register header against a fresh one from the package, known addresses and fields, five garbled packages (overlapping bits, a shared address, no addresses, an expression that is not plain, a field past bit 31) and a missing one, each refused | matches, 6 refused |
 | lint-rtl | Verilator 5.046 --lint-only -Wall on pll_ctrl and everything under it | no warnings |
 
 Every figure in this note comes from those targets on the RTL, run with Icarus Verilog 13.0.
@@ -276,6 +298,9 @@ which costs 2 to 8 ns.
 | clk_div setup | −3.4 to −1.7 ns | the MASH reset from the crossing's hold flop (fanout 217), and MASH paths with fanout 32 |
 | clk_ref and clk_div hold | +0.65 ns | |
 | reset recovery | −12 ns | rst_ref_n drives about 360 flops from one flop |
+
+With QUALIFY in the sequencer the same target gives +0.25 ns on clk_ref setup, −1.68 ns on
+clk_div setup, +0.65 ns of hold and −12.1 ns of recovery, inside the ranges above.
 
 The first cut formed the four pump-code products and the distance 5c − 798 in one cycle, which
 took 19.2 ns (note "Band search missed 10 ns at the slow corner"). The flow has to buffer the
