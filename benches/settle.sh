@@ -129,6 +129,13 @@ init_phase=$(awk -v f="$fstart" -v lag="$lag" -v delay="$mmd_total" 'BEGIN {
 run_us=8
 after_us=2
 
+# STEP CONTROL
+# XSPICE holds trtol at 1. A looser reltol or chgtol moved the phase error 2 to 3 times further
+# from a reltol 2e-4 run than this deck is (note "Settle bench CPU time", What was tried). The
+# ref source and the d_osc edges are breakpoints, so the 1 ns limit only lengthens the quiet
+# steps between edges.
+max_step=1n
+
 # BIAS PORTS
 # Every ib output but the pump's feeds a diode like its receiver's, so the
 # instance follows the cell's own port list.
@@ -214,7 +221,8 @@ ${bias_wires}
 .control
 set noaskquit
 save ref fdiv vctrl vmid up dn
-tran 10p ${run_us}u 0 200p
+option klu
+tran 10p ${run_us}u 0 $max_step
 meas tran up_start find v(up) at=1n
 meas tran dn_start find v(dn) at=1n
 meas tran vmid_start find v(vmid) at=1n

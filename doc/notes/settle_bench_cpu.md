@@ -1,49 +1,94 @@
 # Settle bench CPU time
 
-The settle bench fits the oscillator and MMD from its own short decks, then runs the transistor PFD, pump, filter and bias with a behavioural oscillator (d_osc) and MMD (d_buffer and a dac_bridge chain). The plan allows 15 CPU minutes a bench run and the landing 180 in all, so this bench needs 900 CPU s a corner or less, fits included. It does not get there: 12 µs of the loop alone costs 2200 to 2500 CPU s a corner, and no step control we tried is both faster and as accurate as the committed one.
+The settle bench fits the oscillator and MMD from its own short decks, then runs the transistor PFD, pump, filter and bias with a behavioural oscillator (d_osc) and MMD (d_buffer and a dac_bridge chain). The plan allows 15 CPU minutes a bench run and the landing 180 in all, so this bench needs 900 CPU s a corner or less, fits included. It does not get there: the bench costs 1200 to 1410 CPU s a corner beside other runs (1750 to 1860 s in CI's run), and no step control we tried is much faster and as accurate.
 
 ## Where the time goes
 
-All figures are from schematic runs at typical on the deck the bench writes, with other helpers' runs on the same machine (load 6 to 8 on 8 cores). Per-iteration time rose by up to 1.7 times with that load, so iteration counts compare better than seconds.
+Measured on the tree of fe966c2 (schematic, typical), from the decks that the bench writes at that corner, with plain ngspice on the run's own header and netlist. Other runs shared the machine (load 3 to 12 on 8 threads), and the time an iteration moved between 1.6 and 2.4 ms with that load, so iteration counts compare better than seconds.
 
-| Run | CPU |
-|---|---|
-| qvco_fit.sp (band search, tune rows, cvar, charge) | 98 s typical, 110 to 120 s slow and fast |
-| mmd_fit.sp (26.5 ns) | 19 to 22 s |
-| loop deck, 12 µs, committed step control | 2368 s user (2485 s analysis, 1.05 M iterations, 205 k accepted and 61 k rejected points) |
+| Part | CPU | Iterations | Points accepted / rejected |
+|---|---|---|---|
+| qvco_fit.sp and mmd_fit.sp (the bench up to the loop deck) | 107.7 s typical, 88.7 s slow, 89.2 s fast | | |
+| mmd_fit.sp alone | 22 s | 11.1 k | |
+| loop deck, 300 ns | 67 s | 30.0 k | 5765 / 1802 |
+| loop deck, 1.5 µs | 381 s | 156.0 k | 29610 / 9616 |
 
-In the loop deck a reference cycle takes about 200 accepted and 65 rejected points at 4 Newton iterations each. In one cycle at 1.40 µs the step stays between 10 and 30 ps for 1.5 ns around the rising edges (fdiv, ref, PFD reset, pump switches), falls to a few ps at each breakpoint of the ref source, the d_osc and d_buffer events and the dac_bridge ramps, takes about 50 points on the falling edges, and sits at the 200 ps limit in between (about 35 points).
+In the loop deck 74% of the time is device evaluation, 14% factoring and 5% solving. A reference cycle takes about 176 accepted points at 4 Newton iterations each (10 cycles at 200 to 300 ns): about 110 in the 1.5 ns from the first rising edge, where the step stays at 10 to 30 ps, about 45 at the falling edges, and 25 at the 200 ps limit in between. No point fails Newton: with itl4 at 40 the iteration count is the same to the unit, so every rejected point is rejected on truncation error.
+
+The deck holds 329 MOSFETs: PFD 153 (all in kit cells but 4), pump 117 (22 in kit cells), bias 39 and its 10 diode loads, filter 4, and 6 in the MMD's stand-in inverters, the win load and ties. A second bias block with its loads, connected to nothing else, added 0.6% iterations and 13% time an iteration, so the bias costs about an eighth of each iteration and no points.
+
+The step at the edges follows chgtol: ngspice holds each charge's truncation error to reltol × max(|q|, chgtol), and nearly every device charge in the PFD and pump is below chgtol (1e-14 C, 5 fF at vdd), so there the bound is reltol × chgtol.
 
 ## What was tried
 
-Cuts of the deck from the same start, 1.5 µs (150 cycles), compared with a run at a five times tighter reltol (2e-4):
+300 ns cuts from the same start, against the committed deck:
 
-| Step control | Points accepted / rejected | Iterations | Analysis | Phase error against reltol 2e-4, RMS over 150 cycles | at cycle 150 |
+| Change | Iterations | Points accepted / rejected | Phase error against committed, RMS over 30 cycles |
+|---|---|---|---|
+| committed: trtol 1 (held by XSPICE), reltol 1e-3, chgtol 1e-14, 200 ps limit | 30.0 k | 5765 / 1802 | |
+| 1 ns step limit | 27.8 k | 4959 / 1842 | 1.0 ps |
+| KLU | 30.1 k | 5785 / 1809 | 0.5 ps; factoring 0.20 in place of 0.30 ms an iteration |
+| abstol 1e-10, vntol 1e-5 | 29.1 k | 5765 / 1803 | 0.5 ps |
+| itl4 40 | 30.0 k | 5765 / 1802 | 0 |
+| bypass 1 | 30.0 k | 5769 / 1800 | 11.6 ps (23 ps at cycle 30) |
+| chgtol 3e-14 | 21.8 k | 4145 / 994 | 1.7 ps |
+| chgtol 1e-13 | 15.4 k | 2910 / 392 | 4.7 ps |
+| no XSPICE: B-source phase integrator and tanh edges in place of d_osc, d_buffer and dac_bridge, trtol 1 | 30.2 k | 5585 / 1860 | |
+| as above, ref also a B source (no breakpoints at all) | 30.5 k | 5097 / 2000 | |
+| no XSPICE, trtol at its default 7 | 14.7 k | 2721 / 424 | up to 75 ps |
+
+Without XSPICE and at trtol 1 the iteration count does not move: the breakpoints that the sources and events place cost nothing, since without them the steps are cut by rejection instead. With trtol at 7 the deck is twice as fast, but a 200 ps step went straight over an fdiv edge (0 to 0.88 V in one step), and the phase error jumped by up to 75 ps from cycle to cycle.
+
+1.5 µs cuts (150 cycles) against a run at reltol 2e-4 (244.7 k iterations, 578 s):
+
+| Step control | Iterations | Phase error against reltol 2e-4, RMS | at cycle 150 |
+|---|---|---|---|
+| committed | 156.0 k | 4.6 ps | −5.8 ps |
+| 1 ns step limit, KLU | 145.6 k | 3.4 ps | −2.8 ps |
+| chgtol 3e-14, KLU | 113.9 k | 10.2 ps | −13.3 ps |
+| reltol 5e-4, chgtol 6e-14, 1 ns limit, KLU | 103.1 k | 9.4 ps | −10.9 ps |
+| chgtol 1e-13 | 79.1 k | 14.3 ps | −17.4 ps |
+| no XSPICE, smooth ref, chgtol 1e-13, trtol 1 | 76.0 k | ref's own edges moved by up to 33 ps (stepped over) | |
+
+Every looser charge tolerance moved the error by 2 to 3 times the committed deck's own error, and not smoothly: with reltol 5e-4 and chgtol 6e-14 the difference swings by ±15 ps from cycle to cycle, so it does not settle into a fixed offset that the figure could carry. The earlier cuts (below) found the same for reltol and xtrtol.
+
+Earlier cuts on the first pump, 1.5 µs against reltol 2e-4:
+
+| Step control | Points accepted / rejected | Iterations | Analysis | RMS | at cycle 150 |
 |---|---|---|---|---|---|
-| committed: trtol 1 (forced by XSPICE), reltol 1e-3, 200 ps | 29582 / 9765 | 157 k | 333 s | 5.5 ps | −5.5 ps |
+| committed | 29582 / 9765 | 157 k | 333 s | 5.5 ps | −5.5 ps |
 | `set xtrtol=3` | 20090 / 4902 | 109 k | 220 s | 17.6 ps | −26.6 ps |
 | `.options reltol=2e-3` | 23279 / 6534 | 124 k | 262 s | 9.8 ps | −14.1 ps |
-| `.options reltol=2e-4` | 49055 / 17437 | 245 k | 489 s | | |
 
-300 ns cuts, iterations against the committed deck's 30.9 k:
-
-| Change | Iterations |
-|---|---|
-| ref and the dac_bridge drive their nodes without the 50 Ω and 200 Ω | 30.5 k (phase error within 1.6 ps) |
-| d_buffer at 1 ps (so its events meet the d_osc events) | 28.9 k, on a different start |
-| fdiv from a pulse source with trtol 1: no XSPICE at all | 26.2 k |
-
-`.options xmu=0.4` and `.options method=gear maxord=2` reached 0.81 and 0.64 µs in about 4 minutes, where the committed cut had been near 1 µs, and were stopped. The earlier findings stand: KLU, looser vntol and abstol change the time by less than 10%, bypass moves the phase error by up to 24 ps, and a 1 ns step limit is no faster.
-
-The errors against the tighter run are systematic and grow with the tolerance, so the looser settings are not noise around the committed one: every cut that ran faster than the committed deck moved further from the tighter run, by 2 to 4 times the committed deck's own error. The XSPICE devices cost about 15% and the bench's source resistors nothing, so the points belong to the PFD and pump themselves.
+`.options xmu=0.4` and `.options method=gear maxord=2` were slower than the committed deck, KLU and looser vntol and abstol changed the time by less than 10%, and a 1 ns step limit was no faster on that deck.
 
 ## What was kept
 
-- The committed step control (trtol 1, reltol 1e-3, 200 ps limit).
-- 8 µs in place of 12 µs. The drift compares the last two windows of 100 cycles, 6 to 8 µs, so any figure up to the row's 6 µs has both windows after it. A later figure is printed as a lower bound, since the error could still leave the window after the run, and it misses the row anyway. A first cut kept 9.5 µs and 3 µs after the figure; the 8 µs choice was made for the landing's CPU budget, and its runs at every corner are CI's.
+- trtol 1, reltol 1e-3 and chgtol 1e-14, since nothing faster stayed as close to the tighter run.
+- A 1 ns step limit and KLU: 7% fewer iterations and cheaper factoring, and 3.4 ps from the tighter run where the committed deck was 4.6 ps. The ref source's corners and the d_osc edges are breakpoints, so the limit only lengthens the quiet steps.
+- 8 µs in place of 12 µs. The drift compares the last two windows of 100 cycles, 6 to 8 µs, so any figure up to the row's 6 µs has both windows after it. A later figure is printed as a lower bound.
 
-The 12 µs run at typical read 6.06 µs, 0.013 ps of drift and a static offset of −7.86 ps over its last 100 cycles. Cut at 9.5 µs, the same run reads 6.06 µs, 1.31 ps of drift (the error still creeps from −9.5 to −7.9 ps between 7.5 and 9.5 µs) and −7.91 ps. That is the accuracy check for a shorter run. The three 9.5 µs runs of the final pump (settle static offset note), read over their first 8 µs only, give the same settle figures (5.71, 6.14 and 3.88 µs at typical, slow and fast) and drifts of 3.47, 3.73 and 0.92 ps; the step control is unchanged, so no held-output check was needed for it.
+## Runs of the bench with the kept step control
+
+`signoff sim` of scratch copies of the configuration with the bench as committed here, schematic, tree of fe966c2 (its circuits are those of f480d35, CI's last run), 8 µs, the three corners at once beside other runs. Static offset is the mean phase error over the last 100 cycles.
+
+| Corner | Band, vctrl_v | settle_time_us | phase_drift_ps | Static offset | cpu_s |
+|---|---|---|---|---|---|
+| typical | 6, 0.757 V | 4.72 (CI 5.22) | 1.26 (CI 1.69) | −5.6 ps | 1411.6 (CI 1854) |
+| slow | 5, 0.878 V | 5.51 (CI 5.65) | 2.86 (CI 2.38) | −8.2 ps | 1347.8 (CI 1749) |
+| fast | 8, 0.820 V | 3.61 (CI 3.65) | 0.07 (CI 0.18) | −2.8 ps | 1202.5 (CI 1862) |
+
+The CPU difference from CI's run is mostly the machine's load: the step control saves 7% of the iterations, and the fits' cost is unchanged.
+
+The figures moved by up to 0.5 µs at typical, so the typical deck was also run at reltol 2e-4 to 6 µs (859 k iterations, 174 k accepted and 60 k rejected points, 1756 s). Its error crosses −20 ps for the last time at 4.32 µs and closes on its offset smoothly (−12.2 ps at 5 µs, −6.8 ps at 5.9 µs). The kept deck reads 4.72 µs and lies 3.4 ps RMS from it over 1.5 to 6 µs. The committed deck, run here to 6 µs, reads 5.21 µs (CI 5.22) and lies 4.3 ps RMS from it; from 4.7 to 5.2 µs its error holds between −19.3 and −20.6 ps, on the window's edge.
+
+Both coarser decks close on the offset in plateaus. In the kept deck the error holds at −13.7 ± 0.1 ps from 5.3 to 5.85 µs, moves to −5.8 ps by 6.3 µs and holds there. In a plateau every cycle takes the same 133 accepted points, and in the move 135 to 138; the tighter run takes 257 to 268 a cycle, never the same twice, and shows no plateau. So the plateaus are the step pattern's own charge error (about 0.8 fC a cycle for 8 ps of offset at Icp 100 µA), not the pump's, and the settle figure of a coarse deck is late by as much as a plateau holds it outside the window: 0.4 µs for the kept deck and 0.9 µs for the committed one at typical.
 
 ## Not fixed
 
-At 9.5 µs the whole bench, fits included, printed cpu_s = 2248.6 at typical, 2246.5 at slow and 2517.7 at fast (schematic, with the pump's replica change, the corners running at the same time beside other helpers' runs), two and a half to nearly three times the 900 s budget. At 8 µs, in CI's run of ffe90fc, it printed 1430.0, 1328.3 and 1426.0 s (typical, slow, fast), still over 900 s, and the whole landing came to 9771 CPU s, within 180 minutes. The bench entry keeps its 60-minute limit. The settle figure also sits on the window's edge: in the 12 µs run the error lay between −22 and −20 ps from 5 to 6 µs, so half a ps moves the figure by up to 1 µs, and the committed step control is itself about 5 ps from the tighter run in the transient. Both point to the same fix outside this bench: a static offset near zero (design review DR15) takes the figure off the window's edge, and then a shorter run would hold.
+The bench still costs 1200 to 1410 CPU s a corner, over the 900 s budget. At 2.0 to 2.4 ms an iteration beside other runs, 790 s for the loop deck (900 s less the fits) allows about 350 k iterations for 8 µs, some 440 a cycle, against about 970 a cycle now. Only chgtol near 1e-13 with the 1 ns limit comes near that (79 k iterations for 1.5 µs at the 200 ps limit), at three times the committed deck's error. What is left:
+
+- A run that ends 2 µs after the figure, in place of at 8 µs, would save about 10% at typical, 4% at slow and 30% at fast at this run's figures. It needs the phase error read during the run. ngspice's stop and resume work in a control block, but in a probe `source` of a generated file restarted the circuit, so the reading would have to be done in nutmeg itself (a meas for each edge). Not built.
+- The fits take 89 to 108 s, of which mmd_fit.sp is 22 s and the rest qvco_fit.sp, which the loop, pfdcp and model benches share.
+- The bias's 49 MOSFETs are an eighth of each iteration; they stay on transistors, as the architecture's settle bench requires.
+- The tighter run's figure is the better one, and it costs 1.45 times the committed deck's iterations, so accuracy and CPU pull the same step control apart.

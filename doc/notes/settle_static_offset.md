@@ -69,3 +69,15 @@ bench before its phase error was read. The slow run fitted its oscillator to the
 stood before an uncommitted change to circuits/qvco.sp in the same working tree, and the typical
 and fast runs to the circuit after it; each run fits at its own corner, so each figure is that
 run's own, but the three did not see the same oscillator.
+
+## The steps are the step pattern's
+
+The steps of attempt 4 are numerical. In the bench with a 1 ns step limit and KLU (settle bench CPU note), schematic, tree of fe966c2, the error at typical holds at −13.7 ± 0.1 ps from 5.3 to 5.85 µs, moves to −5.8 ps by 6.3 µs and holds there. While it holds, every reference cycle takes the same 133 accepted points; while it moves, 135 to 138. The same deck at reltol 2e-4 (6 µs) takes 257 to 268 points a cycle, never the same twice, and closes on its offset without a step: −19.1 ps at 4.4 µs, −12.2 ps at 5 µs, −6.8 ps at 5.9 µs.
+
+| Typical deck | settle_time_us | Error at 5.5 µs |
+|---|---|---|
+| reltol 2e-4, 200 ps limit (6 µs run) | 4.32 | −9.1 ps |
+| reltol 1e-3, 1 ns limit, KLU (bench, 8 µs) | 4.72 | −13.8 ps |
+| reltol 1e-3, 200 ps limit (the deck as CI ran it; CI's run of f480d35 read 5.22) | 5.21 (6 µs run) | −15.1 ps |
+
+A repeated step pattern carries a fixed charge error each cycle, and 0.8 fC of it is 8 ps of offset at Icp 100 µA, so the coarse decks hold the error off the window's edge for as long as the pattern holds. The committed deck's error held between −19.3 and −20.6 ps from 4.7 to 5.2 µs, on the window's edge. The bench's settle figure is therefore late rather than early at typical, by 0.4 µs with the kept step control and 0.9 µs with the one before it.
