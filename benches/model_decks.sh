@@ -203,3 +203,59 @@ CONTROL
     echo "end"
     echo "remcirc"
 }
+
+# OSCILLATOR GAIN OVER THE STEP
+# `kvco_deck BAND V0`: the QVCO fit's settled circuit (bias block, buffers, loads, taps, the
+# loop's 2 mA kick) in BAND, vctrl at V0 to 30 ns, then V0 + kvco_dv, V0 - kvco_dv and
+# V0 + kvco_dv for 20 ns each. The varactors' gates follow a step in vctrl by about a sixth for
+# longer than the judged cycles, which the tuning rows, each from a fresh operating point, do not
+# see (note "Model agreement with the transistor loop"). Each window reads 4 to 20 ns after its
+# step; the first and third bracket the second, which takes out the circuit's own linear drift.
+# The ramps take 1 ns: a 100 ps ramp of 120 mV stopped the slow corner's run. The caller has
+# sourced qvco_circuit.sh.
+kvco_dv=0.06
+kvco_deck() {
+    local band=$1 v0=$2 vmid=$2 lo hi
+    lo=$(awk -v v="$v0" -v d="$kvco_dv" 'BEGIN { printf "%.6f", v - d }')
+    hi=$(awk -v v="$v0" -v d="$kvco_dv" 'BEGIN { printf "%.6f", v + d }')
+    {
+        echo "Oscillator gain over a step"
+        circuit 0 | awk -v band="$band" -v pwl="0 $v0 30n $v0 31n $hi 50n $hi 51n $lo 70n $lo 71n $hi" '
+            $1 == "Vctrl" { print "Vctrl vctrl 0 pwl(" pwl ")"; next }
+            $1 ~ /^Vb[0-3]$/ { bit = substr($1, 3) + 0
+                if (int(band / 2 ^ bit) % 2) { print $1, $2, $3, "{vdd}"; next } }
+            { print }'
+        echo "Ven en 0 {vdd}"
+        echo "Xbias vdd 0 en bias_vmid ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias"
+        echo "Rbias_cp bias_cp 0 40k"
+        echo "Rbias_c2c bias_c2c 0 40k"
+        echo "Iki in ip pulse(0 2m 0 10p 10p 80p 1)"
+        echo "Ikq qn qp pulse(0 2m 100p 10p 10p 80p 1)"
+        echo ".options method=trap"
+        echo ".end"
+    } > kvco.cir
+    kvco_levels="$hi $lo $hi"
+}
+
+kvco_control() {
+    local window=0 level from to
+    echo "source kvco.cir"
+    echo "tran 8p 90n 0 8p"
+    echo "let vdi = v(ip) - v(in)"
+    for level in $kvco_levels; do
+        from=$((34 + 20 * window))
+        to=$((from + 16))
+        cat <<CONTROL
+meas tran t_first when vdi=0 rise=1 td=${from}n
+meas tran t_second when vdi=0 rise=2 td=${from}n
+meas tran t_last when vdi=0 rise=last to=${to}n
+let cycles = floor((t_last - t_first) / (t_second - t_first) + 0.5)
+let f_window = cycles / (t_last - t_first)
+let t_mid = (t_first + t_last) / 2
+echo "mb kvco_step \$&t_mid $level \$&f_window"
+CONTROL
+        window=$((window + 1))
+    done
+    echo "destroy all"
+    echo "remcirc"
+}

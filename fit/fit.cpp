@@ -421,6 +421,37 @@ void write_conditions(const Conditions& c, std::ostream& out)
     out << "vdd_v = " << text_of(c.vdd) << "\n";
 }
 
+}  // namespace
+
+// mb kvco_step T V F: the step deck's windows in time order, at V0 + d, V0 - d and V0 + d. The
+// first and third, taken to the second's time on their line, give f at V0 + d without the deck's
+// own linear drift.
+StepGain read_step_gain(const Records& records)
+{
+    const auto& rows = records.all("kvco_step", 3);
+    if (rows.size() != 3)
+        throw Error("kvco_step: " + std::to_string(rows.size()) + " windows, need 3");
+    if (!(rows[0][0] < rows[1][0] && rows[1][0] < rows[2][0]))
+        throw Error("kvco_step: windows out of time order");
+    if (!same(rows[0][1], rows[2][1]) || !(std::fabs(rows[1][1] - rows[0][1]) > 1e-3))
+        throw Error("kvco_step: vctrl must go from one level to another and back");
+    for (const auto& row : rows)
+        if (!(row[2] > 0))
+            throw Error("kvco_step: frequencies must be positive");
+    const double share = (rows[1][0] - rows[0][0]) / (rows[2][0] - rows[0][0]);
+    const double f_back = rows[0][2] + share * (rows[2][2] - rows[0][2]);
+    StepGain gain;
+    gain.v_lo = std::min(rows[0][1], rows[1][1]);
+    gain.v_hi = std::max(rows[0][1], rows[1][1]);
+    gain.f_lo = rows[0][1] < rows[1][1] ? f_back : rows[1][2];
+    gain.f_hi = rows[0][1] < rows[1][1] ? rows[1][2] : f_back;
+    if (!(gain.f_hi > gain.f_lo))
+        throw Error("kvco_step: f does not rise with vctrl");
+    return gain;
+}
+
+namespace {
+
 // mb icp CODE UP DN, each code once at most
 struct Pump {
     std::vector<double> up = std::vector<double>(4, 0), down = std::vector<double>(4, 0);
@@ -770,6 +801,29 @@ void write_step_params(const Records& records, const Bounds& bounds, std::ostrea
     if (!(tune.front()[1] > 0))
         throw Error("tune: frequencies must be positive");
 
+    // GAIN OVER THE STEP
+    // With the step deck's windows, the band's curve is their two points; the fit's rows then
+    // give the gain that they read over the same span, as a figure.
+    std::vector<std::vector<double>> curve = tune;
+    double rows_gain = 0, step_gain = 0;
+    if (records.has("kvco_step")) {
+        const StepGain gain = read_step_gain(records);
+        if (!(gain.v_lo >= tune.front()[0] && gain.v_hi <= tune.back()[0]))
+            throw Error("kvco_step: " + text_of(gain.v_lo) + " to " + text_of(gain.v_hi) +
+                        " V is outside the tune rows");
+        auto row_f = [&](double v) {
+            std::size_t i = 1;
+            while (i + 1 < tune.size() && tune[i][0] < v)
+                ++i;
+            const auto& a = tune[i - 1];
+            const auto& b = tune[i];
+            return a[1] + (b[1] - a[1]) * (v - a[0]) / (b[0] - a[0]);
+        };
+        rows_gain = (row_f(gain.v_hi) - row_f(gain.v_lo)) / (gain.v_hi - gain.v_lo);
+        step_gain = (gain.f_hi - gain.f_lo) / (gain.v_hi - gain.v_lo);
+        curve = {{gain.v_lo, gain.f_lo}, {gain.v_hi, gain.f_hi}};
+    }
+
     // PUMP AND PFD
     const Pump pump = read_pump(records);
     for (int code : {0, 2, 3})
@@ -800,8 +854,8 @@ void write_step_params(const Records& records, const Bounds& bounds, std::ostrea
     write_conditions(conditions, out);
     out << "# OSCILLATOR\n";
     std::string v_line, f_line;
-    for (const auto& row : tune) {
-        v_line += (v_line.empty() ? "" : " ") + text_of(row[0], "%.4f");
+    for (const auto& row : curve) {
+        v_line += (v_line.empty() ? "" : " ") + text_of(row[0], step_gain > 0 ? "%.6f" : "%.4f");
         f_line += (f_line.empty() ? "" : " ") + text_of(row[1], "%.9e");
     }
     out << "tune_vctrl_v = " << v_line << "\n";
@@ -829,6 +883,10 @@ void write_step_params(const Records& records, const Bounds& bounds, std::ostrea
     figures << "pfd_offset_ps = " << text_of(pfd.offset * 1e12, "%.3g") << "\n";
     figures << "mmd_delay_ps = " << text_of(pfd.mmd * 1e12, "%.5g") << "\n";
     figures << "filter_fit_err_pct = " << text_of(filter_err, "%.3g") << "\n";
+    if (step_gain > 0) {
+        figures << "kvco_rows_mhz_v = " << text_of(rows_gain / 1e6, "%.5g") << "\n";
+        figures << "kvco_step_mhz_v = " << text_of(step_gain / 1e6, "%.5g") << "\n";
+    }
     if (filter_err > bounds.filter_pct)
         throw Error("filter fit " + text_of(filter_err, "%.3g") + "%, bound " + text_of(bounds.filter_pct));
 }

@@ -72,6 +72,14 @@ struct FilterFit {
 
 FilterFit fit_filter(const std::vector<TwoPort>& sweep);
 
+// OSCILLATOR GAIN OVER A STEP
+// Two points of the band's curve as the step deck reads them, a few ns after each step in vctrl
+struct StepGain {
+    double v_lo = 0, f_lo = 0, v_hi = 0, f_hi = 0;
+};
+
+StepGain read_step_gain(const Records& records);
+
 // PARAMETER FILE
 struct Bounds {
     double tank_check_mhz = 5;

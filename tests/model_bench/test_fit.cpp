@@ -313,6 +313,44 @@ int main()
         check(!run(falling).ok, "params: a code outside 0 to 3 fails");
     }
 
+    // GAIN OVER A STEP
+    // 90 MHz/V about 0.8 V, with the deck drifting 10 MHz/us: windows at 42, 62 and 82 ns
+    {
+        auto windows = [](double v_first, double v_second, double t_second) {
+            const auto f = [](double t, double v) { return 2.49e9 + 90e6 * (v - 0.8) + 10e12 * (t - 42e-9); };
+            std::string text;
+            for (const auto& w : {std::make_pair(42e-9, v_first), std::make_pair(t_second, v_second),
+                                  std::make_pair(82e-9, v_first)})
+                text += "mb kvco_step " + num(w.first) + " " + num(w.second) + " " + num(f(w.first, w.second)) + "\n";
+            return fit::parse_records(text, "step");
+        };
+        auto slope = [](const fit::StepGain& g) { return (g.f_hi - g.f_lo) / (g.v_hi - g.v_lo); };
+        // The first window alone against the second would read 1.9% low.
+        const fit::StepGain up = fit::read_step_gain(windows(0.86, 0.74, 62e-9));
+        check(near(slope(up), 90e6, 1e-6), "step gain: 90 MHz/V back with the drift out");
+        check(near(up.v_lo, 0.74, 1e-9) && near(up.v_hi, 0.86, 1e-9), "step gain: its two levels");
+        check(near(up.f_lo, 2.49e9 + 90e6 * (0.74 - 0.8) + 10e12 * 20e-9, 1e-12), "step gain: f at the low level");
+        const fit::StepGain down = fit::read_step_gain(windows(0.74, 0.86, 62e-9));
+        check(near(slope(down), 90e6, 1e-6), "step gain: low, high, low reads the same gain");
+        check(throws([&] { fit::read_step_gain(fit::parse_records("mb kvco_step 42e-9 0.86 2.5e9\n"
+                                                                  "mb kvco_step 62e-9 0.74 2.48e9\n", "t")); }),
+              "step gain: two windows fail");
+        check(throws([&] { fit::read_step_gain(windows(0.86, 0.74, 90e-9)); }), "step gain: windows out of time order fail");
+        check(throws([&] { fit::read_step_gain(windows(0.86, 0.86, 62e-9)); }), "step gain: one level fails");
+        check(throws([&] {
+                  fit::read_step_gain(fit::parse_records("mb kvco_step 42e-9 0.86 2.48e9\nmb kvco_step 62e-9 0.74 2.49e9\n"
+                                                         "mb kvco_step 82e-9 0.86 2.48e9\n", "t"));
+              }),
+              "step gain: f falling with vctrl fails");
+        check(throws([&] {
+                  fit::read_step_gain(fit::parse_records("mb kvco_step 42e-9 0.86 2.5e9\nmb kvco_step 62e-9 0.74 2.48e9\n"
+                                                         "mb kvco_step 82e-9 0.85 2.5e9\n", "t"));
+              }),
+              "step gain: a third window at another level fails");
+        check(throws([&] { fit::read_step_gain(fit::parse_records("mb kvco_step 42e-9 0.86\n", "t")); }),
+              "step gain: a short record fails");
+    }
+
     std::cout << (failures ? "FAILED " : "passed ") << failures << " failures\n";
     return failures ? 1 : 0;
 }

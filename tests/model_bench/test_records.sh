@@ -95,4 +95,33 @@ step_fail "step: filter driven at one port only" "$out/step_half.txt"
 grep -v '^mb mmd_delay_s' "$out/step_records.txt" > "$out/step_no_mmd.txt"
 step_fail "step: no MMD delay" "$out/step_no_mmd.txt"
 
+# STEP GAIN
+# With the step deck's windows the band's curve is their two points: 0.79 and 0.91 V, 2.44 and
+# 2.45 GHz less a drift of 4 MHz/us taken out, so 83.33 MHz/V against the rows' 111.1.
+printf 'mb kvco_step 42e-9 0.91 2.45e9\nmb kvco_step 62e-9 0.79 2.44008e9\nmb kvco_step 82e-9 0.91 2.45016e9\n' \
+    > "$out/step_gain.txt"
+cat "$out/step_records.txt" "$out/step_gain.txt" > "$out/step_gain_records.txt"
+if "$fit" step "$out/step_gain_records.txt" "$out/step_gain.params" > "$out/step_gain_figures.txt"; then
+    check "step gain records pass" ok
+else
+    check "step gain records pass" "exit $?"
+fi
+awk '$1 == "tune_vctrl_v" { v = $3 " " $4 } $1 == "tune_band_8_hz" { f = $3 " " $4 }
+    END { split(v, a, " "); split(f, b, " "); g = (b[2] - b[1]) / (a[2] - a[1])
+          exit !(a[1] == 0.79 && a[2] == 0.91 && g > 83.33e6 * 0.9999 && g < 83.34e6) }' "$out/step_gain.params" &&
+    check "step gain: the curve is the deck's two points at 83.33 MHz/V" ok ||
+    check "step gain: the curve is the deck's two points at 83.33 MHz/V" "$(grep '^tune' "$out/step_gain.params")"
+awk '$1 == "kvco_rows_mhz_v" { r = $3 } $1 == "kvco_step_mhz_v" { s = $3 }
+    END { exit !(r > 111.1 && r < 111.12 && s > 83.33 && s < 83.34) }' "$out/step_gain_figures.txt" &&
+    check "step gain: both gains as figures" ok ||
+    check "step gain: both gains as figures" "$(grep kvco "$out/step_gain_figures.txt")"
+head -2 "$out/step_gain.txt" | cat "$out/step_records.txt" - > "$out/step_gain_two.txt"
+step_fail "step gain: two windows" "$out/step_gain_two.txt"
+sed 's/^mb kvco_step 62e-9 0.79 2.44008e9$/mb kvco_step 62e-9 0.79 2.46e9/' "$out/step_gain_records.txt" > "$out/step_gain_falling.txt"
+step_fail "step gain: f falling with vctrl" "$out/step_gain_falling.txt"
+sed 's/^mb kvco_step 62e-9 0.79 2.44008e9$/mb kvco_step 62e-9 0.3 2.44008e9/' "$out/step_gain_records.txt" > "$out/step_gain_outside.txt"
+step_fail "step gain: a level outside the rows" "$out/step_gain_outside.txt"
+sed 's/^mb kvco_step 62e-9 0.79 2.44008e9$/mb kvco_step 62e-9 0.79 2.44x8e9/' "$out/step_gain_records.txt" > "$out/step_gain_garbled.txt"
+step_fail "step gain: a garbled frequency" "$out/step_gain_garbled.txt"
+
 exit $failed

@@ -136,6 +136,13 @@ code that the file does not hold stops the step. Its defaults are the file's one
 icp_code, since a step file has no search or code choice. `rqs_fit step RECORDS OUT` writes it
 from the loop bench's records.
 
+The band's curve in a step file is the QVCO fit's rows, or, when the records hold the step deck's
+three windows (`mb kvco_step`), the deck's two points 60 mV either side of the start. The rows come
+from fresh operating points; over the judged cycles the varactors' gates follow vctrl in part, and
+the oscillator's gain is 0.77 to 0.85 of the rows' (note "Model agreement with the transistor loop").
+The time-domain model has no state for that following; it takes the gain of whichever curve the
+file gives, and holds f outside its points.
+
 tests/cases/model/ holds three synthetic files (typical-, slow- and fast-like) and a synthetic step
 file (band 9 and code 1 of the typical one), written for the logic bench and the tests and labelled
 as such in their first line. They are not measurements.
@@ -194,9 +201,9 @@ and were run on this tree.
 
 The high-gain points at typical and slow exceed 1.4 MHz because a band whose count difference falls
 one count low takes the next larger pump code (the note "Bandwidth at the high-gain point with a
-count one short"). The logic bench passes 85 of its 86 checks. The miss is the pump of 1 nA,
-which raises locked once while 7 MHz off before it ends in cal_fail (the note "Lock declared on a
-loop that is 7 MHz off").
+count one short"). The logic bench passes its 86 checks. With the pump of 1 nA the loop slips
+7 MHz off; it passes the detector's 64 samples but not the 224 that locked needs, so it ends in
+cal_fail without raising locked (the note "Lock declared on a loop that is 7 MHz off").
 
 ## Tests
 

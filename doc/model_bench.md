@@ -18,6 +18,8 @@ The model bench (`benches/model.sh`, command bench `model`) measures every block
 
 The pump, PFD, MMD and filter decks are shell functions in benches/model_decks.sh, which the loop bench also runs for its step file (pump at code 01 only, out and the filter at its start vctrl, in its chosen band). The bias start is the last time any receiver's channel current is more than 2% off its final value. The PFD reset is the up switch's on-time in a cycle where fdiv leads, which is the reset path alone. The window threshold runs from the flip-flops' XOR rising to wset rising, with fdiv 4 ns late. The MMD delay runs from the tank crossing that ends a count to out's second rising edge, traced back one stage at a time.
 
+A fifth function, `kvco_deck BAND V0` with `kvco_control`, is for the step file alone. It runs the QVCO fit's settled circuit (bias block, buffers, serializer loads, taps and the loop's 2 mA kick) in the band for 90 ns, with vctrl at V0 until 30 ns and then stepped, by 1 ns ramps, to V0 + 60 mV, V0 − 60 mV and V0 + 60 mV every 20 ns. Each window reads f over 4 to 20 ns after its step and echoes `mb kvco_step T V F`. `rqs_fit step` takes the first and third windows to the second's time on their line, which removes the circuit's own linear drift, and writes the two points as the band's curve; without those records it keeps the fit's rows. It prints the gain of both over the same span (kvco_step_mhz_v, kvco_rows_mhz_v). The deck takes 100 to 165 CPU s; the model bench does not run it, so the loop figures below keep the tank's gain (note "Model agreement with the transistor loop").
+
 ## Tank
 
 The tank's frequency is written as
@@ -119,6 +121,6 @@ The figures below come from the model bench at each corner on the working tree o
 
 ## Tests
 
-`make test-model-fit` runs the fits and the parameter file on synthetic corners with known answers (a tank with a bank scale, the plan's filter, pump currents and skews): values come back to 0.01% or better, a worst error is taken in both orders, a charge of the wrong sign or of twice Icp fails, and missing, repeated, short or garbled records fail. `make test-model-records` runs `rqs_fit` on tests/cases/model_bench/records_synthetic.txt and on broken copies of it.
+`make test-model-fit` runs the fits and the parameter file on synthetic corners with known answers (a tank with a bank scale, the plan's filter, pump currents and skews): values come back to 0.01% or better, a worst error is taken in both orders, a charge of the wrong sign or of twice Icp fails, and missing, repeated, short or garbled records fail. The step deck's reader gets 90 MHz/V back from windows that drift 10 MHz/µs, in both orders of the levels, and two windows, windows out of time order, one level, a third window at another level, f falling with vctrl and a short record fail. `make test-model-records` runs `rqs_fit` on tests/cases/model_bench/records_synthetic.txt and on broken copies of it, and a step file with the deck's windows, which must hold their two points at 83.33 MHz/V against the rows' 111.1.
 
 `make test-model-noise` runs the ISF reader on synthetic kicked runs with a known sensitivity (0.1 + cos θ − 0.3 sin 2θ, a drifting period and a settling tail): the dc part, first cosine, second sine and rms come back within 1 to 3%, a swapped charge sign flips the sensitivity, and a crossing that a kick's pulse reaches is left out (kept in, it moves the dc part by more than 5%). The same test checks the phase noise level and corner against hand values, the pump's window on flat and falling spectra in both orders, the crossing reader on a sine with known crossings, and that out-of-order, lost or garbled crossings, too few kicks, kicks at one phase, three frozen points, a zero density, a missing pump record and a repeated record fail.
