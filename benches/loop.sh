@@ -21,6 +21,17 @@ source "$root/benches/qvco_fit.sh"
 source "$root/benches/model_decks.sh"
 enter_run
 
+# CPU BY STAGE
+# Notes on stderr, from the bench's own shell as print_cpu reads it
+stage_cpu() {
+    times > cpu_stage.txt
+    awk -v stage="$1" 'NR == 2 {
+        split($1, user, /[ms]/)
+        split($2, kernel, /[ms]/)
+        printf "loop: cpu %.1f s after %s\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2], stage
+    }' cpu_stage.txt >&2
+}
+
 calc() {
     awk "BEGIN { printf \"%.9g\", ($1) }"
 }
@@ -55,6 +66,13 @@ limit=$(calc "$arm + 150")
 retune_hz=1e6
 retune_v=2e-3
 attempts=4
+
+# STEP
+# ngspice cuts trtol to 1 for a deck with XSPICE devices, which held the step near 7 ps with one
+# try in six rejected. With trtol 7 the step runs at its limit. Trap's phase error lowers the
+# tank's f by (2 pi f h)^2 / 12 of itself, 4.6 MHz more at 12 ps than at the fit's 7.26 ps in
+# band 7, so C1 starts that much higher along Kvco (note "The loop bench overruns its CPU budget").
+step_max=12e-12
 
 # BAND AND START
 # The QVCO's own decks at this corner give the band, the vctrl where f crosses fvco (C1's
@@ -95,6 +113,7 @@ cvar=$(fit_value cvar_f)
 charge=$(fit_value varactor_charge_settled_c)
 f_settled=$(fit_value f_settled_hz)
 awk -v b="$band" 'BEGIN { exit !(b == int(b) && b >= 0 && b < 16) }' || fail "band $band"
+stage_cpu "the fit deck"
 node_ic=$(awk -v nodes="$qvco_nodes" -v inst=xpll.xvco -f "$root/benches/loop_node_ic.awk" qvco_fit.log) ||
     fail "qvco_fit.log: not one numeric fit_node line for each slow node"
 awk -v v="$vstart" -v k="$kvco" -v c="$cvar" 'BEGIN { exit !(v >= 0.4 && v <= 1.3 && k > 1e6 && c > 0) }' ||
@@ -139,16 +158,20 @@ c_one=$(calc "$(filter_value c_all) - $c_in - $c_vc")
 awk -v a="$c_in" -v b="$c_vc" -v c="$c_one" 'BEGIN { exit !(c > 10 * (a + b)) }' ||
     fail "filter: C1 $c_one F against $c_in F and $c_vc F"
 shift_v=$(calc "-($charge) / ($c_in + $c_vc + $cvar)")
+stage_cpu "the filter deck"
 
 # MODEL PARAMETERS
 # The model bench's block decks for what a step run reads: the pump at code 01, the PFD and the
-# MMD, with out held at the start vctrl, and the filter with the varactors of the chosen band at
-# the start. The band's tuning is the fit's own rows. The model's step file comes from these
-# alone, before the long run, so a deck that fails stops the bench early.
+# MMD, with out held at the start vctrl, the filter with the varactors of the chosen band at the
+# start, and the band's gain from steps of vctrl, which the varactors' gates follow by only a
+# sixth over the judged cycles (note "Model agreement with the transistor loop"). The model's
+# step file comes from these alone, before the long run, so a deck that fails stops the bench
+# early.
 pump_deck "$vstart" 1
 pfd_deck "$vstart"
 mmd_deck
 filter_deck "$band"
+kvco_deck "$band" "$vstart"
 {
     echo "Model decks of the loop bench"
     echo ".control"
@@ -157,6 +180,7 @@ filter_deck "$band"
     pfd_control
     mmd_control
     filter_control "$vstart"
+    kvco_control
     echo ".endc"
     echo ".end"
 } > model_decks.sp
@@ -176,6 +200,14 @@ fi
 } > model_records.txt
 "$fit" step model_records.txt model_step.params > model_fit.txt ||
     fail "rqs_fit step: $(cat model_fit.txt) (model_records.txt)"
+stage_cpu "the model decks"
+
+# WARP
+# The fit's step (qvco_fit_run) is 50 points a cycle at its band's fast-corner frequency.
+step_fit=$(calc "1 / (50 * (3.0e9 - 35e6 * $band))")
+warp_hz=$(calc "$fvco * (2 * 3.14159265358979 * $fvco)^2 * ($step_max^2 - $step_fit^2) / 12")
+vstart=$(calc "$vstart + $warp_hz / $kvco")
+echo "loop: step $step_max s against the fit's $step_fit s, C1 starts $(calc "$warp_hz / $kvco") V up for $warp_hz Hz" >&2
 
 # DECK
 write_deck() {
@@ -259,12 +291,13 @@ Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
 .options method=trap
 .control
 set noaskquit
+set xtrtol=7
 save v(ref) v(fdiv) v(clk_i_p) v(clk_i_n) v(r3) v(r2) v(r1) v(r0) v(vctrl) v(xpll.icp)
-+ v(xpll.xlf.n1) v(xpll.up) v(xpll.dn) v(q_leads) v(mash_run) vdd#branch
++ v(xpll.xlf.n1) v(xpll.up) v(xpll.dn) v(q_leads) v(mash_run) vdd#branch v(xpll.ip) v(xpll.in)
 
 * OPEN LOOP
 stop when v(mash_run) > $half
-tran 8p ${limit}n 0 8p
+tran 8p ${limit}n 0 $step_max
 let t_stop = time[length(time) - 1]
 meas tran t_last when v(fdiv)=$half rise=last
 let t_from = t_last - 12e-9
@@ -288,7 +321,7 @@ end
 let ref0 = t_last + $((1 + latency)) * (t_last - t_prev) - ${step_ps}e-12
 let ref_td = ref0 - 10.05e-9
 let pump_on = ref0 - 3e-9
-let t_end = ref0 + $(calc "$cycles * 10 + 3")e-9
+let t_end = ref0 + $(calc "$cycles * 10 + 1.5")e-9
 echo "ref0 = \$&ref0"
 echo "pump_on = \$&pump_on"
 if ref_td lt t_stop
@@ -306,22 +339,27 @@ set wr_singlescale
 wrdata ref.txt v(ref)
 wrdata fdiv.txt v(fdiv)
 wrdata clk.txt v(clk_i_p)-v(clk_i_n)
+wrdata tank.txt v(xpll.ip)-v(xpll.in)
 wrdata ratio.txt v(r3) v(r2) v(r1) v(r0)
 wrdata pump.txt v(xpll.up) v(xpll.dn) v(xpll.icp) v(xpll.xlf.n1) v(vctrl)
+* vctrl carries the varactors' ripple, 23 mV peak to peak at fast, so the first charge takes
+* means over three VCO cycles in place of values at an instant.
 let t_before = pump_on - 0.1e-9
 let t_after = ref0 + 9.5e-9
+let t_before_from = t_before - $(calc "3 / $fvco")
+let t_after_from = t_after - $(calc "3 / $fvco")
 let t_ref_before = ref0 - 0.05e-9
 let t_power_end = ref0 + $(calc "$cycles * 10")e-9
 meas tran up_on find v(xpll.up) at=\$&pump_on
 meas tran dn_on find v(xpll.dn) at=\$&pump_on
 meas tran up_ref find v(xpll.up) at=\$&t_ref_before
 meas tran dn_ref find v(xpll.dn) at=\$&t_ref_before
-meas tran icp_before find v(xpll.icp) at=\$&t_before
-meas tran icp_after find v(xpll.icp) at=\$&t_after
-meas tran n1_before find v(xpll.xlf.n1) at=\$&t_before
-meas tran n1_after find v(xpll.xlf.n1) at=\$&t_after
-meas tran vctrl_before find v(vctrl) at=\$&t_before
-meas tran vctrl_after find v(vctrl) at=\$&t_after
+meas tran icp_before avg v(xpll.icp) from=\$&t_before_from to=\$&t_before
+meas tran icp_after avg v(xpll.icp) from=\$&t_after_from to=\$&t_after
+meas tran n1_before avg v(xpll.xlf.n1) from=\$&t_before_from to=\$&t_before
+meas tran n1_after avg v(xpll.xlf.n1) from=\$&t_after_from to=\$&t_after
+meas tran vctrl_before avg v(vctrl) from=\$&t_before_from to=\$&t_before
+meas tran vctrl_after avg v(vctrl) from=\$&t_after_from to=\$&t_after
 meas tran supply_a avg i(vdd) from=\$&ref0 to=\$&t_power_end
 meas tran q_leads_v find v(q_leads) at=\$&t_power_end
 .endc
@@ -343,6 +381,7 @@ while :; do
     write_deck
     ngspice -b loop.sp > loop.log 2>&1 || fail "ngspice failed (loop.log)"
     cp loop.log "loop.$retunes.log"
+    stage_cpu "loop try $retunes"
     ! grep -i -E "error|failed!|singular|aborted|too small|unable to open|mismatched|non-existent" loop.log ||
         fail "errors in loop.log"
     f_est=$(log_value f_est)
@@ -403,18 +442,18 @@ awk 'NR > 1 && ($1 + last == 50) && ($1 == 22 || $1 == 28) { found = 1 } { last 
     END { exit !found }' ratios.txt || fail "the judged ratios never switch between 22 and 28 (ratios.txt)"
 
 # OFFSET
-# VCO frequency over the last 10 ns of the open-loop part, against fvco. Its two halves give
-# the drift that the constant offset leaves in.
-freq_between() {
-    awk -v a="$1" -v b="$2" '$1 ~ /^[-+0-9.]/ && $1 >= a && $1 <= b' clk.txt > clk_window.txt
-    "$meas" freq clk_window.txt --level 0 | awk '$1 == "freq_hz" { print $3 }'
+# VCO frequency over the last 10 ns of the open-loop part, against fvco, and the drift that the
+# constant offset leaves in, from a parabola through every crossing of the tank's own voltage in
+# the same window. The buffer's crossings scatter about three times as much at this step.
+window() {
+    awk -v a="$(calc "$t_stop - 10e-9")" -v b="$t_stop" '$1 ~ /^[-+0-9.]/ && $1 >= a && $1 <= b' "$1"
 }
-f_open=$(freq_between "$(calc "$t_stop - 10e-9")" "$t_stop")
-f_early=$(freq_between "$(calc "$t_stop - 10e-9")" "$(calc "$t_stop - 5e-9")")
-f_late=$(freq_between "$(calc "$t_stop - 5e-9")" "$t_stop")
-[ -n "$f_open" ] && [ -n "$f_early" ] && [ -n "$f_late" ] || fail "no open-loop frequency"
+window clk.txt > clk_window.txt
+window tank.txt > tank_window.txt
+f_open=$("$meas" freq clk_window.txt --level 0 | awk '$1 == "freq_hz" { print $3 }')
+slope=$("$meas" drift tank_window.txt --level 0 | awk '$1 == "slope_hz_s" { print $3 }')
+[ -n "$f_open" ] && [ -n "$slope" ] || fail "no open-loop frequency"
 offset_hz=$(calc "$f_open - $fvco")
-slope=$(calc "($f_late - $f_early) / 5e-9")
 
 # STEP
 # The step is the first judged error as placed, and it must be within 20 ps of the plan.

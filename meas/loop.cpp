@@ -65,6 +65,55 @@ LoopResult loop_correction(const LoopRun& run)
     return result;
 }
 
+// DRIFT FIT
+// Cycle count against crossing time, least squares on a parabola about the window's centre: the
+// linear term is the frequency there and twice the square term the slope. Time is scaled to
+// -1..1, which keeps the normal equations well conditioned at picosecond spacing.
+DriftFit drift_fit(const std::vector<double>& rising)
+{
+    const std::size_t n = rising.size();
+    if (n < 8)
+        throw Error(std::to_string(n) + " rising crossings, need 8");
+    for (std::size_t k = 1; k < n; ++k)
+        if (!(rising[k] > rising[k - 1]))
+            throw Error("crossing " + std::to_string(k) + " does not advance");
+
+    const double centre = (rising.front() + rising.back()) / 2;
+    const double half = (rising.back() - rising.front()) / 2;
+    double s[5] = {0, 0, 0, 0, 0};
+    double r[3] = {0, 0, 0};
+    for (std::size_t k = 0; k < n; ++k) {
+        const double x = (rising[k] - centre) / half;
+        double power = 1;
+        for (int p = 0; p < 5; ++p) {
+            s[p] += power;
+            if (p < 3)
+                r[p] += power * k;
+            power *= x;
+        }
+    }
+
+    // normal equations, Cramer's rule
+    const double a[3][3] = {{s[0], s[1], s[2]}, {s[1], s[2], s[3]}, {s[2], s[3], s[4]}};
+    auto det = [](const double m[3][3]) {
+        return m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) -
+               m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0]) +
+               m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]);
+    };
+    const double whole = det(a);
+    if (!(std::abs(whole) > 0))
+        throw Error("crossings give no fit");
+    double coefficient[3];
+    for (int c = 0; c < 3; ++c) {
+        double m[3][3];
+        for (int i = 0; i < 3; ++i)
+            for (int j = 0; j < 3; ++j)
+                m[i][j] = j == c ? r[i] : a[i][j];
+        coefficient[c] = det(m) / whole;
+    }
+    return {coefficient[1] / half, 2 * coefficient[2] / (half * half)};
+}
+
 double model_error_pct(const std::vector<double>& transistor, const std::vector<double>& model)
 {
     if (transistor.empty() || transistor.size() != model.size())

@@ -26,7 +26,13 @@ struct LoopResult {
     bool lock;
 };
 
+struct DriftFit {
+    double freq_hz;   // at the window's centre
+    double slope_hz_s;
+};
+
 LoopResult loop_correction(const LoopRun& run);
+DriftFit drift_fit(const std::vector<double>& rising);
 double model_error_pct(const std::vector<double>& transistor, const std::vector<double>& model);
 
 }  // namespace meas

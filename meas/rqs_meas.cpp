@@ -21,6 +21,7 @@ namespace {
 const char* usage = R"(usage:
   rqs_meas freq FILE [--level V] [--skip S]
   rqs_meas crossings FILE [--level V] [--skip S] [--falling]
+  rqs_meas drift FILE [--level V] [--skip S]
   rqs_meas quad FILE [--skip S]
   rqs_meas bands FILE
   rqs_meas settle FILE --window N --tol PS
@@ -114,6 +115,17 @@ void crossing_times(int argc, char** argv)
         std::printf("%.15e\n", t);
 }
 
+void drift(int argc, char** argv)
+{
+    const Args args = parse_args(argc, argv, 1, {"--level", "--skip"});
+    const Wave wave = read_wave(args.files[0]);
+    const double skip = args.number("--skip", 0);
+    const double level = args.number("--level", mid_level(wave, skip));
+    const DriftFit fit = drift_fit(crossings(wave, level, Edge::rising, skip));
+    print("freq_hz", fit.freq_hz);
+    print("slope_hz_s", fit.slope_hz_s);
+}
+
 // Differential signals, so the level is 0.
 void quad(int argc, char** argv)
 {
@@ -190,9 +202,9 @@ void spur(int argc, char** argv)
 }
 
 const std::map<std::string, std::function<void(int, char**)>> commands = {
-    {"freq", freq},       {"crossings", crossing_times}, {"quad", quad},
-    {"bands", bands},     {"settle", settle},            {"correction", correction},
-    {"compare", compare}, {"spur", spur},
+    {"freq", freq},             {"crossings", crossing_times}, {"drift", drift},
+    {"quad", quad},             {"bands", bands},              {"settle", settle},
+    {"correction", correction}, {"compare", compare},          {"spur", spur},
 };
 
 }  // namespace

@@ -367,6 +367,43 @@ void test_correction()
     fails("correction: zero step", [] { loop_correction(loop_case(0, 0.4, 1e-13)); });
 }
 
+// DRIFT FIT
+// A tank chirping at slope s about 2.49 GHz at 33 ns, over a window of 28 to 38 ns
+Wave chirp(double slope, double centre_hz)
+{
+    return sampled(
+        [=](double t) {
+            const double x = t - 33e-9;
+            return std::sin(2 * pi * (centre_hz * x + slope / 2 * x * x));
+        },
+        38e-9, 8 * ps);
+}
+
+void test_drift()
+{
+    const double f0 = 2.49e9;
+    for (double slope : {5e12, -5e12, 40e12}) {
+        const std::string tag = std::to_string(static_cast<int>(slope / 1e12)) + " MHz/us";
+        const DriftFit fit = drift_fit(crossings(chirp(slope, f0), 0, Edge::rising, 28e-9));
+        near("drift: slope at " + tag, fit.slope_hz_s, slope, 0.5e12);
+        near("drift: centre frequency at " + tag, fit.freq_hz, f0, 20e3);
+    }
+    near("drift: steady tank", drift_fit(crossings(chirp(0, f0), 0, Edge::rising, 28e-9)).slope_hz_s, 0, 0.5e12);
+
+    const auto rising = crossings(chirp(5e12, f0), 0, Edge::rising, 28e-9);
+    const DriftFit fit = drift_fit(rising);
+    const DriftFit higher = drift_fit(crossings(chirp(5e12, f0 + 1e6), 0, Edge::rising, 28e-9));
+    near("drift: tank 1 MHz higher", higher.freq_hz - fit.freq_hz, 1e6, 20e3);
+
+    fails("drift: 7 crossings", [&] { drift_fit(std::vector<double>(rising.begin(), rising.begin() + 7)); });
+    std::vector<double> repeated = rising;
+    repeated[5] = repeated[4];
+    fails("drift: crossing repeated", [&] { drift_fit(repeated); });
+    std::vector<double> backwards = rising;
+    std::swap(backwards[3], backwards[4]);
+    fails("drift: crossings out of order", [&] { drift_fit(backwards); });
+}
+
 // MODEL COMPARISON
 void test_compare()
 {
@@ -485,6 +522,12 @@ void test_cli()
     cli_fails("correction without the drift slope", correction + "1e-13");
     cli_fails("garbled drift slope", correction + "1e-13 --slope-hz-s 4e12x");
 
+    const std::string chirp_file = write("chirp.txt", wrdata({chirp(-5e12, 2.49e9)}));
+    cli_near("drift " + chirp_file + " --level 0 --skip 28e-9", "slope_hz_s", -5e12, 0.5e12);
+    cli_near("drift " + chirp_file + " --level 0 --skip 28e-9", "freq_hz", 2.49e9, 20e3);
+    cli_fails("drift with 2 crossings", "drift " + cases + "/header.txt --skip 4.6e-9");
+    cli_fails("drift of a garbled file", "drift " + cases + "/garbled.txt");
+
     const std::string a = write("a.txt", lines({1, 2, 3}));
     const std::string b = write("b.txt", lines({0.5, 1, 1.5}));
     cli_near("compare " + a + " " + b, "model_error_pct", 50, 1e-9);
@@ -524,6 +567,7 @@ int main(int argc, char** argv)
     group("bands", test_bands);
     group("settle", test_settle);
     group("correction", test_correction);
+    group("drift", test_drift);
     group("compare", test_compare);
     group("spur", test_spur);
     group("cli", test_cli);
