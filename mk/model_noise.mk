@@ -25,3 +25,12 @@ plot-phase-noise:
 test-model-noise: $(NOISE_TEST)
 	$(NOISE_TEST)
 	bash tests/model_bench/test_isf_records.sh $(BUILD)/tests/model_noise
+
+# COLD START PLOT
+# From a model bench run's parameter file, typical by default: signoff sim ... model
+COLD_CORNER ?= typical
+COLD_RUN    ?= $(BUILD)/signoff/$(basename $(notdir $(NOISE_CONFIG))).sim.model/spec/model/$(COLD_CORNER)
+.PHONY: plot-coldstart
+plot-coldstart: $(MODEL_BIN)
+	$(MODEL_BIN) coldstart $(COLD_RUN)/model_params.txt --trace $(BUILD)/coldstart_trace.txt
+	doc/plots/plot_coldstart $(BUILD)/coldstart_trace.txt doc/plots/coldstart.png $(COLD_CORNER)

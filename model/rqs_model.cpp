@@ -22,7 +22,7 @@ const char* usage = R"(usage:
   rqs_model loop PARAMS [--code C]
   rqs_model jitter PARAMS [--code C] [--spectrum FILE]
   rqs_model step PARAMS [--step-ps PS] [--cycles N] [--band B] [--fvco HZ] [--code C]
-  rqs_model coldstart PARAMS [--limit-us US] [--seed S]
+  rqs_model coldstart PARAMS [--limit-us US] [--seed S] [--trace FILE]
   rqs_model drift PARAMS [--leg-us US] [--seed S]
 )";
 
@@ -197,11 +197,31 @@ void step(int argc, char** argv)
 
 void coldstart(int argc, char** argv)
 {
-    const Args args = parse_args(argc, argv, {"--limit-us", "--seed"});
+    const Args args = parse_args(argc, argv, {"--limit-us", "--seed", "--trace"});
     const Params params = read_params(args.params);
     require_full(params, "coldstart");
     Chip chip(params, args.whole("--seed", 1, 0, 1 << 30));
-    const ColdStart result = cold_start(chip, args.number("--limit-us", 100) * 1e-6);
+
+    // TRACE
+    // A line a reference cycle, from the release of reset
+    std::ofstream trace;
+    if (args.has("--trace")) {
+        trace.open(args.options.at("--trace"));
+        if (!trace)
+            throw Error("--trace: can't write " + args.options.at("--trace"));
+        trace << "# t_us vctrl_v f_ghz band code locked\n";
+    }
+    std::function<void(const Chip&, double)> each_cycle;
+    if (trace.is_open())
+        each_cycle = [&trace](const Chip& c, double t) {
+            const Controls controls = c.logic.controls();
+            trace << t * 1e6 << ' ' << c.pll.vctrl() << ' '
+                  << (c.pll.running() ? c.pll.frequency() / 1e9 : 0.0) << ' ' << controls.band << ' '
+                  << controls.cp_code << ' ' << (c.logic.locked() ? 1 : 0) << '\n';
+        };
+    const ColdStart result = cold_start(chip, args.number("--limit-us", 100) * 1e-6, each_cycle);
+    if (trace.is_open() && !trace.flush())
+        throw Error("--trace: write failed");
     if (!result.locked)
         throw Error(result.cal_fail ? "cal_fail before lock" : "no lock within the limit");
     print("lock_time_us", result.lock_time_s * 1e6);

@@ -17,7 +17,8 @@ void spread_off(Chip& chip)
     chip.logic.write(registers::spread, 0);
 }
 
-ColdStart cold_start(Chip& chip, double limit_s)
+ColdStart cold_start(Chip& chip, double limit_s,
+                     const std::function<void(const Chip&, double since_release)>& each_cycle)
 {
     const Params& params = chip.pll.params();
     const double period = 1 / params.fref_hz;
@@ -29,6 +30,8 @@ ColdStart cold_start(Chip& chip, double limit_s)
     ColdStart result;
     while (chip.pll.time() < release + limit_s) {
         chip.pll.run_until(chip.pll.time() + period);
+        if (each_cycle)
+            each_cycle(chip, chip.pll.time() - release);
         if (chip.logic.cal_fail()) {
             result.cal_fail = true;
             break;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -31,8 +32,9 @@ struct ColdStart {
 };
 
 // Reset held for reset_hold_s with the reference running, released, then run in reference
-// cycles until locked or cal_fail, or for limit_s
-ColdStart cold_start(Chip& chip, double limit_s);
+// cycles until locked or cal_fail, or for limit_s; each_cycle sees the chip after every cycle
+ColdStart cold_start(Chip& chip, double limit_s,
+                     const std::function<void(const Chip&, double since_release)>& each_cycle = {});
 
 // Register writes of the logic's register map
 void spread_on(Chip& chip);

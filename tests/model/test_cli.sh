@@ -38,7 +38,17 @@ prints correction_ps_10 1 step "$cases/step_typical.params" --fvco 2.4935e9 &&
     check "step on a step file prints ten corrections" ok ||
     check "step on a step file prints ten corrections" "$(cat "$work/err.txt")"
 
+# A cold start's trace: a line a reference cycle, locked only on the last
+prints lock_time_us 1 coldstart "$cases/typical.params" --trace "$work/trace.txt" &&
+    awk '!/^#/ { n++; if (NF != 6) bad = 1; last = $6; if ($6 == 1) ones++ }
+         END { exit bad || n < 100 || last != 1 || ones != 1 }' "$work/trace.txt" &&
+    check "coldstart writes a trace that ends at lock" ok ||
+    check "coldstart writes a trace that ends at lock" "$(cat "$work/err.txt")"
+
 # BAD INPUT
+refuses coldstart "$cases/typical.params" --trace "$work/no_such_dir/trace.txt" &&
+    check "coldstart trace into a missing folder fails" ok ||
+    check "coldstart trace into a missing folder fails" "exit 0"
 refuses loop "$cases/step_typical.params" && check "loop on a step file fails" ok ||
     check "loop on a step file fails" "exit 0"
 refuses step "$cases/step_typical.params" --band 8 && check "step file, band not in it, fails" ok ||

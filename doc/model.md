@@ -157,7 +157,7 @@ Each command prints `name = number` lines, and comment lines that start with `#`
 | `loop PARAMS [--code C]` | bw_mhz, peaking_db, crossover_mhz, phase_margin_deg at the band centre, the low-gain and the high-gain point, in that order |
 | `jitter PARAMS [--code C] [--spectrum FILE]` | jitter_vco_ps, jitter_pump_ps, jitter_resistors_ps, jitter_reference_ps, jitter_ps |
 | `step PARAMS [--step-ps PS] [--cycles N] [--band B] [--fvco HZ] [--code C]` | correction_ps_1 to correction_ps_N; reads a whole or a step file |
-| `coldstart PARAMS [--limit-us US] [--seed S]` | lock_time_us, band, code, swap, q_leads, order_ok (swap equal to q_leads); exits 1 without lock |
+| `coldstart PARAMS [--limit-us US] [--seed S] [--trace FILE]` | lock_time_us, band, code, swap, q_leads, order_ok (swap equal to q_leads); exits 1 without lock; the trace has a line a reference cycle (t_us, vctrl_v, f_ghz, band, code, locked), which `make plot-coldstart` draws |
 | `drift PARAMS [--leg-us US] [--seed S]` | drift_held, drift_unlocks, drift_vctrl_min_v, drift_vctrl_max_v |
 
 step starts the loop in lock at fvco (25 fref unless given) in the band (the search's band unless
