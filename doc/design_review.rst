@@ -156,8 +156,10 @@ plainly whether that test exists yet.
        slow at 5 GHz and its gate capacitance pulled the cores in phase, so each gate is AC
        coupled from the other tail and held at vss. NMOS pairs in their own p-wells, 4 mA tails.
      - ``qvco_coupling`` prints the 2f phases, swing, ring gain and degrees per fF at every corner
-       (make target): 4.8 / 17.1 / 2.5 degrees per fF, 0.654 / 0.605 / 0.674 V a side. The
-       qvco, settle and loop benches run the new circuit.
+       (make target): 4.8 / 17.1 / 2.5 degrees per fF, 0.654 / 0.605 / 0.674 V a side. Five
+       couplings are recorded in the coupling note; the strongest (5.8 mA tails, 2.07 / 3.55 /
+       1.23 degrees per fF, 0.678 V at slow) made the loop's oscillator drift after its stop and
+       did not land. The qvco, settle and loop benches run the circuit of attempt 3.
      - built; coupling strength and swing at slow open, listed
    * - DR15
      - The PFD and pump held -8 to -12 ps of static offset inside the +-20 ps settle window, so
@@ -168,7 +170,7 @@ plainly whether that test exists yet.
      - ``cp_offset`` (``make cp-offset``, outside sign-off for CPU) prints the charge at 0.4,
        0.85 and 1.3 V at every corner (rows cp_offset_*): +0.92 / -0.04 / +0.05 fC at typical, +1.14 / +0.26 / +0.43 at slow,
        +1.12 / +0.03 / -1.35 at fast, after a ratioed inverter on the NMOS out switch's gate.
-       0.4 V and 1.3 V are still out. ``settle`` runs at every corner: 5.22 / 5.65 / 3.65 µs, met.
+       0.4 V and 1.3 V are still out. ``settle`` runs at every corner: 4.72 / 5.51 / 3.61 µs, met.
      - in part; open, listed
    * - DR17
      - The settle and loop benches read their oscillator fit, band and start from files that an
@@ -210,8 +212,10 @@ plainly whether that test exists yet.
      - The quadrature target ignored the kit's MIM mismatch.
      - misses the quadrature row
      - A quadrature budget by source in the coupling note; MIM kept out where a device serves.
-     - The budget gives about 29 degrees at 3 sigma at typical, most from the varactors' kit
-       mismatch; ``qvco_mismatch`` (20 samples, make target) measures it.
+     - The budget puts most of the error on the varactors' kit mismatch, which needs 0.5 degrees
+       per fF at every corner for 3 degrees; ``qvco_mismatch`` (20 samples, make target) reads
+       38.7 degrees at 3 sigma with the circuit as built, and 11.7 over 19 samples with the
+       strongest of five recorded couplings, which did not land (coupling note).
      - open, listed
    * - DR21
      - Start-up was assumed and always kicked into quadrature.
@@ -226,14 +230,18 @@ plainly whether that test exists yet.
      - The crossings of the corners were never run on the QVCO, pump or loop.
      - hidden failure at a crossing
      - Each block's shortest bench at slow and cold and at fast and hot with low supply, once.
-     - Not run for the QVCO, pump or loop in this change.
+     - The QVCO's bands and the pump ran at slow and -40 C and at fast, 125 C and 1.71 V (note
+       "The pump loses its dn current at 1.3 V when slow and cold"): bands met; at slow and cold
+       the pump's dn current falls by a third at 1.3 V and its compliance ends at 1.10 V. The
+       QVCO's start and quadrature, the loop, and passives against transistors were not run.
      - open, listed
    * - DR23
      - The ten-cycle run started while the oscillator still drifted about 41 MHz/us.
      - rows lock and model_agreement
      - The loop bench starts 34 slow QVCO nodes at their running values from its own settled fit
        and prints the drift's share of the correction; lock needs it under 10%.
-     - ``loop``: 6.3 MHz/us and 12.8% at typical, 10.6% at slow, 19.0% at fast (loop bench runs
-       of this change);
-       the bank's off plates and vbk still fall after the stop.
+     - ``loop`` reads the slope as a parabola through the tank's crossings of the last 10 ns:
+       10.55% at typical, 26.1% at slow, 36.0% at fast (loop bench runs of this change); the
+       bank's off plates still fall after the stop, and at fast the reading follows a swing of
+       about 10 ns.
      - open, listed

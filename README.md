@@ -28,41 +28,42 @@ pump code, closes the loop, and checks vctrl against a window once locked. Every
 ## Results
 
 The table holds figures of the runs named beside them, all on the schematic: `signoff sim` runs of
-one bench at one corner on the working tree of this change (the thesis's coupling pair in the
-QVCO, the logic and the model), or, where named, CI's run of an earlier commit. The model's rows
+one bench at one corner on the working tree of this change (the loop bench's new step control, the
+logic's lock qualification, the model's step gain), or, where named, CI's run of f480d35, whose
+circuits and benches this change leaves as they were for that row. The model's rows
 come from the model bench, which measures every block at its corner and runs the C++ model on the
 result. CI's own run of every bench at every corner is the one that judges, and its values are in
 build/signoff/rushquadspread/.
 
 | Row | Limit | typical / slow / fast | Run | Source |
 |---|---|---|---|---|
-| band_low | ≤ 2.45 GHz | 2.236 / 2.173 / 2.303 GHz | qvco | schematic |
-| band_high | ≥ 2.56 GHz | 2.781 / 2.740 / 2.818 GHz | qvco | schematic |
-| band_overlap | ≥ 0.3334 | 0.661 / 0.606 / 0.691 | qvco | schematic |
-| quadrature_error | ≤ 3° at 3σ | mean -1.5°, 3σ 38.7° (not met) | qvco_mismatch, typical, 20 samples, outside sign-off | schematic |
-| bandwidth | 0.7 to 1.4 MHz | 1.10 to 1.19 / 1.08 / 1.03 to 1.17 MHz | model (band centre and both worst lock points) | model |
-| peaking | ≤ 1.5 dB | 1.09 / 0.96 / 1.25 dB (worst) | model | model |
-| jitter | ≤ 2 ps (slow) | 0.35 / 0.46 / 0.28 ps | model; an estimate from the QVCO's simulated impulse sensitivity and .noise of the QVCO and pump | model |
-| lock_time | ≤ 20 µs | 16.5 / 14.9 / 17.3 µs | model, cold start through the Verilated logic, plan's 1 µs oscillator start | model |
-| reference_spur | ≤ -45 dBc | -99.4 / -96.7 / -98.5 dBc | pfdcp, settled at 0.4, 0.85 and 1.3 V with 5% mismatch | schematic |
-| power | ≤ 50 mW (typical) | 42.5 mW (40.2 slow, 46.3 fast; logic not included) | loop | schematic |
-| lock_typical, lock_corners | 1 | 0 / 0 / 0: every count right and the first charge opposing the step, corrections of 99, 74 and 72 ps, but the drift share is 12.8%, 10.6% and 19.0% against 10%, and at fast the first charge reads -8.9 fC | loop | schematic |
-| model_agreement | ≤ 20% | 22.0 / 46.6 / 79.7 % (not met) | loop, the model run on the bench's own step | model against schematic |
-| settle_time | ≤ 6 µs | 5.22 / 5.65 / 3.65 µs | settle | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own decks |
-| settle_drift | ≤ 10 ps | 1.69 / 2.38 / 0.18 ps | settle | as above |
-| logic_bench | 0 failures | 1 of 86 checks, a listed miss | logic, around the model on synthetic parameter files | model and RTL |
-| logic_reset | 0 | 0 unknown outputs | logic (Icarus) | RTL |
+| band_low | ≤ 2.45 GHz | 2.236 / 2.173 / 2.303 GHz | qvco, CI's run of f480d35 | schematic |
+| band_high | ≥ 2.56 GHz | 2.781 / 2.740 / 2.818 GHz | qvco, CI's run of f480d35 | schematic |
+| band_overlap | ≥ 0.3334 | 0.661 / 0.606 / 0.691 | qvco, CI's run of f480d35 | schematic |
+| quadrature_error | ≤ 3° at 3σ | mean -1.5°, 3σ 38.7° (not met; five couplings recorded, the strongest 11.7° and not landed) | qvco_mismatch, typical, 20 samples, outside sign-off, tree of f480d35 | schematic |
+| bandwidth | 0.7 to 1.4 MHz | 1.10 to 1.19 / 1.08 / 1.03 to 1.17 MHz | model (band centre and both worst lock points), rq-logic-1/3/2 | model |
+| peaking | ≤ 1.5 dB | 1.09 / 0.96 / 1.25 dB (worst) | model, rq-logic-1/3/2 | model |
+| jitter | ≤ 2 ps (slow) | 0.35 / 0.46 / 0.28 ps | model, rq-logic-1/3/2; an estimate from the QVCO's simulated impulse sensitivity and .noise of the QVCO and pump | model |
+| lock_time | ≤ 20 µs | 17.9 / 16.3 / 18.7 µs | model, rq-logic-1/3/2: cold start through the Verilated logic with its 224-sample lock qualification, plan's 1 µs oscillator start | model |
+| reference_spur | ≤ -45 dBc | -99.4 / -96.7 / -98.5 dBc | pfdcp, settled at 0.4, 0.85 and 1.3 V with 5% mismatch, CI's run of f480d35 | schematic |
+| power | ≤ 50 mW (typical) | 42.5 mW (40.2 slow, 46.3 fast; logic not included) | loop, rq-me-g-loop-* | schematic |
+| lock_typical, lock_corners | 1 | 0 / 0 / 0: every count right, first charges of 48.9, 41.0 and 63.7 fC opposing the step and corrections of 98.7, 75.7 and 75.4 ps, but the drift share is 10.55%, 26.1% and 36.0% against 10% | loop, rq-me-g-loop-* (12 ps step) | schematic |
+| model_agreement | ≤ 20% | 6.8 / 19.2 / 28.1 % (not met at fast) | loop, rq-me-g-loop-*, the model run on the bench's own step with the band's gain from a stepped-vctrl deck | model against schematic |
+| settle_time | ≤ 6 µs | 4.72 / 5.51 / 3.61 µs | settle, rq-settle-4/5/6 (1 ns step limit, KLU) | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own decks |
+| settle_drift | ≤ 10 ps | 1.26 / 2.86 / 0.07 ps | settle, rq-settle-4/5/6 | as above |
+| logic_bench | 0 failures | 0 of 86 checks | logic, rq-logic-1, around the model on synthetic parameter files | model and RTL |
+| logic_reset | 0 | 0 unknown outputs | logic (Icarus), rq-logic-1 | RTL |
 | flow_setup, flow_hold, flow_route | | not built | | |
 
 Rows of the design review kept beside the specification's:
 
 | Row | Limit | typical / slow / fast | Run |
 |---|---|---|---|
-| margin_with_drift (DR16) | ≥ 0 MHz | -37.5 / -61.9 / -46.2 MHz (not met) | the drift step now in qvco_drift, outside sign-off |
-| cp_offset_0p4 / 0p85 / 1p3 (DR15) | ±0.3 fC | +0.92 / -0.04 / +0.05; +1.14 / +0.26 / +0.43; +1.12 / +0.03 / -1.35 fC | cp_offset, outside sign-off |
-| loop_drift_share (DR23) | ≤ 10% | 12.8 / 10.6 / 19.0 % (not met) | loop |
-| coupling, degrees per fF (DR14) | plan: about 1 | 4.8 / 17.1 / 2.5 | qvco_coupling, outside sign-off |
-| qvco_start_time (DR21) | ≤ 1.5 µs | 0.22 / 0.98 / 0.12 µs, the worst from near in phase; seq_det read the reached order in all nine starts | qvco_start, outside sign-off |
+| margin_with_drift (DR16) | ≥ 0 MHz | -37.5 / -61.9 / -46.2 MHz (not met) | the drift step now in qvco_drift, outside sign-off, tree of f480d35 |
+| cp_offset_0p4 / 0p85 / 1p3 (DR15) | ±0.3 fC | +0.92 / -0.04 / +0.05; +1.14 / +0.26 / +0.43; +1.12 / +0.03 / -1.35 fC | cp_offset, outside sign-off, tree of f480d35 |
+| loop_drift_share (DR23) | ≤ 10% | 10.55 / 26.1 / 36.0 % (not met) | loop, rq-me-g-loop-* |
+| coupling, degrees per fF (DR14) | plan: about 1 | 4.8 / 17.1 / 2.5 (five couplings recorded in the coupling note) | qvco_coupling, outside sign-off, tree of f480d35 |
+| qvco_start_time (DR21) | ≤ 1.5 µs | 0.22 / 0.98 / 0.12 µs, the worst from near in phase; seq_det read the reached order in all nine starts | qvco_start, outside sign-off, tree of f480d35 |
 | vctrl window thresholds | 0.55 to 0.65, 1.03 to 1.17 V | 0.599 / 0.569 / 0.630 V and 1.101 / 1.046 / 1.156 V | vc_window_tb |
 
 Other figures of the blocks, all on the schematic:
@@ -77,16 +78,16 @@ Other figures of the blocks, all on the schematic:
 | seq_det | output margin | ±196 mV | ±235 mV | ±160 mV | seq_det_tb |
 | mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio, 30db2b7 |
 | mmd | power | 3.30 mW | 3.04 mW | 3.52 mW | mmd_ratio |
-| cp | worst up/dn mismatch, codes 00 to 11, 0.4 to 1.3 V | -0.40% | -0.57% | not run | cp_tb, this change |
-| cp | power | 0.60 mW | 0.49 mW | not run | cp_tb, this change |
-| cp | aligned-edge charge at vctrl 0.4 / 0.85 / 1.3 V | +0.92 / -0.04 / +0.05 fC | +1.14 / +0.26 / +0.43 fC | +1.12 / +0.03 / -1.35 fC | cp_offset (`make cp-offset`), this change |
+| cp | worst up/dn mismatch, codes 00 to 11, 0.4 to 1.3 V | -0.40% | -0.57% | not run | cp_tb, tree of f480d35 |
+| cp | power | 0.60 mW | 0.49 mW | not run | cp_tb, tree of f480d35 |
+| cp | aligned-edge charge at vctrl 0.4 / 0.85 / 1.3 V | +0.92 / -0.04 / +0.05 fC | +1.14 / +0.26 / +0.43 fC | +1.12 / +0.03 / -1.35 fC | cp_offset (`make cp-offset`), tree of f480d35 |
 | loop_filter | C1 at vctrl 0.4 / 0.85 / 1.3 V | 110.5 / 120.1 / 126.3 pF | 106.8 / 117.8 / 124.8 pF | 112.3 / 121.3 / 127.0 pF | lf_ac |
-| pfd | reset pulse with aligned edges | 480 ps | 651 ps | 372 ps | pfdcp, this change |
-| pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp, this change |
-| qvco | power | 15.7 mW | 14.7 mW | 17.0 mW | qvco_coupling, this change |
-| qvco | swing a side, least of four nodes | 0.654 V | 0.605 V | 0.674 V | qvco_coupling, this change |
-| qvco | quadrature error with no mismatch | 0.38° | 0.25° | 0.13° | qvco, this change |
-| vc_window | power | 61.5 µW | 56.0 µW | 68.8 µW | vc_window_tb, this change |
+| pfd | reset pulse with aligned edges | 480 ps | 651 ps | 372 ps | pfdcp, tree of f480d35 |
+| pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp, tree of f480d35 |
+| qvco | power | 15.7 mW | 14.7 mW | 17.0 mW | qvco_coupling, tree of f480d35 |
+| qvco | swing a side, least of four nodes | 0.654 V | 0.605 V | 0.674 V | qvco_coupling, tree of f480d35 |
+| qvco | quadrature error with no mismatch | 0.38° | 0.25° | 0.13° | qvco, tree of f480d35 |
+| vc_window | power | 61.5 µW | 56.0 µW | 68.8 µW | vc_window_tb, tree of f480d35 |
 
 Figures with no tree named come from CI's run of c4c289c or 0991c17, before this change. Every
 figure above names the bench and corner that made it. "Schematic" means the transistor netlists of
@@ -96,13 +97,16 @@ each take more than the 15 CPU minutes a run that the plan allows, and the landi
 to more than its 180 minutes (pending: bench_cpu); the cp_offset, qvco_drift, qvco_coupling,
 qvco_start and qvco_mismatch benches run by make from benches/sweeps.toml, outside sign-off.
 
-The tuning curves, the settling run and the model's phase noise by source are drawn in
-doc/plots/ (generators beside them: `make plot-tuning`, `make plot-settle` and
-`make plot-phase-noise` after the benches). The tuning curves come from a qvco run at typical of this change;
-the settling plot comes from a run before the new coupling pair and was not drawn again.
+The tuning curves, the settling run, the model's cold start with band search and lock, and the
+model's phase noise by source are drawn in doc/plots/ (generators beside them: `make plot-tuning`,
+`make plot-settle`, `make plot-coldstart` and `make plot-phase-noise` after the benches). The
+tuning curves come from a qvco run at typical of f480d35's tree; the settling plot from rq-settle-4
+(typical, this change); the cold start from the model parameters of rq-logic-1 (typical, this
+change).
 
 ![tuning](doc/plots/tuning.png)
 ![settling](doc/plots/settle.png)
+![cold start](doc/plots/coldstart.png)
 ![phase noise](doc/plots/phase_noise.png)
 
 ## Use

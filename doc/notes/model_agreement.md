@@ -118,13 +118,15 @@ corner's −8.9 fC is this ripple. It is in benches/loop.sh, which this work doe
 |---|---|---|---|---|
 | 0 | as built: the band's curve is the QVCO fit's rows | 22.03% | 46.63% | 79.74% |
 | 1 | step file's curve from the step deck (kvco_deck): 91.21 / 93.17 / 74.63 MHz/V at typical / slow / fast, against the rows' 109.58 / 109.75 / 97.20 over the same ±60 mV | 5.91% | 22.95% | 34.92% |
+| 2 | attempt 1 run by the loop bench itself, with its 12 ps step (rq-me-g-loop runs) | 6.82% | 19.17% | 28.12% |
 
 Attempt 1 is model side only: the step deck ran alone (100 to 165 CPU s) with the header, netlist,
 band and start vctrl of each loop run above, its three records were added to that run's
 model_records.txt, and `rqs_fit step`, `rqs_model step` and `rqs_meas compare` ran on the result
 against the same run's transistor correction. The transistor side does not change. The loop bench
-does not run the deck yet (benches/loop.sh calls pump_deck, pfd_deck, mmd_deck and filter_deck
-only), so its printed figure is still attempt 0's. The bench's block of model decks with
+did not run the deck then; it now calls kvco_deck after filter_deck, and attempt 2 is that
+bench's own figure at each corner, with the transistor side of the loop note's 12 ps step control
+and its C1 start. The bench's block of model decks with
 kvco_deck and kvco_control added, run alone on the typical run's inputs in one ngspice process,
 took 204 CPU s and gave the same records, 91.21 MHz/V and 5.91%.
 

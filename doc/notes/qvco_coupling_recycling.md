@@ -74,13 +74,35 @@ The varactors dominate, by the kit's own term, which the plan's budget leaves ou
 
 The qvco_mismatch bench runs one sample a seed: the shared QVCO fit at 2.5 GHz, then 48 ns from the quadrature kick, the error read at the buffer outputs in three 12 ns windows and settled as in qvco_coupling. Seed 1 at typical read -17.4° (band 7 at 0.96 V, 89 CPU s), in line with the budget's sigma near 10°. Seed 2 (band 7 at 0.92 V) was still moving by 0.33° every 12 ns, without slowing, at 48 ns, and the bench fails it: a sample that settles this slowly needs a longer run than the row's 2 CPU minutes allow. The 20 samples of the row were not run.
 
+## Attempts at the quadrature row
+
+The row allows 3° at three sigma. With the kit's varactor mismatch (2.0 fF of differential tank capacitance at one sigma, budget above), that needs 0.5 degrees per fF or less at every corner; the plan's own 1 degree per fF would leave 6°. Each attempt below changed the coupling, which sets the degrees per fF; the tank's mismatch is the kit's and stays. Degrees per fF come from qvco_coupling (schematic, typical / slow / fast), three sigma from the 20-sample qvco_mismatch bench where it was run and otherwise from the budget's 2.0 fF.
+
+| Attempt | Coupling | degrees per fF | swing a side | QVCO power, typical | quadrature, 3 sigma at typical |
+|---|---|---|---|---|---|
+| 1 | MIM from each centre tap to the other core's tail gate (first cut) | 6.2 (typical only) | 0.44 / 0.39 / 0.47 V | 9.1 mW | about 37° (budget) |
+| 2 | thesis pair, gate on the other tail's DC | cores lock in phase | | | none |
+| 3 | thesis pair, gate AC coupled and held at vss, W 40, tails 4.2 mA | 4.8 / 17.1 / 2.5 | 0.654 / 0.605 / 0.674 V | 15.7 mW | 38.7° (20 samples, mean -1.5°) |
+| 4 | as 3, coupling PMOS W 80 | 3.98 (typical only) | 0.602 V (typical) | 15.8 mW | about 24° (budget) |
+| 5 | as 4, tails 5.8 mA (50 x the mirror's diode) | 2.07 / 3.55 / 1.23 | 0.750 / 0.678 / 0.762 V | 19.1 mW | 11.7° over 19 samples, mean -0.2° |
+
+Attempts 4 and 5 are scratch runs of this change (qvco_coupling at each corner, rq-me-q1 and rq-me-q2 configurations; qvco_mismatch rq-me-q2m, schematic). Attempt 4 draws more of the tail through the coupling device and leaves the NMOS pair less, so the swing falls and the gain is small. Attempt 5 restores the pair's current: the tails' 2f grows from 101 to 151 mV at typical and the coupling is 2.3 times stronger at typical and 4.8 times at slow, where the swing meets the 0.65 V that the thesis's sign needs. Its bands meet their rows at every corner (2.216 / 2.156 / 2.282 to 2.752 / 2.719 / 2.785 GHz), and so do the settle, pfdcp and model benches' rows.
+
+Attempt 5 did not land. In the whole PLL (loop bench, rq-me-f-loop runs) the open-loop frequency at the stop fell at 47, 46 and 89 MHz/µs at typical, slow and fast, against 5 to 8 before, so the drift's share of the correction read 164%, 254% and 633%, the model's error 90% to 253%, and two corners retuned; the IP's power at fast reached 50.3 mW (typical 45.9 mW, the row's corner). We suspect the tails' headroom, since the tail's lowest voltage less vdsat is 46 mV at typical and -29 mV at slow, but did not probe it. The circuit of this change is attempt 3.
+
+In the 20-sample run of attempt 5, 19 samples read between -8.2° and +4.5°. Sample 3 failed the bench's settling rule: its three 24 ns windows read -6.96°, -7.18° and -7.11°, a turn that the extrapolation does not accept, so the run gives the row no value. Taken at -7.1°, it gives 12.3° at three sigma. The samples took 121 to 187 CPU s each.
+
+Out of reach: attempt 5 is still four times too weak at typical and seven at slow, and the stronger tails that it needs break the loop's start. A stronger pull needs more 2f on the tails than the cores' own switching gives, which costs power against the 50 mW row, or a smaller varactor share of the tank, which narrows the bands below the bank's overlap. Neither was tried.
+
 ## Not met
+
+Figures of this change's circuit (attempt 3).
 
 | Item | Plan | This build | Cause |
 |---|---|---|---|
 | degrees per fF | about 1 | 4.8 / 17.1 / 2.5 | the pair injects about 0.43 mA of 2f against 3.2 mA switched (m = 0.13 by hand), but acts as m = 0.05 in the thesis's equation 3.34 with Q = 11; its gate capacitances still turn part of it |
-| swing at slow | 0.65 V a side | 0.605 V | the tail's 4.1 mA at 16 mW; 8% more tail current is 17 mW at typical |
-| quadrature row | 3° at 3 sigma | about 29° by the budget at typical | varactor mismatch and the coupling's strength |
+| swing at slow | 0.65 V a side | 0.605 V | the tail's 4.1 mA at 16 mW; attempt 5's 5.8 mA tails reach 0.678 V but break the loop's start |
+| quadrature row | 3° at 3 sigma | 38.7° at typical (20 samples) | varactor mismatch and the coupling's strength (attempts above) |
 | bank at typical | 2.25 to 2.85 GHz | 2.236 to 2.781 GHz | the 300 um pairs add fixed capacitance, which narrows the bank |
 | least one-sided band margin (design review DR16) | 0 or more | -8.1 / -12.1 / -8.4 MHz (-3.8 at typical before) | steps of 35 to 42 MHz against bands of 88 to 92 MHz |
 | p-well junction of the pairs | in the schematic | left out (qvco_latched_op note) | the kit's diode stops the fast operating point |
