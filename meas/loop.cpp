@@ -1,5 +1,7 @@
 #include "loop.hpp"
 
+#include "lsq.hpp"
+
 #include <cmath>
 #include <string>
 
@@ -80,37 +82,14 @@ DriftFit drift_fit(const std::vector<double>& rising)
 
     const double centre = (rising.front() + rising.back()) / 2;
     const double half = (rising.back() - rising.front()) / 2;
-    double s[5] = {0, 0, 0, 0, 0};
-    double r[3] = {0, 0, 0};
+    std::vector<std::vector<double>> rows;
+    std::vector<double> count;
     for (std::size_t k = 0; k < n; ++k) {
         const double x = (rising[k] - centre) / half;
-        double power = 1;
-        for (int p = 0; p < 5; ++p) {
-            s[p] += power;
-            if (p < 3)
-                r[p] += power * k;
-            power *= x;
-        }
+        rows.push_back({1, x, x * x});
+        count.push_back(static_cast<double>(k));
     }
-
-    // normal equations, Cramer's rule
-    const double a[3][3] = {{s[0], s[1], s[2]}, {s[1], s[2], s[3]}, {s[2], s[3], s[4]}};
-    auto det = [](const double m[3][3]) {
-        return m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) -
-               m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0]) +
-               m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]);
-    };
-    const double whole = det(a);
-    if (!(std::abs(whole) > 0))
-        throw Error("crossings give no fit");
-    double coefficient[3];
-    for (int c = 0; c < 3; ++c) {
-        double m[3][3];
-        for (int i = 0; i < 3; ++i)
-            for (int j = 0; j < 3; ++j)
-                m[i][j] = j == c ? r[i] : a[i][j];
-        coefficient[c] = det(m) / whole;
-    }
+    const std::vector<double> coefficient = least_squares(rows, count, "drift fit");
     return {coefficient[1] / half, 2 * coefficient[2] / (half * half)};
 }
 

@@ -1,5 +1,6 @@
 FIT_BIN := $(BUILD)/bin/rqs_fit
-FIT_OBJ := $(BUILD)/fit/fit.o
+# The noise group uses the meas library's least squares, so it links before it.
+FIT_OBJ := $(BUILD)/fit/fit.o $(BUILD)/fit/noise.o
 FIT_TEST := $(BUILD)/fit/test_fit
 MODEL_CONFIG ?= signoff/rushquadspread.toml
 MODEL_CORNER ?= typical

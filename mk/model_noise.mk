@@ -6,14 +6,11 @@ NOISE_RUN    ?= $(BUILD)/signoff/$(basename $(notdir $(NOISE_CONFIG))).sim.model
 .PHONY: plot-phase-noise test-model-noise
 TESTS += test-model-noise
 
-# The fit tool and its test link the noise group.
-$(FIT_BIN) $(FIT_TEST): $(BUILD)/fit/noise.o
-
 $(BUILD)/fit/test_noise.o: tests/model_bench/test_noise.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Ifit -Imeas -MMD -MP -c $< -o $@
 
-$(NOISE_TEST): $(BUILD)/fit/test_noise.o $(BUILD)/fit/noise.o $(FIT_OBJ) $(MEAS_LIB)
+$(NOISE_TEST): $(BUILD)/fit/test_noise.o $(FIT_OBJ) $(MEAS_LIB)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 # PLOT
