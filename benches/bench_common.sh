@@ -23,6 +23,18 @@ INIT
     trap print_cpu EXIT
 }
 
+# CPU BY STAGE
+# `stage_cpu STAGE` notes on stderr the CPU so far, from the bench's own shell as print_cpu
+# reads it.
+stage_cpu() {
+    times > cpu_stage.txt
+    awk -v bench="$bench" -v stage="$1" 'NR == 2 {
+        split($1, user, /[ms]/)
+        split($2, kernel, /[ms]/)
+        printf "%s: cpu %.1f s after %s\n", bench, 60 * (user[1] + kernel[1]) + user[2] + kernel[2], stage
+    }' cpu_stage.txt >&2
+}
+
 # DECKS
 # Any error, failed measure or missing output voids the bench. A failed dynamic gmin step is
 # only a note: ngspice goes on to true gmin or source stepping, and reports an error if those

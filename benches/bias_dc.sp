@@ -1,4 +1,4 @@
-* bias: output currents, vmid, power and start-up
+* bias: output currents, vmid at preset_sel 0, power and start-up
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -10,7 +10,7 @@ Ven enin 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})
 Xen enin 0 0 vdl vdl en sky130_fd_sc_hd__buf_1
 
 * BIAS
-Xbias vdd 0 en vmid ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_div ib_c2c ib_dummy bias
+Xbias vdd 0 en 0 0 vpre ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_div ib_c2c ib_dummy bias
 
 * RECEIVER DIODES
 * As in each receiver: cp at L 1, W 5.6; the CML blocks and the oscillator at L 0.5, W 2
@@ -40,15 +40,15 @@ XMl_dummy d_dummy d_dummy 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=
 * devices barely conduct at mid-rail at slow and -40 C, so the switch uses lvt devices.
 Vpre pre 0 dc {vdd} pwl(0 0 330n 0 330.1n {vdd})
 Vpreb preb 0 dc 0 pwl(0 {vdd} 330n {vdd} 330.1n 0)
-XMsw_n vmid pre lf_in 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsw_p vmid preb lf_in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsw_n vpre pre lf_in 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsw_p vpre preb lf_in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 R1 lf_in c1 12k
 C1 c1 0 120p
 C2 lf_in 0 2p
 R3 lf_in vctrl 2k
 C3 vctrl 0 2p
 Rleak lf_in 0 1g
-Itest vmid 0 dc 0
+Itest vpre 0 dc 0
 .ic v(c1)=0 v(lf_in)=0 v(vctrl)=0
 
 .control
@@ -76,20 +76,20 @@ foreach out vco cp buf_i buf_q tap_i tap_q seq div c2c dummy
 end
 let ib_spread_pct = (imax - imin)/(isum/10)*100
 echo "ib_spread_pct = $&ib_spread_pct"
-let vmid_v = v(vmid)
+let vmid_v = v(vpre)
 let power_uw = -i(vdd)*v(vdd)*1e6
 echo "vmid_v = $&vmid_v"
 echo "power_uw = $&power_uw"
 
 * OUTPUT IMPEDANCE OF VMID
-* 20 uA sunk and then sourced at vmid
+* 20 uA sunk and then sourced at vpre, through the vmid select switch
 alter Itest dc = 20u
 op
-let vsink = v(vmid)
+let vsink = v(vpre)
 set vsink = "$&vsink"
 alter Itest dc = -20u
 op
-let vsource = v(vmid)
+let vsource = v(vpre)
 let vmid_rout_ohm = (vsource - $vsink)/40u
 echo "vmid_rout_ohm = $&vmid_rout_ohm"
 alter Itest dc = 0
@@ -133,12 +133,12 @@ let bias_start_ns = (settle - t_en)*1e9
 echo "bias_start_ns = $&bias_start_ns"
 
 * The window stops 5 ns short of the preset edge, whose gate charge kicks vmid.
-meas tran vmid_preset find v(vmid) at=325n
-let late = (abs(v(vmid) - vmid_preset) gt 5m) * (time lt 325n) * time
+meas tran vmid_preset find v(vpre) at=325n
+let late = (abs(v(vpre) - vmid_preset) gt 5m) * (time lt 325n) * time
 let vmid_start_ns = (vecmax(late) - t_en)*1e9
 echo "vmid_start_ns = $&vmid_start_ns"
 
-let vfinal = v(vmid)[length(time) - 1]
+let vfinal = v(vpre)[length(time) - 1]
 let late = (abs(v(vctrl) - vfinal) gt 5m) * time
 let vctrl_settle_ns = (vecmax(late) - t_pre)*1e9
 let late = (abs(v(c1) - vfinal) gt 0.01*vfinal) * time

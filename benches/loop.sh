@@ -21,17 +21,6 @@ source "$root/benches/qvco_fit.sh"
 source "$root/benches/model_decks.sh"
 enter_run
 
-# CPU BY STAGE
-# Notes on stderr, from the bench's own shell as print_cpu reads it
-stage_cpu() {
-    times > cpu_stage.txt
-    awk -v stage="$1" 'NR == 2 {
-        split($1, user, /[ms]/)
-        split($2, kernel, /[ms]/)
-        printf "loop: cpu %.1f s after %s\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2], stage
-    }' cpu_stage.txt >&2
-}
-
 calc() {
     awk "BEGIN { printf \"%.9g\", ($1) }"
 }
@@ -160,18 +149,28 @@ awk -v a="$c_in" -v b="$c_vc" -v c="$c_one" 'BEGIN { exit !(c > 10 * (a + b)) }'
 shift_v=$(calc "-($charge) / ($c_in + $c_vc + $cvar)")
 stage_cpu "the filter deck"
 
+# WARP
+# The fit's step (qvco_fit_run) is 50 points a cycle at its band's fast-corner frequency. The
+# loop and its model decks run at vctrl moved up for the loop deck's step, so that the gain deck
+# brackets the loop's own vctrl: at the fit's vctrl the loop's sat 40 mV up at typical, near the
+# top of the gain deck's 60 mV, where the model's band ran flat (model_error_pct 57%).
+step_fit=$(calc "1 / (50 * (3.0e9 - 35e6 * $band))")
+warp_hz=$(calc "$fvco * (2 * 3.14159265358979 * $fvco)^2 * ($step_max^2 - $step_fit^2) / 12")
+vstart=$(calc "$vstart + $warp_hz / $kvco")
+echo "loop: step $step_max s against the fit's $step_fit s, C1 starts $(calc "$warp_hz / $kvco") V up for $warp_hz Hz" >&2
+
 # MODEL PARAMETERS
 # The model bench's block decks for what a step run reads: the pump at code 01, the PFD and the
 # MMD, with out held at the start vctrl, the filter with the varactors of the chosen band at the
 # start, and the band's gain from steps of vctrl, which the varactors' gates follow by only a
-# sixth over the judged cycles (note "Model agreement with the transistor loop"). The model's
-# step file comes from these alone, before the long run, so a deck that fails stops the bench
-# early.
+# sixth over the judged cycles (note "Model agreement with the transistor loop"), at the loop
+# deck's step. The model's step file comes from these alone, before the long run, so a deck that
+# fails stops the bench early.
 pump_deck "$vstart" 1
 pfd_deck "$vstart"
 mmd_deck
 filter_deck "$band"
-kvco_deck "$band" "$vstart"
+kvco_deck "$band" "$vstart" "$step_max"
 {
     echo "Model decks of the loop bench"
     echo ".control"
@@ -202,13 +201,6 @@ fi
     fail "rqs_fit step: $(cat model_fit.txt) (model_records.txt)"
 stage_cpu "the model decks"
 
-# WARP
-# The fit's step (qvco_fit_run) is 50 points a cycle at its band's fast-corner frequency.
-step_fit=$(calc "1 / (50 * (3.0e9 - 35e6 * $band))")
-warp_hz=$(calc "$fvco * (2 * 3.14159265358979 * $fvco)^2 * ($step_max^2 - $step_fit^2) / 12")
-vstart=$(calc "$vstart + $warp_hz / $kvco")
-echo "loop: step $step_max s against the fit's $step_fit s, C1 starts $(calc "$warp_hz / $kvco") V up for $warp_hz Hz" >&2
-
 # DECK
 write_deck() {
     cat > loop.sp <<EOF
@@ -226,9 +218,9 @@ Vdl vdl 0 {vdd}
 Xtie vss vss vdl vdl hi lo sky130_fd_sc_hd__conb_1
 
 * IP
-* en high, preset low, band $band, pump code 01 (100 uA), clr low, swap_q low
-Xpll vdd vss ref hi cp_en lo $band_pins r3 r2 r1 r0 lo hi lo lo
-+ clk_i_p clk_i_n clk_q_p clk_q_n fdiv win q_leads vctrl pll
+* en high, preset low at vmid, band $band, pump code 01 (100 uA), clr low, swap_q low
+Xpll vdd vss ref hi cp_en lo lo lo $band_pins r3 r2 r1 r0 lo hi lo lo
++ clk_i_p clk_i_n clk_q_p clk_q_n fdiv win q_leads vc_low vc_high vctrl pll
 
 * REFERENCE
 * Runs from 0.2 ns, ahead of the first divider edge, so the PFD pairs each divider edge with
@@ -248,6 +240,8 @@ Xser_q clk_q_p clk_q_n vss serializer_load
 Xclk_div fdiv vss vss vdl vdl clk_div sky130_fd_sc_hd__clkbuf_4
 Xwin_ff ref win hi vss vss vdl vdl win_q sky130_fd_sc_hd__dfrtp_1
 Xq_leads q_leads vss vss vdl vdl q_leads_b sky130_fd_sc_hd__inv_1
+Xvc_low_ff ref vc_low vss vss vdl vdl vc_low_q sky130_fd_sc_hd__dfxtp_1
+Xvc_high_ff ref vc_high vss vss vdl vdl vc_high_q sky130_fd_sc_hd__dfxtp_1
 
 * MASH
 * rst_n rises on the first falling clk_div edge after arm, so the next rising edge preloads.
@@ -286,9 +280,11 @@ Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
 * edge then paired with the reference edge after it.
 .ic v(xpll.xpfd.rstb)=0
 
-* KLU loses this operating point (note "Loop bench operating point failed at fast with KLU");
-* the default solver is used.
-.options method=trap
+* KLU finds this operating point at every corner since the CML bias resistors moved to
+* res_high_po, in a third of the default solver's time, and runs the transient in half of it
+* (note "The loop bench overruns its CPU budget"). It once lost the point at fast (note "Loop
+* bench operating point failed at fast with KLU"), so the bench falls back to the default solver.
+.options method=trap $solver
 .control
 set noaskquit
 set xtrtol=7
@@ -377,9 +373,19 @@ log_value() {
 # imbalance at the stop is what is left after about 0.55 time constants of R1 with C2, C3 and
 # the varactors, so the shift moves by 1.7 times it.
 retunes=0
+solver=klu
 while :; do
     write_deck
-    ngspice -b loop.sp > loop.log 2>&1 || fail "ngspice failed (loop.log)"
+    status=0
+    ngspice -b loop.sp > loop.log 2>&1 || status=$?
+    if [ "$solver" = klu ] && ! grep -q "^Initial Transient Solution" loop.log; then
+        cp loop.log loop.klu.log
+        echo "loop: no operating point with KLU (loop.klu.log), the default solver runs" >&2
+        stage_cpu "the KLU operating point"
+        solver=sparse
+        continue
+    fi
+    [ "$status" -eq 0 ] || fail "ngspice failed (loop.log)"
     cp loop.log "loop.$retunes.log"
     stage_cpu "loop try $retunes"
     ! grep -i -E "error|failed!|singular|aborted|too small|unable to open|mismatched|non-existent" loop.log ||

@@ -10,7 +10,7 @@ vmid=0.85
 
 [ -x "$fit" ] || fail "$fit is missing (make fit)"
 for file in benches/qvco_circuit.sh benches/qvco_fit.sh benches/qvco_drift.sh benches/model_decks.sh benches/model_noise.sh \
-        benches/serializer_load.sp circuits/mmd.sp; do
+        benches/qvco_track.sh benches/model_start.sh benches/model_start.awk benches/serializer_load.sp circuits/mmd.sp; do
     [ -f "$root/$file" ] || fail "$file is missing"
 done
 source "$root/benches/qvco_circuit.sh"
@@ -18,15 +18,10 @@ source "$root/benches/qvco_fit.sh"
 source "$root/benches/qvco_drift.sh"
 source "$root/benches/model_decks.sh"
 source "$root/benches/model_noise.sh"
+source "$root/benches/qvco_track.sh"
+source "$root/benches/model_start.sh"
 enter_run
 half=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
-
-# PLAN VALUES
-# Not built in transistors yet: the Kvco presets and the lock window's place in the PLL. The
-# start-up is the plan's, since the qvco_start run takes 650 to 2000 CPU s a corner.
-preset_plan="0.4 1.3"
-window_plan="0.6 1.1"
-start_plan=1e-6
 
 # TANK
 # The QVCO with every load of the qvco bench and a differential probe across core I's tank.
@@ -96,10 +91,11 @@ filter_deck 8
 pump_deck "$vmid" "0 1 2 3"
 
 # BIAS
-# The PLL's bias block with a receiver diode on every current output, enabled at 10 ns. vmid
-# is read at the operating point with en high; the start is the last time any receiver's current
-# is more than 2% off its final value. The channel current is read, since a probe's current
-# rings under trap (note "Trap probe ringing").
+# The PLL's bias block with a receiver diode on every current output, enabled at 10 ns, and the
+# vctrl window on ib_c2c as in the PLL. The three presets at the pump's preset node and the
+# window's taps are read at operating points with en high; the start is the last time any
+# receiver's current is more than 2% off its final value. The channel current is read, since a
+# probe's current rings under trap (note "Trap probe ringing").
 bias_ports=$(subckt_ports bias "$SIGNOFF_NETLIST")
 [ -n "$bias_ports" ] || fail "no bias subcircuit in the netlist"
 receivers=""
@@ -110,12 +106,22 @@ receivers=""
     echo "Vdd vdd 0 {vdd}"
     echo "Ven en_src 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})"
     echo "Xen en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1"
-    echo "Cwire_vmid vmid 0 20f"
+    echo "Cwire_vpre vpre 0 20f"
+    echo "Vsel1 sel1_src 0 dc 0"
+    echo "Vsel0 sel0_src 0 dc 0"
+    echo "Xsel1 sel1_src 0 0 vdd vdd preset_sel1 sky130_fd_sc_hd__buf_1"
+    echo "Xsel0 sel0_src 0 0 vdd vdd preset_sel0 sky130_fd_sc_hd__buf_1"
     line="Xbias"
     for port in $bias_ports; do
         case $port in
-        vdd | en | vmid) line+=" $port" ;;
+        vdd | en | vpre | preset_sel1 | preset_sel0) line+=" $port" ;;
         vss) line+=" 0" ;;
+        ib_c2c)
+            line+=" $port"
+            echo "Xwin vdd 0 en vctrl $port vc_low vc_high vc_window"
+            echo "Vctrl vctrl 0 0.85"
+            echo "Cwire_$port $port 0 20f"
+            ;;
         ib_*)
             line+=" $port"
             receivers+=" ${port#ib_}"
@@ -133,8 +139,21 @@ receivers=""
 bias_control() {
     echo "source bias.cir"
     echo "op"
-    echo "let vm = v(vmid)"
+    echo "let vm = v(vpre)"
     echo 'echo "mb vmid_v $&vm"'
+    echo "let vl = v(xwin.vlo)"
+    echo "let vh = v(xwin.vhi)"
+    echo 'echo "mb vc_window_v $&vl $&vh"'
+    echo "alter Vsel0 dc = $SIGNOFF_VDD"
+    echo "op"
+    echo "let vl = v(vpre)"
+    echo 'set preset_low = "$&vl"'
+    echo "alter Vsel0 dc = 0"
+    echo "alter Vsel1 dc = $SIGNOFF_VDD"
+    echo "op"
+    echo "let vh = v(vpre)"
+    echo 'echo "mb preset_v $preset_low $&vh"'
+    echo "alter Vsel1 dc = 0"
     echo "destroy all"
     local rx
     for rx in $receivers; do
@@ -176,30 +195,53 @@ mmd_deck
 noise_circuits
 ref_plan="-135 -150"
 
+# START
+# The QVCO from the bias block's enable, near in phase, until its bound on the time to
+# quadrature within 1 degree holds (benches/model_start.sh).
+start_circuit
+
 # BLOCK DECKS
-# One ngspice process builds each circuit in turn.
-{
-    echo "Model bench block decks"
+# Three ngspice processes, each building its circuits in turn: the small blocks, the tank with
+# the impulse sensitivity (which reads the tank's results), and the start. ngspice's warnings go
+# to their own file: in one log they broke into the middle of a record.
+model_deck() {
+    local deck=$1.sp
+    ngspice -b "$deck" > "$1.log" 2> "$1.err" || fail "$deck: ngspice exit $?"
+    if cat "$1.log" "$1.err" | grep -v "Dynamic gmin stepping failed" |
+            grep -i -E "error|failed|singular|abort|timestep too small"; then
+        fail "$deck: see $1.log and $1.err"
+    fi
+}
+control_deck() {
+    echo "$1"
     echo ".control"
     echo "set noaskquit"
-    pump_control
-    bias_control
-    pfd_control
-    mmd_control
-    filter_control "$filter_points"
-    tank_control
-    pump_noise_control
-    isf_control
+    shift
+    local part
+    for part in "$@"; do
+        $part
+    done
     echo ".endc"
     echo ".end"
-} > model.sp
-
-# ngspice's warnings go to their own file: in one log they broke into the middle of a record.
-ngspice -b model.sp > model.log 2> model.err || fail "model.sp: ngspice exit $?"
-if cat model.log model.err | grep -v "Dynamic gmin stepping failed" |
-        grep -i -E "error|failed|singular|abort|timestep too small"; then
-    fail "model.sp: see model.log and model.err"
-fi
+}
+filter_points_control() {
+    filter_control "$filter_points"
+}
+control_deck "Model bench small blocks" pump_control bias_control pfd_control mmd_control \
+    filter_points_control pump_noise_control > blocks.sp
+control_deck "Model bench tank and impulse sensitivity" tank_control isf_control > tank.sp
+model_deck blocks
+stage_cpu "the small block decks"
+model_deck tank
+stage_cpu "the tank and impulse sensitivity decks"
+control_deck "Model bench start-up" start_control > start.sp
+model_deck start
+stage_cpu "the start deck"
+start_reading
+cat start.txt
+start_s=$(awk '$1 == "vco_start_ns" && $2 == "=" { printf "%.6e", $3 * 1e-9 }' start.txt)
+[ -n "$start_s" ] || fail "start.txt: no vco_start_ns"
+cat blocks.log tank.log > model.log
 
 # PARAMETER FILE
 {
@@ -207,21 +249,21 @@ fi
     echo "mb fref_hz 100e6"
     echo "mb temp_c ${SIGNOFF_TEMP:?}"
     echo "mb vdd_v $SIGNOFF_VDD"
-    echo "mb preset_plan_v $preset_plan"
-    echo "mb vc_window_plan_v $window_plan"
-    echo "mb vco_start_plan_s $start_plan"
+    echo "mb vco_start_s $start_s"
     echo "mb ref_pn_plan_dbc_hz $ref_plan"
     grep "^mb " model.log || fail "model.log: no records"
     isf_records isf_wave.txt
 } > records.txt
 "$fit" params records.txt model_params.txt > fit.txt || { cat fit.txt; fail "rqs_fit: see records.txt"; }
 cat fit.txt
+stage_cpu "the fit"
 
 # DRIFT
 # Band 8 at vmid on the bias block, from this corner to -40 C at 1.89 V and to 125 C at 1.71 V.
 # The crossed ends drift further, and the qvco bench judges them in margin_with_drift_mhz.
 qvco_drift_at 8 "$vmid"
 qvco_drift_params >> model_params.txt
+stage_cpu "the drift deck"
 
 # MODEL
 [ -x "$model" ] || fail "$model is missing (make model); model_params.txt is written"
@@ -230,6 +272,7 @@ for run in $model_runs; do
     grep -E '^[a-z][a-z0-9_]* = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$' "model_$run.txt" ||
         fail "rqs_model $run printed no figure"
 done
+stage_cpu "the model runs"
 
 # JITTER
 # An estimate from simulated sensitivities and device noise, since ngspice's devices are silent

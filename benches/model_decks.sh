@@ -212,10 +212,12 @@ CONTROL
 # see (note "Model agreement with the transistor loop"). Each window reads 4 to 20 ns after its
 # step; the first and third bracket the second, which takes out the circuit's own linear drift.
 # The ramps take 1 ns: a 100 ps ramp of 120 mV stopped the slow corner's run. The caller has
-# sourced qvco_circuit.sh.
+# sourced qvco_circuit.sh. A third argument sets the step, 8 ps unless given: the loop bench
+# runs the deck at its own step, so that trap's frequency error is the loop deck's.
 kvco_dv=0.06
 kvco_deck() {
     local band=$1 v0=$2 vmid=$2 lo hi
+    kvco_step=${3:-8p}
     lo=$(awk -v v="$v0" -v d="$kvco_dv" 'BEGIN { printf "%.6f", v - d }')
     hi=$(awk -v v="$v0" -v d="$kvco_dv" 'BEGIN { printf "%.6f", v + d }')
     {
@@ -226,7 +228,7 @@ kvco_deck() {
                 if (int(band / 2 ^ bit) % 2) { print $1, $2, $3, "{vdd}"; next } }
             { print }'
         echo "Ven en 0 {vdd}"
-        echo "Xbias vdd 0 en bias_vmid ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias"
+        echo "Xbias vdd 0 en 0 0 bias_vpre ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias"
         echo "Rbias_cp bias_cp 0 40k"
         echo "Rbias_c2c bias_c2c 0 40k"
         echo "Iki in ip pulse(0 2m 0 10p 10p 80p 1)"
@@ -240,7 +242,7 @@ kvco_deck() {
 kvco_control() {
     local window=0 level from to
     echo "source kvco.cir"
-    echo "tran 8p 90n 0 8p"
+    echo "tran $kvco_step 90n 0 $kvco_step"
     echo "let vdi = v(ip) - v(in)"
     for level in $kvco_levels; do
         from=$((34 + 20 * window))

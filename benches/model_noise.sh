@@ -16,7 +16,7 @@ isf_reach=10e-12  # a crossing this close before a kick's centre is left out: th
 # The qvco bench's circuit without the dividers behind the taps and seq_det, which cost half
 # the run's time and sit behind the taps' buffering.
 lite_circuit() {
-    circuit | sed -e '/^X\(di\|dq\|sd\) /d' -e '/^Cwire_d[iq]_/d' -e '/^Iib\(sd\|di\|dq\) /d'
+    circuit "$@" | sed -e '/^X\(di\|dq\|sd\) /d' -e '/^Cwire_d[iq]_/d' -e '/^Iib\(sd\|di\|dq\) /d'
 }
 
 # CIRCUITS

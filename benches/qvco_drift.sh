@@ -30,7 +30,7 @@ drift_circuit() {
 * BIAS BLOCK
 * As the shared QVCO fit's settled runs; cp and c2c see about a receiver diode's 0.8 V.
 Ven en 0 {vdd}
-Xbias vdd 0 en bias_vmid ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias
+Xbias vdd 0 en 0 0 bias_vpre ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias
 Rbias_cp bias_cp 0 40k
 Rbias_c2c bias_c2c 0 40k
 

@@ -32,11 +32,6 @@ $1 == "fit_cvar" {
     cvar = $2 + 0
     cvars++
 }
-$1 == "fit_charge" {
-    if (NF != 2 || !num($2)) fail("bad line: " $0)
-    charge = $2 + 0
-    charges++
-}
 $1 == "fit_settled" {
     if (NF != 3 || !num($2) || !num($3)) fail("bad line: " $0)
     settled_v = $2 + 0
@@ -54,7 +49,6 @@ END {
     if (failed) exit 1
     if (bands != 1) fail(bands + 0 " band lines, need 1")
     if (cvars != 1) fail(cvars + 0 " cvar lines, need 1")
-    if (charges != 1) fail(charges + 0 " charge lines, need 1")
     if (n < 3) fail(n + 0 " tune rows, need 3")
     need = settled == 1 ? 1 : 0
     if (settleds != need) fail(settleds + 0 " settled lines, need " need)
@@ -81,7 +75,6 @@ END {
     printf "vctrl_v %.6f\n", vc
     printf "kvco_hz_per_v %.6e\n", k
     printf "cvar_f %.6e\n", cvar
-    printf "varactor_charge_c %.6e\n", charge
     if (need) {
         printf "f_settled_hz %.9e\n", settled_f
         printf "varactor_charge_settled_c %.6e\n", settled_charge

@@ -7,11 +7,11 @@
 #                          with settled, then moved by (target - f_settled_hz) / kvco_hz_per_v
 #   kvco_hz_per_v K        slope of the two tune rows around vctrl_v
 #   cvar_f C               capacitance on vctrl at vctrl_v (op, then ac at 1 MHz)
-#   varactor_charge_c Q    charge from the vctrl source into the QVCO, operating point to running
 # With settled, every run has the PLL's bias block in place of the 20 uA sources, and two lines
 # come from one 39 ns run at the crossing of the tune rows (SETTLED below):
 #   f_settled_hz F               frequency read over 25 to 35 ns
-#   varactor_charge_settled_c Q  charge as varactor_charge_c, mean over 37 to 39 ns
+#   varactor_charge_settled_c Q  charge from the vctrl source into the QVCO since the operating
+#                                point, mean over 37 to 39 ns
 # With settled and a third argument, a list of the QVCO's inner nodes, qvco_fit.log also holds
 #   fit_node NODE OP EARLY LATE  the node at the operating point, and its means over the whole
 #                                cycles in 2 to 4 ns and in 37 to 39 ns of the same run
@@ -90,7 +90,7 @@ qvco_fit() {
             cat <<'EOF'
 * BIAS BLOCK
 Ven en 0 {vdd}
-Xbias vdd 0 en bias_vmid ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias
+Xbias vdd 0 en 0 0 bias_vpre ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias
 Rbias_cp bias_cp 0 40k
 Rbias_c2c bias_c2c 0 40k
 
@@ -105,73 +105,88 @@ EOF
         echo "set fit_target = $target"
 
         # BAND
-        # f falls as the band rises: the search ends on the lowest band at or below the target,
-        # then compares it with the band above in frequency.
+        # f falls as the band rises, about 30 MHz a band at 0.85 V. From band 7 the search steps
+        # by the offset over that spacing, then between the nearest bands on either side, until
+        # it holds the band just above the target in frequency and the one below it, and keeps
+        # the nearer, a tie to the lower frequency. Band 15 above the target or band 0 below it
+        # ends the search on that band.
         cat <<'EOF'
 set fit_v = 0.85
-set fit_lo = 0
-set fit_hi = 15
 set fit_above = -1
-set fit_below = -1
-while $fit_lo < $fit_hi
-  let m = floor(($fit_lo + $fit_hi) / 2)
-  set fit_b = "$&m"
+set fit_below = 16
+set fit_b = 7
+set fit_search = 1
+let walk = 0
+while $fit_search > 0
 EOF
         qvco_fit_run
         cat <<'EOF'
+  let walk = walk + 1
   let df = $fit_df
   if df gt 0
-    let m = $fit_b + 1
-    set fit_lo = "$&m"
     set fit_above = "$fit_b"
     set fit_df_above = "$fit_df"
   else
-    set fit_hi = "$fit_b"
     set fit_below = "$fit_b"
     set fit_df_below = "$fit_df"
   end
-end
-if $fit_lo eq 15
-  set fit_below = -1
-end
-EOF
-        # The search never ran band lo itself when it ended on 15, which is then the nearest
-        # even above the target; band lo - 1 is run unless the search already did.
-        cat <<'EOF'
-if $fit_below lt 0
-  set fit_b = "$fit_lo"
-EOF
-        qvco_fit_run
-        cat <<'EOF'
-  set fit_below = "$fit_b"
-  set fit_df_below = "$fit_df"
-end
-set fit_band = "$fit_below"
-set fit_df_mid = "$fit_df_below"
-if $fit_lo > 0
-  let m = $fit_lo - 1
-  if $fit_above lt 0
-    set fit_b = "$&m"
-EOF
-        qvco_fit_run
-        cat <<'EOF'
-    set fit_above = "$fit_b"
-    set fit_df_above = "$fit_df"
+  let a = $fit_above
+  let w = $fit_below
+  let gap = w - a
+  if gap eq 1 or w eq 0 or a eq 15
+    set fit_search = 0
+  else
+    if walk ge 16
+      echo "fit error: band search did not end after $&walk runs"
+      quit
+    end
+    if w gt 15
+      let da = $fit_df_above
+      let n = a + floor(da / 30e6 + 0.5)
+      if n le a
+        let n = a + 1
+      end
+      if n gt 15
+        let n = 15
+      end
+    else
+      if a lt 0
+        let db = $fit_df_below
+        let n = w + floor(db / 30e6 + 0.5)
+        if n ge w
+          let n = w - 1
+        end
+        if n lt 0
+          let n = 0
+        end
+      else
+        let da = $fit_df_above
+        let db = $fit_df_below
+        let n = a + floor(gap * da / (da - db) + 0.5)
+        if n le a
+          let n = a + 1
+        end
+        if n ge w
+          let n = w - 1
+        end
+      end
+    end
+    set fit_b = "$&n"
   end
-  let m = $fit_above - ($fit_lo - 1)
-  if m ne 0
-    echo "fit error: band search reached band $fit_above next to $fit_lo"
-    quit
-  end
-  let da = $fit_df_above
-  let db = $fit_df_below
-  if da le 0
-    echo "fit error: band $fit_above is not above the target"
-    quit
-  end
-  if da lt -db
-    set fit_band = "$fit_above"
-    set fit_df_mid = "$fit_df_above"
+end
+if $fit_below gt 15
+  set fit_band = "$fit_above"
+  set fit_df_mid = "$fit_df_above"
+else
+  set fit_band = "$fit_below"
+  set fit_df_mid = "$fit_df_below"
+  if $fit_above ge 0
+    let da = $fit_df_above
+    let db = $fit_df_below
+    if da lt -db
+      set fit_band = "$fit_above"
+      set fit_df_mid = "$fit_df_above"
+    end
   end
 end
 echo "fit_band $fit_band"
@@ -277,8 +292,7 @@ echo "fit_vctrl $fit_vc"
 EOF
 
         # LOAD ON VCTRL
-        # As the qvco bench reads cvar_pf. The charge is the mean over 3 to 6 ns of what the
-        # source has moved since the operating point, the window the frequencies are read in.
+        # As the qvco bench reads cvar_pf
         cat <<'EOF'
 reset
 let b = $fit_band
@@ -290,27 +304,6 @@ op
 ac lin 1 1e6 1e6
 let cvar = -imag(i(Vctrl)) / (2 * pi * 1e6)
 echo "fit_cvar $&cvar"
-destroy all
-reset
-option method=trap
-set fit_v = "$fit_vc"
-let b = $fit_band
-EOF
-        band_lines '$&b'
-        cat <<'EOF'
-alter Vctrl dc = $fit_v
-let step = 1 / (50 * (3.0e9 - 35e6 * b))
-tran $&step 6n 0 $&step
-let q = integ(-i(Vctrl))
-meas tran fit_q avg q from=3n to=6n
-echo "fit_charge $&fit_q"
-let vdi = v(ip) - v(in)
-meas tran fit_t1 when vdi=0 rise=1 td=3n
-meas tran fit_t2 when vdi=0 rise=2 td=3n
-meas tran fit_tn when vdi=0 rise=last
-let fit_n = floor((fit_tn - fit_t1) / (fit_t2 - fit_t1) + 0.5)
-let df = fit_n / (fit_tn - fit_t1) - $fit_target
-echo "fit_check $fit_vc $&df"
 EOF
         # SETTLED
         # The loop bench reads f from its divider edges near 25 and 35 ns, 25 cycles apart, and

@@ -56,7 +56,7 @@ kick_times() {
 Ven_src en_src 0 pulse(0 {vdd} 1n 200p 200p 1 2)
 Ren en_src en_in 50
 Xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-Xbias vdd 0 en bias_vmid ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias
+Xbias vdd 0 en 0 0 bias_vpre ibq bias_cp ibbi ibbq ibti ibtq ibsd ibdi bias_c2c ibdq bias
 Rbias_cp bias_cp 0 40k
 Rbias_c2c bias_c2c 0 40k
 

@@ -36,34 +36,7 @@ track_lines() {
     if trk_seg ge $from
       let vci = v(clk_i_p) - v(clk_i_n)
       let vcq = v(clk_q_p) - v(clk_q_n)
-      let trk_a = trk_end - 9n
-      let trk_sum = 0
-      let trk_k = 1
-      while trk_k le 16
-        let trk_k1 = trk_k + 1
-        meas tran trk_i when vci=0 rise=\$&trk_k td=\$&trk_a
-        meas tran trk_per trig vci val=0 rise=\$&trk_k td=\$&trk_a targ vci val=0 rise=\$&trk_k1 td=\$&trk_a
-        meas tran trk_d trig vci val=0 rise=\$&trk_k td=\$&trk_a targ vcq val=0 rise=1 td=\$&trk_i
-        let trk_one = 360 * trk_d / trk_per
-        if trk_k eq 1
-          let trk_first = trk_one
-        end
-        if trk_one - trk_first gt 180
-          let trk_one = trk_one - 360
-        end
-        if trk_first - trk_one gt 180
-          let trk_one = trk_one + 360
-        end
-        let trk_sum = trk_sum + trk_one
-        let trk_k = trk_k + 1
-      end
-      let trk_lag = trk_sum / 16
-      if trk_lag ge 360
-        let trk_lag = trk_lag - 360
-      end
-      if trk_lag lt 0
-        let trk_lag = trk_lag + 360
-      end
+$(lag_lines trk)
       let trk_n = trk_n + 1
       let trk_step = trk_lag - trk_prev
       let trk_err = trk_lag - 90
@@ -120,5 +93,45 @@ track_lines() {
     stop when time > \$&trk_next
     resume
   end
+EOF
+}
+
+# LAG READING
+# `lag_lines P` prints the lines that read Q's mean lag after I over the 16 I cycles that start
+# 9 ns before P_end, with vci and vcq set. Leaves P_lag, in 0 to 360 degrees, and P_t, the mean
+# time of the 16 I edges.
+lag_lines() {
+    sed "s/@/$1/g" <<'EOF'
+      let @_a = @_end - 9n
+      let @_sum = 0
+      let @_tsum = 0
+      let @_k = 1
+      while @_k le 16
+        let @_k1 = @_k + 1
+        meas tran @_i when vci=0 rise=$&@_k td=$&@_a
+        meas tran @_per trig vci val=0 rise=$&@_k td=$&@_a targ vci val=0 rise=$&@_k1 td=$&@_a
+        meas tran @_d trig vci val=0 rise=$&@_k td=$&@_a targ vcq val=0 rise=1 td=$&@_i
+        let @_one = 360 * @_d / @_per
+        if @_k eq 1
+          let @_first = @_one
+        end
+        if @_one - @_first gt 180
+          let @_one = @_one - 360
+        end
+        if @_first - @_one gt 180
+          let @_one = @_one + 360
+        end
+        let @_sum = @_sum + @_one
+        let @_tsum = @_tsum + @_i
+        let @_k = @_k + 1
+      end
+      let @_lag = @_sum / 16
+      if @_lag ge 360
+        let @_lag = @_lag - 360
+      end
+      if @_lag lt 0
+        let @_lag = @_lag + 360
+      end
+      let @_t = @_tsum / 16
 EOF
 }

@@ -5,6 +5,7 @@ bench=settle
 source benches/bench_common.sh
 source "$root/benches/qvco_circuit.sh"
 source "$root/benches/qvco_fit.sh"
+source "$root/benches/settle_pause.sh"
 target=2.5e9
 
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
@@ -22,6 +23,7 @@ fit_value() {
 }
 cvar=$(fit_value cvar_f)
 vlock=$(fit_value vctrl_v)
+stage_cpu "qvco_fit.sp"
 
 # MMD FIT
 # The MMD at ratio 25, clocked through a tap by core I's swing at the target as the mmd_ratio
@@ -85,6 +87,7 @@ read -r mmd_total mmd_delay < <(awk -v number="$number" '
         if (n != 1 || m != 1 || chain <= 0 || total - chain <= 0) exit 1
         printf "%.6e %.6e\n", total, total - chain
     }' mmd_fit.log) || fail "mmd_fit.log: no MMD delay above the chain's"
+stage_cpu "mmd_fit.sp"
 echo "fit decks: qvco_fit.sp band $(fit_value band), vctrl_v $vlock V, cvar_f $cvar F; mmd_fit.sp delay $mmd_total s"
 
 # OSCILLATOR TABLE
@@ -123,11 +126,16 @@ init_phase=$(awk -v f="$fstart" -v lag="$lag" -v delay="$mmd_total" 'BEGIN {
 }')
 
 # RUN LENGTH
-# 12 us cost 2200 to 2400 CPU s a corner. 8 us leaves the drift's two windows of 100 cycles
-# (the last 2 us) after any figure up to the row's 6 us. A later figure is only a lower bound,
-# since the error may leave the window after the run, and it misses the row anyway.
+# 12 us cost 2200 to 2400 CPU s a corner. The run pauses every 100 ns from 2.1 us on, reads the
+# phase error of the cycles behind it, and ends once the last 2 windows of 100 cycles lie within
+# the tolerance, so the figure has the drift's two windows after it; otherwise it ends at 8 us.
+# Pauses fall a quarter cycle before a reference edge. A figure with less than 2 us of run
+# after it is only a lower bound, since the error may leave the window after the run.
 run_us=8
-after_us=2
+window=100
+tol_ps=20
+first_pause=2.1075u
+pause_every=0.1u
 
 # STEP CONTROL
 # XSPICE holds trtol at 1. A looser reltol or chgtol moved the phase error 2 to 3 times further
@@ -150,8 +158,9 @@ bias_loads=""
 bias_wires=""
 for port in $bias_ports; do
     case $port in
-    vdd | vss | vmid | ib_cp) bias_instance+=" $port" ;;
+    vdd | vss | vpre | ib_cp) bias_instance+=" $port" ;;
     en) bias_instance+=" hi" ;;
+    preset_sel1 | preset_sel0) bias_instance+=" lo" ;;
     ib_*)
         bias_instance+=" $port"
         bias_loads+="Xload_$port $port $port vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.62 as=1.62 pd=11.78 ps=11.78"$'\n'
@@ -196,7 +205,7 @@ Cvar_load vctrl vss $cvar
 * PFD, PUMP, FILTER, BIAS
 * Pump code 01 is the 100 uA default.
 Xpfd vdd vss ref fdiv up upb dn dnb win lo pfd
-Xcp vdd vss up upb dn dnb hi lo vmid lo hi icp ib_cp cp
+Xcp vdd vss up upb dn dnb hi lo vpre lo hi icp ib_cp cp
 Xlf icp vctrl vss loop_filter
 $bias_instance
 
@@ -210,7 +219,7 @@ Cwire_ref ref vss 10f
 Cwire_fdiv fdiv vss 15f
 Cwire_icp icp vss 5f
 Cwire_vctrl vctrl vss 10f
-Cwire_vmid vmid vss 20f
+Cwire_vpre vpre vss 20f
 Cwire_ib_cp ib_cp vss 20f
 ${bias_wires}
 * START
@@ -220,12 +229,13 @@ ${bias_wires}
 
 .control
 set noaskquit
-save ref fdiv vctrl vmid up dn
+save ref fdiv vctrl vpre up dn
 option klu
-tran 10p ${run_us}u 0 $max_step
+$(paused_tran 10p ${run_us}u "$max_step" "$half" "${tol_ps}p" 10n $((2 * window)) "$first_pause" "$pause_every")
+rusage traniter accept rejected
 meas tran up_start find v(up) at=1n
 meas tran dn_start find v(dn) at=1n
-meas tran vmid_start find v(vmid) at=1n
+meas tran vmid_start find v(vpre) at=1n
 wrdata ref.txt v(ref)
 wrdata fdiv.txt v(fdiv)
 wrdata vctrl.txt v(vctrl)
@@ -252,19 +262,24 @@ check() {
 check up_start -0.1 0.2
 check dn_start -0.1 0.2
 check vmid_start 0.75 0.95
+stage_cpu "settle.sp"
 
 # MEASURE
 level=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
 "$meas" crossings ref.txt --level "$level" > ref_edges.txt
 "$meas" crossings fdiv.txt --level "$level" > fdiv_edges.txt
 awk -f "$root/benches/phase_error.awk" ref_edges.txt fdiv_edges.txt > phase_error.txt
-"$meas" settle phase_error.txt --window 100 --tol 20 > settle.txt || fail "no settle figure"
+"$meas" settle phase_error.txt --window "$window" --tol "$tol_ps" > settle.txt || fail "no settle figure"
 cat settle.txt
-# A figure without after_us of run behind it is a lower bound.
-awk -v run="$run_us" -v after="$after_us" '
-    $1 == "settle_time_us" { t = $3; n++ }
+# A figure without two windows of cycles behind it is a lower bound.
+end_us=$(awk '{ t = $1 } END { printf "%.4f", t * 1e6 }' ref.txt)
+echo "settle: the run ends at $end_us us" >&2
+awk -v cycles=$((2 * window)) -v end="$end_us" '
+    FNR == NR && $1 == "settle_time_us" { t = $3; n++ }
+    FNR != NR && $1 * 1e6 >= t - 1e-6 { after++ }
     END {
         if (n != 1) exit 1
-        if (t + after > run)
-            printf "settle: %s us leaves less than %s us of the %s us run, so it is a lower bound\n", t, after, run > "/dev/stderr"
-    }' settle.txt || fail "no single settle_time_us"
+        if (after < cycles)
+            printf "settle: %s us has %d of %d cycles after it in the %s us run, so it is a lower bound\n", t, after, cycles, end > "/dev/stderr"
+    }' settle.txt phase_error.txt || fail "no single settle_time_us"
+stage_cpu "the measures"

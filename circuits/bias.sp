@@ -1,4 +1,4 @@
-.subckt bias vdd vss en vmid ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_div ib_c2c ib_dummy
+.subckt bias vdd vss en preset_sel1 preset_sel0 vpre ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_div ib_c2c ib_dummy
 
 * ENABLE
 XMeip enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -93,4 +93,95 @@ XMpo vss nb vmid vmid sky130_fd_pr__pfet_01v8_lvt L=0.5 W=24 nf=8 ad=6.96 as=6.9
 * Replica, one eighth of the output pair
 XMno_r vdd na vrep vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMpo_r vss nb vrep vrep sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* GAIN PRESET REFERENCES
+* vph = 13/18 vdd (1.300 V at 1.8 V), vpl = 4/18 vdd (0.400 V), 5 uA. Eighteen equal high_po
+* units, as in vc_window, so both ratios hold over process and temperature. The span follows
+* vdd on purpose: Icp x R1 is a fixed share of vdd, so a count difference over a span that
+* scales with vdd picks the same pump code at either end of the supply.
+* high_po at w 0.35: 0.96 kOhm + 0.995 kOhm/um, so l 19.14 gives 20.0 kOhm.
+XRp1 vdd nph1 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp2 nph1 nph2 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp3 nph2 nph3 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp4 nph3 nph4 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp5 nph4 vph vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp6 vph npm1 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp7 npm1 npm2 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp8 npm2 npm3 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp9 npm3 npm4 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp10 npm4 npm5 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp11 npm5 npm6 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp12 npm6 npm7 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp13 npm7 npm8 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp14 npm8 vpl vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp15 vpl npl1 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp16 npl1 npl2 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp17 npl2 npl3 vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XRp18 npl3 npb vss sky130_fd_pr__res_high_po w=0.35 l=19.14
+XMpdiv_en npb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 kOhm, 0.05% of the divider
+* 0.14 pF each against kickback from the pairs
+XMcvph vss vph vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcvpl vss vpl vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* LOW PRESET DRIVER
+* Two-stage amplifier in unity gain: it sinks C1's current through R1 after the step down from vmid.
+* PMOS pair, since 0.38 V leaves no room under an NMOS pair; both in one n-well on pltail.
+XMpl_tail pltail pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, half of M3
+* 0.28 uA/um, |Vgs| 0.50, gm/ID 12.9 (gmid_pfet_01v8_lvt, L 1.00)
+XMpl_fb pld vlo_out pltail pltail sky130_fd_pr__pfet_01v8_lvt L=1 W=18 nf=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMpl_in pln vpl pltail pltail sky130_fd_pr__pfet_01v8_lvt L=1 W=18 nf=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 0.9 uA/um, Vgs 0.65, gm/ID 17 (gmid_nfet_01v8, L 1.00): the pair keeps 0.25 V of Vsd
+XMpl_ld pld pld vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=2 ad=1.62 as=1.62 pd=11.78 ps=11.78
+XMpl_lo pln pld vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=2 ad=1.62 as=1.62 pd=11.78 ps=11.78
+* Eight loads' width at the loads' Vgs carries the pull-up's 40 uA, so no systematic offset
+XMpl_out vlo_out pln vss vss sky130_fd_pr__nfet_01v8 L=1 W=44.8 nf=8 ad=13 as=13 pd=90.18 ps=90.18
+XMpl_up vlo_out pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA, twice M3
+* Miller pole splitting: 65 uS over 2 pF puts unity gain near 5 MHz, and gm 0.68 mS of the
+* output against the filter's 5 pF puts the second pole near 20 MHz. Rz, about 1/gm of the
+* output, moves the zero out of the right half plane.
+XRpl_z pln plz vss sky130_fd_pr__res_high_po w=0.35 l=1.05
+XCpl_c plz vlo_out sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XMpl_off pln enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* HIGH PRESET DRIVER
+* The same amplifier mirrored: it sources C1's current after the step up from the low preset.
+* NMOS pair, since 1.37 V leaves no room above a PMOS pair at 1.89 V.
+XMph_tail phtail ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.8 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ 10 uA, half of M1
+* 0.9 uA/um, Vgs 0.65 plus body effect, gm/ID 17 (gmid_nfet_01v8, L 1.00)
+XMph_fb phd vhi_out phtail vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=2 ad=1.62 as=1.62 pd=11.78 ps=11.78
+XMph_in phn vph phtail vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=2 ad=1.62 as=1.62 pd=11.78 ps=11.78
+* 0.52 uA/um, |Vgs| 0.55, gm/ID 11 (gmid_pfet_01v8_lvt, L 1.00)
+XMph_ld phd phd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMph_lo phn phd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Eight loads' width carries the pull-down's 40 uA
+XMph_out vhi_out phn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMph_dn vhi_out ngate vss vss sky130_fd_pr__nfet_01v8 L=1 W=11.2 nf=4 ad=3.25 as=3.25 pd=22.98 ps=22.98 $ 40 uA, twice M1
+* 85 uS over 2 pF, and the output's 0.45 mS against 5 pF near 14 MHz
+XRph_z phn phz vss sky130_fd_pr__res_high_po w=0.35 l=1.05
+XCph_c phz vhi_out sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XMph_off phn en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PRESET SELECT
+* preset_sel 0 (and the unused 3) takes vmid, 1 the low preset, 2 the high preset. Each driver
+* runs all the time and holds its own output, so a switch closes onto a node that is already there.
+xpsi0 preset_sel0 vss vss vdd vdd ps0b sky130_fd_sc_hd__inv_1
+xpsi1 preset_sel1 vss vss vdd vdd ps1b sky130_fd_sc_hd__inv_1
+xpslo ps0b preset_sel1 vss vss vdd vdd sel_lo sky130_fd_sc_hd__nor2_2
+xpshi ps1b preset_sel0 vss vss vdd vdd sel_hi sky130_fd_sc_hd__nor2_2
+xpsmd sel_lo sel_hi vss vss vdd vdd sel_md sky130_fd_sc_hd__nor2_2
+xpshb sel_hi vss vss vdd vdd sel_hib sky130_fd_sc_hd__inv_1
+xpsmb sel_md vss vss vdd vdd sel_mdb sky130_fd_sc_hd__inv_1
+XMsel_lo vpre sel_lo vlo_out vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Vgs 1.3 V
+XMsel_hi vpre sel_hib vhi_out vdd sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ Vsg 1.3 V
+XMsel_mn vpre sel_md vmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ vmid's own output is 0.5 to 0.6 kOhm; this adds about a tenth
+XMsel_mp vpre sel_mdb vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt, as the pump's preset switch at 0.85 V
+
+* WIRE LOADS
+Cwire_vph vph vss 3f
+Cwire_vpl vpl vss 3f
+Cwire_vlo_out vlo_out vss 5f
+Cwire_vhi_out vhi_out vss 5f
+Cwire_vmid vmid vss 5f
+Cwire_pln pln vss 2f
+Cwire_phn phn vss 2f
+Cwire_sel sel_md vss 2f
 .ends bias

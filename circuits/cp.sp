@@ -1,4 +1,4 @@
-.subckt cp vdd vss up upb dn dnb en preset vmid code1 code0 out ib
+.subckt cp vdd vss up upb dn dnb en preset vpre code1 code0 out ib
 
 * CONTROL INVERTERS
 xienb en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
@@ -145,8 +145,10 @@ xmbpd bcp bcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.7
 xcdump vss dump vss vss sky130_fd_pr__pfet_01v8 L=4 W=30 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 0.95 pF in accumulation from 0.4 to 1.3 V
 
 * PRESET
-xmpsn out preset vmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 0.1 kOhm with xmpsp at vmid
-xmpsp out presetb vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ lvt, since a standard PMOS barely conducts at 0.85 V and slow
+* vpre is the bias block's selected preset, 0.38 to 1.37 V over the corners. Below about 0.7 V
+* the NMOS carries it, above about 1 V the PMOS alone, so the PMOS is three times the NMOS.
+xmpsn out preset vpre vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ Vgs 1.3 V at the low preset
+xmpsp out presetb vpre vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 nf=12 ad=8.7 as=10.15 pd=61.16 ps=71.34 $ lvt, since a standard PMOS barely conducts at 0.85 V and slow; 70.9 uA/um at Vsg 1.3 V (gmid_pfet_01v8_lvt, L 0.35)
 
 * WIRE LOADS
 Cwire_out out vss 20f

@@ -1,11 +1,11 @@
-.subckt pll vdd vss ref en cp_en preset band3 band2 band1 band0 r3 r2 r1 r0 code1 code0 clr swap_q
-+ clk_i_p clk_i_n clk_q_p clk_q_n fdiv win q_leads vctrl
+.subckt pll vdd vss ref en cp_en preset preset_sel1 preset_sel0 band3 band2 band1 band0 r3 r2 r1 r0
++ code1 code0 clr swap_q clk_i_p clk_i_n clk_q_p clk_q_n fdiv win q_leads vc_low vc_high vctrl
 .include mmd.sp
 
 * BIAS
-* ib_c2c is left open: cml2cmos mirrors the diode of the MMD's first stage.
-Xbias vdd vss en vmid ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_div ib_c2c
-+ ib_dummy bias
+* cml2cmos mirrors the diode of the MMD's first stage, so ib_c2c biases the vctrl window.
+Xbias vdd vss en preset_sel1 preset_sel0 vpre ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q
++ ib_seq ib_div ib_c2c ib_dummy bias
 
 * OSCILLATOR
 Xvco vdd vss vctrl band3 band2 band1 band0 ip in xi qp qn xq ib_vco qvco
@@ -30,8 +30,12 @@ Xdummy vdd vss tap_qp tap_qn vss vss dummy_p dummy_n dummy_mod ib_dummy cml_div2
 
 * PFD, PUMP AND FILTER
 Xpfd vdd vss ref fdiv up upb dn dnb win clr pfd
-Xcp vdd vss up upb dn dnb cp_en preset vmid code1 code0 icp ib_cp cp
+Xcp vdd vss up upb dn dnb cp_en preset vpre code1 code0 icp ib_cp cp
 Xlf icp vctrl vss loop_filter
+
+* VCTRL WINDOW
+* On with the bias, so its 1.4 mV of channel charge lands before the band search.
+Xwin vdd vss en vctrl ib_c2c vc_low vc_high vc_window
 
 * WIRE LOADS
 * Tank nodes to the coil, buffer and tap, equal on both cores
@@ -51,8 +55,14 @@ Cwire_dummy_n dummy_n vss 5f
 Cwire_ref ref vss 10f
 Cwire_fdiv fdiv vss 15f
 Cwire_icp icp vss 5f
-Cwire_vctrl vctrl vss 10f
-Cwire_vmid vmid vss 20f
+* vctrl gains about 5 fF for the route to the window
+Cwire_vctrl vctrl vss 15f
+Cwire_vpre vpre vss 20f
+* Preset select and window flags, to and from the logic
+Cwire_preset_sel1 preset_sel1 vss 10f
+Cwire_preset_sel0 preset_sel0 vss 10f
+Cwire_vc_low vc_low vss 10f
+Cwire_vc_high vc_high vss 10f
 * Ratio bits from the logic
 Cwire_r3 r3 vss 10f
 Cwire_r2 r2 vss 10f
@@ -68,4 +78,5 @@ Cwire_ib_buf_q ib_buf_q vss 20f
 Cwire_ib_tap_i ib_tap_i vss 20f
 Cwire_ib_tap_q ib_tap_q vss 20f
 Cwire_ib_seq ib_seq vss 20f
+Cwire_ib_c2c ib_c2c vss 20f
 .ends pll

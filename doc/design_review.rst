@@ -146,8 +146,8 @@ plainly whether that test exists yet.
        to the model, and set the sequencer's wait above the worst.
      - ``bias_dc`` prints bias_start_ns and ``qvco_start`` the oscillator's start from enable
        (DR21). The sequencer waits 300 reference cycles before the sequence check, and the model
-       takes the plan's 1 us start, since qvco_start is over the model bench's CPU.
-     - built; start time in the model open, listed
+       takes the model bench's own bound on the start (DR21).
+     - built
    * - DR14
      - The specified PMOS coupling pair was replaced by MIMs to the tail gates after a wrong
        connection locked the cores in phase; 6.2 degrees per fF and no recycled current.
@@ -189,7 +189,8 @@ plainly whether that test exists yet.
        and added to the margin; a search again after a loss of lock.
      - ``qvco_drift`` prints margin_with_drift_mhz: -37.5 / -61.9 / -46.2 MHz (qvco bench runs of this
        change, with the drift step that is now the qvco_drift bench); the bias block's current sets two thirds of the drift. ``vc_window_tb`` judges
-       the comparator; it is not placed in pll.sp yet. A fifth bank bit does not close it.
+       the comparator, which pll.sp places on vctrl with its flags as ports; the model takes its
+       taps from the model bench's own deck. A fifth bank bit does not close it.
      - open, listed
    * - DR18
      - The spur bench read charge from a filter still settling, at one vctrl.
@@ -206,8 +207,10 @@ plainly whether that test exists yet.
        100 uA.
      - ``model`` judges bandwidth and peaking at the band centre and at the lowest and highest
        Icp x Kvco that the logic can pick, with either count. The count reads to 18%, not the
-       plan's 10%, and the two presets are not built in transistors (listed).
-     - built; presets open, listed
+       plan's 10% (listed). The presets are 4/18 and 13/18 of vdd from the bias block, whose
+       drivers hold the count difference within 1.4% of the span (``preset_tb``), and the model
+       takes their levels from its own deck.
+     - built; count resolution open, listed
    * - DR20
      - The quadrature target ignored the kit's MIM mismatch.
      - misses the quadrature row
@@ -224,17 +227,24 @@ plainly whether that test exists yet.
        corner; the sequencer waits longer than the slowest.
      - ``qvco_start`` (``make qvco-start``, outside sign-off for CPU): 0.22 / 0.98 / 0.12 us at
        typical / slow / fast, the worst from near in phase; seq_det read the order reached in all
-       nine starts. The sequencer waits 300 reference cycles (3 us).
-     - built; the model's start time open, listed
+       nine starts. The sequencer waits 300 reference cycles (3 us). The model bench's start
+       deck bounds the in-phase start at 328 / 1316 / 157 ns and the model's cold start takes
+       it (note "The model bench's start-up deck").
+     - built
    * - DR22
      - The crossings of the corners were never run on the QVCO, pump or loop.
      - hidden failure at a crossing
      - Each block's shortest bench at slow and cold and at fast and hot with low supply, once.
-     - The QVCO's bands and the pump ran at slow and -40 C and at fast, 125 C and 1.71 V (note
-       "The pump loses its dn current at 1.3 V when slow and cold"): bands met; at slow and cold
-       the pump's dn current falls by a third at 1.3 V and its compliance ends at 1.10 V. The
-       QVCO's start and quadrature, the loop, and passives against transistors were not run.
-     - open, listed
+     - Run once, outside CI, for the QVCO (bands, start, quadrature), the pump and the loop at
+       slow and -40 C, at fast, 125 C and 1.71 V, and with passives against transistors (note
+       "Slow and cold: the QVCO leaves quadrature and the pump loses its dn current"). Bands meet
+       their rows everywhere. At slow and -40 C quadrature is not stable (the starts settle 19.3
+       degrees off it with no mismatch; cause not found), the pump's dn current falls by a third
+       at 1.3 V (cause found in the replica amplifier's PMOS pair; an NMOS pair is proposed and
+       tried in a scratch copy, not landed), and the loop does not lock; at fast and hot the loop
+       does not lock and the PLL draws 57.4 mW; the loop bench's MMD delay deck ends too soon at
+       ss with low passives.
+     - run; failures listed
    * - DR23
      - The ten-cycle run started while the oscillator still drifted about 41 MHz/us.
      - rows lock and model_agreement

@@ -679,8 +679,8 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
 
     // PRESETS AND PFD
     const double vmid = records.single("vmid_v");
-    const auto preset = records.single_row("preset_plan_v", 2);
-    const auto window = records.single_row("vc_window_plan_v", 2);
+    const auto preset = records.single_row("preset_v", 2);
+    const auto window = records.single_row("vc_window_v", 2);
     if (!(preset[0] < vmid && vmid < preset[1]) || !(window[0] < window[1]))
         throw Error("presets " + text_of(preset[0]) + ", " + text_of(vmid) + ", " +
                     text_of(preset[1]) + " V or window " + text_of(window[0]) + " to " +
@@ -689,8 +689,7 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
     const double reset = pfd.reset, slope = pfd.slope, charge = pfd.charge, win = pfd.win,
                  mmd = pfd.mmd, offset = pfd.offset, icp_mid = pfd.icp_mid;
 
-    const bool start_measured = records.has("vco_start_s");
-    const double start = records.single(start_measured ? "vco_start_s" : "vco_start_plan_s");
+    const double start = records.single("vco_start_s");
 
     // FILTER
     const auto sweeps = read_sweeps(records, 3);
@@ -722,13 +721,13 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
     for (int band = 0; band < bands; ++band)
         out << "tune_band_" << band << "_hz = " << list(table[band], "%.9e") << "\n";
     out << "vco_start_s = " << text_of(start)
-        << (start_measured ? "\n" : "  # plan value: the start-up bench is over this bench's CPU budget\n");
+        << "  # bound on the in-phase start from enable to quadrature within 1 degree\n";
     out << "# PUMP\n";
     out << "icp_up_a = " << list(up) << "\n";
     out << "icp_dn_a = " << list(down) << "\n";
     out << "preset_v = " << text_of(vmid) << " " << text_of(preset[0]) << " " << text_of(preset[1])
-        << "  # vmid from the bias; the Kvco presets are plan values, not built\n";
-    out << "vc_window_v = " << list(window) << "  # plan values, not built\n";
+        << "\n";
+    out << "vc_window_v = " << list(window) << "\n";
     write_pfd(pfd, out);
     out << "# FILTER\n";
     out << "filter_vctrl_v = " << list(filter_v, "%.4g") << "\n";
@@ -751,6 +750,10 @@ void write_params(const Records& records, const Bounds& bounds, std::ostream& ou
     figure("icp_up_ua_c1", up[1] * 1e6);
     figure("icp_dn_ua_c1", down[1] * 1e6);
     figure("vmid_v", vmid);
+    figure("preset_low_v", preset[0]);
+    figure("preset_high_v", preset[1]);
+    figure("vc_window_low_v", window[0]);
+    figure("vc_window_high_v", window[1]);
     figure("pfd_reset_ps", reset * 1e12);
     figure("pfd_charge_fc", charge * 1e15, "%.3g");
     figure("pfd_slope_icp", slope / icp_mid, "%.3g");

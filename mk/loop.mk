@@ -1,8 +1,9 @@
 SETTLE_CONFIG ?= signoff/rushquadspread.toml
 SETTLE_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.settle/spec/settle/typical
 
-.PHONY: loop-behav settle-typical plot-settle plot-tuning test-settle-pairing test-settle-fit
-TESTS += test-settle-pairing test-settle-fit
+.PHONY: loop-behav settle-typical plot-settle plot-tuning test-settle-pairing test-settle-fit \
+	test-settle-paused
+TESTS += test-settle-pairing test-settle-fit test-settle-paused
 
 # DESIGN AID
 loop-behav:
@@ -23,6 +24,9 @@ test-settle-pairing: $(BUILD)/bin/rqs_meas
 
 test-settle-fit:
 	bash tests/settle/test_qvco_fit.sh $(BUILD)/tests/settle
+
+test-settle-paused: $(BUILD)/bin/rqs_meas
+	bash tests/settle/test_paused_run.sh $(BUILD)/bin/rqs_meas $(BUILD)/tests/settle
 
 QVCO_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.qvco/spec/qvco/typical
 

@@ -5,10 +5,10 @@ FIT_TEST := $(BUILD)/fit/test_fit
 MODEL_CONFIG ?= signoff/rushquadspread.toml
 MODEL_CORNER ?= typical
 
-.PHONY: fit model-bench test-model-fit test-model-records
+.PHONY: fit model-bench test-model-fit test-model-records test-model-start
 all: fit
 fit: $(FIT_BIN)
-TESTS += test-model-fit test-model-records
+TESTS += test-model-fit test-model-records test-model-start
 
 $(BUILD)/fit/%.o: fit/%.cpp
 	@mkdir -p $(@D)
@@ -35,5 +35,8 @@ test-model-fit: $(FIT_TEST)
 
 test-model-records: $(FIT_BIN)
 	bash tests/model_bench/test_records.sh $(FIT_BIN) tests/cases/model_bench $(BUILD)/tests/model_bench
+
+test-model-start:
+	bash tests/model_bench/test_start.sh $(BUILD)/tests/model_start
 
 -include $(wildcard $(BUILD)/fit/*.d)

@@ -78,6 +78,8 @@ struct Corner {
     double second_check_shift = 0;  // Hz added at band 8, 0.4 V
     std::string drop;  // a record key left out
     std::string extra;  // lines added
+    std::string presets = "0.4 1.3";  // low and high gain presets
+    std::string window = "0.6 1.1";  // vctrl window taps
     fit::Filter filter = plan_filter;
     std::vector<double> skews = {-60e-12, 55e-12};
     double skew_slope = 99.8e-6;
@@ -115,14 +117,14 @@ std::string records(const Corner& corner)
     for (int code = 0; code < 4; ++code)
         put("icp", std::to_string(code) + " " + num(up[code]) + " " + num(up[code] * 0.996));
     put("vmid_v", "0.85");
-    put("preset_plan_v", "0.4 1.3");
-    put("vc_window_plan_v", "0.6 1.1");
+    put("preset_v", corner.presets);
+    put("vc_window_v", corner.window);
     put("pfd_reset_s", "4.8e-10");
     for (double skew : corner.skews)
         put("pfd_skew_charge", num(skew) + " " + num(1e-15 + skew * corner.skew_slope));
     put("win_threshold_s", "1.5e-9");
     put("mmd_delay_s", "9e-10");
-    put("vco_start_plan_s", "1e-6");
+    put("vco_start_s", "1e-6");
     for (double v : {0.4, 0.85, 1.3}) {
         fit::Filter f = corner.filter;
         f.c1 *= v == 0.4 ? 1 : v == 0.85 ? 120.0 / 110 : 126.0 / 110;
@@ -268,8 +270,8 @@ int main()
         std::istringstream row3(param_line(clean.params, "tune_band_3_hz"));
         row3 >> f0 >> f1;
         check(near(f1, true_freq(3, 0.625), 1e-6), "params: band 3 table");
-        check(param_line(clean.params, "vco_start_s").find("plan value") != std::string::npos,
-              "params: the start is marked as a plan value");
+        check(param_line(clean.params, "vco_start_s").find("1e-06  # bound") == 0,
+              "params: the start as read, marked as the start deck's bound");
 
         // Worst check error, both orders; the figure is fitted less measured.
         Corner a;
@@ -291,7 +293,21 @@ int main()
         half.filter.c1 /= 2;
         check(near(run(half).figures["c1_pf_0p85"], 60, 1e-3), "params: half C1 reads half");
 
-        for (const char* key : {"vmid_v", "pfd_reset_s", "mmd_delay_s", "icp", "y2", "corner", "tran"}) {
+        check(param_line(clean.params, "preset_v") == "0.85 0.4 1.3" &&
+                  param_line(clean.params, "vc_window_v") == "0.6 1.1" &&
+                  near(clean.figures["preset_high_v"], 1.3, 1e-9) &&
+                  near(clean.figures["vc_window_low_v"], 0.6, 1e-9),
+              "params: measured presets and window taps pass through");
+        Corner presets_reversed;
+        presets_reversed.presets = "1.3 0.4";
+        check(!run(presets_reversed).ok, "params: reversed presets fail");
+        Corner low_mid;
+        low_mid.presets = "0.9 1.3";
+        check(!run(low_mid).ok, "params: a low preset above vmid fails");
+        Corner window_reversed;
+        window_reversed.window = "1.1 0.6";
+        check(!run(window_reversed).ok, "params: a reversed window fails");
+        for (const char* key : {"preset_v", "vc_window_v", "vmid_v", "pfd_reset_s", "mmd_delay_s", "icp", "y2", "corner", "tran"}) {
             Corner gap;
             gap.drop = key;
             check(!run(gap).ok, std::string("params: missing ") + key + " fails");

@@ -21,8 +21,16 @@ awk -v l="$(figure tank_l_nh)" -v c="$(figure tank_c0_pf)" 'BEGIN { exit !(l > 1
     check "sixteen bands in the table" ok || check "sixteen bands in the table" "$(grep -c '^tune_band' "$out/params.txt")"
 awk -v c="$(figure c1_pf_0p4)" 'BEGIN { exit !(c > 109.9 && c < 110.1) }' &&
     check "C1 at 0.4 V" ok || check "C1 at 0.4 V" "$(figure c1_pf_0p4) pF"
-grep -q '^vc_window_v = 0.6 1.1  # plan values' "$out/params.txt" &&
-    check "window marked as plan values" ok || check "window marked as plan values" "not marked"
+grep -q '^vc_window_v = 0.6 1.1$' "$out/params.txt" && grep -q '^preset_v = 0.85 0.4 1.3$' "$out/params.txt" &&
+    check "measured presets and window in the parameters" ok ||
+    check "measured presets and window in the parameters" "$(grep -E '^(preset_v|vc_window_v) ' "$out/params.txt" | tr '\n' ';')"
+
+# MEASURED START
+# The start deck's bound goes into the parameters as read.
+sed 's/^mb vco_start_s 1e-6$/mb vco_start_s 7.5e-7/' "$good" > "$out/measured_start.txt"
+"$fit" params "$out/measured_start.txt" "$out/params_start.txt" > /dev/null 2>&1 &&
+    grep -q '^vco_start_s = 7.5e-07  # bound' "$out/params_start.txt" &&
+    check "measured start taken" ok || check "measured start taken" "not in the parameter file"
 
 # INPUTS THAT MUST FAIL
 expect_fail() {
@@ -39,6 +47,12 @@ sed 's/^mb mmd_delay_s 9e-10$/mb mmd_delay_s 9e-1O/' "$good" > "$out/garbled.txt
 expect_fail "garbled number" "$out/garbled.txt"
 grep -v '^mb pfd_reset_s' "$good" > "$out/no_reset.txt"
 expect_fail "missing PFD reset" "$out/no_reset.txt"
+grep -v '^mb preset_v' "$good" > "$out/no_presets.txt"
+expect_fail "missing gain presets" "$out/no_presets.txt"
+sed 's/^mb vco_start_s 7.5e-7$/mb vco_start_s 7.5e-7x/' "$out/measured_start.txt" > "$out/garbled_start.txt"
+expect_fail "garbled start" "$out/garbled_start.txt"
+grep -v '^mb vco_start_s' "$good" > "$out/no_start.txt"
+expect_fail "missing start" "$out/no_start.txt"
 grep -v '^mb y2 0.85 ' "$good" > "$out/half_sweep.txt"
 expect_fail "filter sweep driven at one port only" "$out/half_sweep.txt"
 awk '$2 == "tran" && $3 == 12 && $4 == 1.3 { $5 = $5 * 1.01 } { print }' "$good" > "$out/off_check.txt"

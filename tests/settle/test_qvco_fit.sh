@@ -11,7 +11,6 @@ log() {
     echo "fit_band 8"
     for row in "$@"; do echo "fit_row $row"; done
     echo "fit_cvar 2.9049E-12"
-    echo "fit_charge -1.1886E-13"
 }
 value() {
     awk -v key="$1" '$1 == key { print $2 }' "$2"
@@ -33,9 +32,8 @@ near "$(value kvco_hz_per_v "$work/fit_known.txt")" 1.2e8 1e3 && check "kvco fro
 near "$(awk '$1 == "tune" && $2 == "0.7500" { print $3 }' "$work/fit_known.txt")" 2.49e9 1 &&
     check "tune row is target + offset" ok || check "tune row is target + offset" "$(grep 0.7500 "$work/fit_known.txt")"
 [ "$(value band "$work/fit_known.txt")" = 8 ] && near "$(value cvar_f "$work/fit_known.txt")" 2.9049e-12 1e-17 &&
-    near "$(value varactor_charge_c "$work/fit_known.txt")" -1.1886e-13 1e-18 &&
-    check "band, cvar and charge pass through with their signs" ok ||
-    check "band, cvar and charge pass through with their signs" "$(tr '\n' ' ' < "$work/fit_known.txt")"
+    check "band and cvar pass through" ok ||
+    check "band and cvar pass through" "$(tr '\n' ' ' < "$work/fit_known.txt")"
 
 # ORDER
 log "0.8 -1E+06" "0.75 -1E+07" "1.3 6E+07" "0.4 -4E+07" "0.85 5E+06" > "$work/fit_reversed.log"
@@ -52,7 +50,7 @@ near "$(value vctrl_v "$work/fit_high.txt")" 0.975 2e-6 && near "$(value kvco_hz
 
 # SETTLED
 # The settled run at 0.808333 V reads +3 MHz: at 120 MHz/V the start moves 25 mV down to
-# 0.783333 V. Its charge passes through beside the 3 to 6 ns one.
+# 0.783333 V. Its charge passes through with its sign.
 settled_log() {
     cat "$work/fit_known.log"
     for line in "$@"; do echo "$line"; done
@@ -68,9 +66,8 @@ near "$(value vctrl_v "$work/fit_settled_low.txt")" 0.825 2e-6 &&
     check "settled start below the target moves up" ok ||
     check "settled start below the target moves up" "$(value vctrl_v "$work/fit_settled_low.txt")"
 near "$(value varactor_charge_settled_c "$work/fit_settled.txt")" -1.3912e-13 1e-18 &&
-    near "$(value varactor_charge_c "$work/fit_settled.txt")" -1.1886e-13 1e-18 &&
-    check "settled charge beside the early one" ok ||
-    check "settled charge beside the early one" "$(tr '\n' ' ' < "$work/fit_settled.txt")"
+    check "settled charge passes through with its sign" ok ||
+    check "settled charge passes through with its sign" "$(tr '\n' ' ' < "$work/fit_settled.txt")"
 [ "$(grep -v -E '^(vctrl_v|f_settled_hz|varactor_charge_settled_c) ' "$work/fit_settled.txt")" = \
     "$(grep -v '^vctrl_v ' "$work/fit_known.txt")" ] && check "settled keeps the other lines" ok ||
     check "settled keeps the other lines" "outputs differ"
@@ -104,8 +101,8 @@ log "0.4 -4E+07" "0.85 5E+06" "1.25 6E+07" > "$work/fit_short.log"
 expect_fail "rows short of 1.3 V fail" "$work/fit_short.log"
 log "0.4 -4E+07" "0.85 5E+O6" "1.3 6E+07" > "$work/fit_garbled.log"
 expect_fail "garbled row fails" "$work/fit_garbled.log"
-log "0.4 -4E+07" "0.85 5E+06" "1.3 6E+07" | grep -v fit_charge > "$work/fit_nocharge.log"
-expect_fail "missing charge fails" "$work/fit_nocharge.log"
+log "0.4 -4E+07" "0.85 5E+06" "1.3 6E+07" | grep -v fit_cvar > "$work/fit_nocvar.log"
+expect_fail "missing cvar fails" "$work/fit_nocvar.log"
 : > "$work/fit_empty.log"
 expect_fail "empty log fails" "$work/fit_empty.log"
 

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en vmid ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_div ib_c2c ib_dummy
+.subckt bias vdd vss en preset_sel1 preset_sel0 vmid ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_div ib_c2c ib_dummy
 Vmid vmid vss 0.85
 I_ib_vco vdd ib_vco 18u
 I_ib_cp vdd ib_cp 20u

@@ -22,14 +22,15 @@ pump code, closes the loop, and checks vctrl against a window once locked. Every
          │                   │   vctrl window ─► vc_low, vc_high
          └──── fdiv ◄── MMD: CML 2/3 ► CML-to-CMOS ► 3 × TSPC 2/3 ◄── ratio[3:0] ◄── MASH + spread
  logic (pll_ctrl on clk_ref and clk_div): sequencer, band search, gain count, MASH, lock detect, registers
- bias: beta multiplier with start-up, one 20 µA output a receiver, vmid preset for vctrl
+ bias: beta multiplier with start-up, one 20 µA output a receiver, vmid and two gain presets for vctrl
 ```
 
 ## Results
 
 The table holds figures of the runs named beside them, all on the schematic: `signoff sim` runs of
-one bench at one corner on the working tree of this change (the loop bench's new step control, the
-logic's lock qualification, the model's step gain), or, where named, CI's run of f480d35, whose
+one bench at one corner on the working tree of this change ("this change's runs": the gain
+presets and vctrl window in transistors, the model's start deck, the shared QVCO fit, the loop
+bench's solver and the settle bench's early stop), or, where named, an earlier CI run whose
 circuits and benches this change leaves as they were for that row. The model's rows
 come from the model bench, which measures every block at its corner and runs the C++ model on the
 result. CI's own run of every bench at every corner is the one that judges, and its values are in
@@ -41,16 +42,16 @@ build/signoff/rushquadspread/.
 | band_high | ≥ 2.56 GHz | 2.781 / 2.740 / 2.818 GHz | qvco, CI's run of f480d35 | schematic |
 | band_overlap | ≥ 0.3334 | 0.661 / 0.606 / 0.691 | qvco, CI's run of f480d35 | schematic |
 | quadrature_error | ≤ 3° at 3σ | mean -1.5°, 3σ 38.7° (not met; five couplings recorded, the strongest 11.7° and not landed) | qvco_mismatch, typical, 20 samples, outside sign-off, tree of f480d35 | schematic |
-| bandwidth | 0.7 to 1.4 MHz | 1.10 to 1.19 / 1.08 / 1.03 to 1.17 MHz | model (band centre and both worst lock points), rq-logic-1/3/2 | model |
-| peaking | ≤ 1.5 dB | 1.09 / 0.96 / 1.25 dB (worst) | model, rq-logic-1/3/2 | model |
-| jitter | ≤ 2 ps (slow) | 0.35 / 0.46 / 0.28 ps | model, rq-logic-1/3/2; an estimate from the QVCO's simulated impulse sensitivity and .noise of the QVCO and pump | model |
-| lock_time | ≤ 20 µs | 17.9 / 16.3 / 18.7 µs | model, rq-logic-1/3/2: cold start through the Verilated logic with its 224-sample lock qualification, plan's 1 µs oscillator start | model |
-| reference_spur | ≤ -45 dBc | -99.4 / -96.7 / -98.5 dBc | pfdcp, settled at 0.4, 0.85 and 1.3 V with 5% mismatch, CI's run of f480d35 | schematic |
-| power | ≤ 50 mW (typical) | 42.5 mW (40.2 slow, 46.3 fast; logic not included) | loop, rq-me-g-loop-* | schematic |
-| lock_typical, lock_corners | 1 | 0 / 0 / 0: every count right, first charges of 48.9, 41.0 and 63.7 fC opposing the step and corrections of 98.7, 75.7 and 75.4 ps, but the drift share is 10.55%, 26.1% and 36.0% against 10% | loop, rq-me-g-loop-* (12 ps step) | schematic |
-| model_agreement | ≤ 20% | 6.8 / 19.2 / 28.1 % (not met at fast) | loop, rq-me-g-loop-*, the model run on the bench's own step with the band's gain from a stepped-vctrl deck | model against schematic |
-| settle_time | ≤ 6 µs | 4.72 / 5.51 / 3.61 µs | settle, rq-settle-4/5/6 (1 ns step limit, KLU) | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own decks |
-| settle_drift | ≤ 10 ps | 1.26 / 2.86 / 0.07 ps | settle, rq-settle-4/5/6 | as above |
+| bandwidth | 0.7 to 1.4 MHz | 1.10 to 1.19 / 1.08 / 1.03 to 1.17 MHz | model (band centre and both worst lock points), this change's runs at each corner | model |
+| peaking | ≤ 1.5 dB | 1.09 / 0.96 / 1.25 dB (worst) | model, this change's runs | model |
+| jitter | ≤ 2 ps (slow) | 0.35 / 0.46 / 0.28 ps | model, this change's runs; an estimate from the QVCO's simulated impulse sensitivity and .noise of the QVCO and pump | model |
+| lock_time | ≤ 20 µs | 18.3 / 17.9 / 17.7 µs | model, this change's runs: cold start through the Verilated logic with its 224-sample lock qualification, the bench's own bound on the oscillator start (0.33 / 1.32 / 0.16 µs) and its measured gain presets and vctrl window | model |
+| reference_spur | ≤ -45 dBc | -99.7 / -96.7 / -98.5 dBc | pfdcp, settled at 0.4, 0.85 and 1.3 V with 5% mismatch, this change's runs | schematic |
+| power | ≤ 50 mW (typical) | 42.7 mW (40.3 slow, 46.5 fast; logic not included) | loop, this change's runs | schematic |
+| lock_typical, lock_corners | 1 | 1 / 0 / 0: every count right, first charges of 48.8, 40.6 and 63.7 fC opposing the step and corrections of 98.4, 70.1 and 77.9 ps; the drift share is 9.45%, 35.7% and 50.8% against 10% | loop, this change's runs (12 ps step, KLU) | schematic |
+| model_agreement | ≤ 20% | 8.2 / 31.0 / 27.8 % (not met at slow and fast) | loop, this change's runs, the model run on the bench's own step with the band's gain from a stepped-vctrl deck at the loop's step and vctrl | model against schematic |
+| settle_time | ≤ 6 µs | 4.79 / 5.51 / 3.98 µs | settle, this change's runs (1 ns step limit, KLU, stopped once 200 cycles lie within 20 ps) | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own decks |
+| settle_drift | ≤ 10 ps | 5.81 / 4.99 / 5.43 ps | settle, this change's runs | as above |
 | logic_bench | 0 failures | 0 of 86 checks | logic, rq-logic-1, around the model on synthetic parameter files | model and RTL |
 | logic_reset | 0 | 0 unknown outputs | logic (Icarus), rq-logic-1 | RTL |
 | flow_setup, flow_hold, flow_route | | not built | | |
@@ -61,17 +62,20 @@ Rows of the design review kept beside the specification's:
 |---|---|---|---|
 | margin_with_drift (DR16) | ≥ 0 MHz | -37.5 / -61.9 / -46.2 MHz (not met) | the drift step now in qvco_drift, outside sign-off, tree of f480d35 |
 | cp_offset_0p4 / 0p85 / 1p3 (DR15) | ±0.3 fC | +0.92 / -0.04 / +0.05; +1.14 / +0.26 / +0.43; +1.12 / +0.03 / -1.35 fC | cp_offset, outside sign-off, tree of f480d35 |
-| loop_drift_share (DR23) | ≤ 10% | 10.55 / 26.1 / 36.0 % (not met) | loop, rq-me-g-loop-* |
+| loop_drift_share (DR23) | ≤ 10% | 9.45 / 35.7 / 50.8 % (not met at slow and fast) | loop, this change's runs |
 | coupling, degrees per fF (DR14) | plan: about 1 | 4.8 / 17.1 / 2.5 (five couplings recorded in the coupling note) | qvco_coupling, outside sign-off, tree of f480d35 |
 | qvco_start_time (DR21) | ≤ 1.5 µs | 0.22 / 0.98 / 0.12 µs, the worst from near in phase; seq_det read the reached order in all nine starts | qvco_start, outside sign-off, tree of f480d35 |
 | vctrl window thresholds | 0.55 to 0.65, 1.03 to 1.17 V | 0.599 / 0.569 / 0.630 V and 1.101 / 1.046 / 1.156 V | vc_window_tb |
+| corner crossings (DR22) | each row as at the locked corners | bands met; at slow and -40 °C quadrature is not stable (19.3° off with no mismatch), the pump's dn current falls by a third at 1.3 V, and the loop does not lock; the loop does not lock at fast, 125 °C and 1.71 V either (note "Slow and cold: the QVCO leaves quadrature and the pump loses its dn current") | qvco, qvco_start, qvco_mismatch (3 seeds), cp_tb, cp_offset, loop, once outside CI on this change's tree |
 
 Other figures of the blocks, all on the schematic:
 
 | Block | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|---|
 | bias | output current | 19.9 µA | 20.0 µA | 20.6 µA | bias_dc |
-| bias | power | 0.61 mW | 0.58 mW | 0.65 mW | bias_dc |
+| bias | power | 0.80 mW | 0.76 mW | 0.86 mW | bias_dc |
+| bias | gain presets, low / high | 0.4016 / 1.3004 V | 0.3818 / 1.2355 V | 0.4214 / 1.3654 V | preset_tb |
+| bias | count difference against the presets' span, C1 following | −1.07% | −1.36% | −0.88% | preset_tb |
 | cml_buf | swing at the serializer load | 501 mV | 594 mV | 416 mV | cml_buf_tb |
 | cml_buf | power | 7.16 mW | 6.83 mW | 7.39 mW | cml_buf_tb |
 | cml_buf | input capacitance | 19.1 fF | 20.0 fF | 18.3 fF | cml_buf_tb, 30db2b7 |
@@ -92,17 +96,20 @@ Other figures of the blocks, all on the schematic:
 Figures with no tree named come from CI's run of c4c289c or 0991c17, before this change. Every
 figure above names the bench and corner that made it. "Schematic" means the transistor netlists of
 circuits/ with junction areas and estimated wire loads; nothing is extracted yet. The full list of
-what is not met or not built is `signoff/pending`, which CI prints. The settle and loop benches
-each take more than the 15 CPU minutes a run that the plan allows, and the landing's benches come
-to more than its 180 minutes (pending: bench_cpu); the cp_offset, qvco_drift, qvco_coupling,
-qvco_start and qvco_mismatch benches run by make from benches/sweeps.toml, outside sign-off.
+what is not met or not built is `signoff/pending`, which CI prints. In this change's runs each
+sign-off bench run stayed under the plan's 15 CPU minutes (settle 457 to 670 s, loop 327 to 429 s,
+model 172 to 265 s, pfdcp 176 to 295 s a corner, beside four to six other runs); CI prints every
+bench's CPU time and the landing's sum. The cp_offset, qvco_drift, qvco_coupling, qvco_start and
+qvco_mismatch benches run by make from benches/sweeps.toml, outside sign-off, and qvco_start and a
+qvco_mismatch sample are still over their CPU (pending: bench_cpu).
 
 The tuning curves, the settling run, the model's cold start with band search and lock, and the
 model's phase noise by source are drawn in doc/plots/ (generators beside them: `make plot-tuning`,
 `make plot-settle`, `make plot-coldstart` and `make plot-phase-noise` after the benches). The
-tuning curves come from a qvco run at typical of f480d35's tree; the settling plot from rq-settle-4
-(typical, this change); the cold start from the model parameters of rq-logic-1 (typical, this
-change).
+tuning curves come from a qvco run at typical of f480d35's tree; the settling plot from this
+change's settle run at typical, which stops once its figure has two windows behind it; the cold
+start from the model parameters of this change's model run at typical, and the phase noise from
+its run at slow.
 
 ![tuning](doc/plots/tuning.png)
 ![settling](doc/plots/settle.png)

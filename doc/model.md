@@ -49,7 +49,8 @@ rising edge. Without the logic, the loop runs with fixed controls and an ideal d
 fvco / fref, which is the divider that the loop bench's correction leaves once the MASH's known
 phase is taken out.
 
-We do not model the preset switch's resistance, the pump's current change near its compliance
+We do not model the preset path's resistance (0.2 to 0.3 kΩ at the gain presets, which reads the
+count difference about 1% short; "Bias and vctrl presets", Gain presets), the pump's current change near its compliance
 limits, C1's dependence on its own voltage (the table is read at vctrl), or the divider's and
 buffers' noise.
 

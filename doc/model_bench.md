@@ -1,13 +1,13 @@
 # Model bench
 
-The model bench (`benches/model.sh`, command bench `model`) measures every block that the C++ model needs at one corner and runs the model on the result. One ngspice process builds nine circuits in turn from the corner's header and netlist, and each deck echoes its readings as lines `mb KEY VALUE ...`. The bench collects those lines in records.txt with the corner's conditions and the plan values, `rqs_fit params` turns them into the corner's parameter file (model_params.txt), and `rqs_model` runs `check`, `loop`, `coldstart` and `jitter` on it. The bench fails when a deck reports an error, when a fit misses its bound, or when a model run fails or prints no figure. Nothing is read from an earlier run.
+The model bench (`benches/model.sh`, command bench `model`) measures every block that the C++ model needs at one corner and runs the model on the result. Three ngspice processes build ten circuits in turn from the corner's header and netlist (the small blocks; the tank with the impulse sensitivity; the start), and each deck echoes its readings as lines `mb KEY VALUE ...`. The bench collects those lines in records.txt with the corner's conditions and the plan values, `rqs_fit params` turns them into the corner's parameter file (model_params.txt), and `rqs_model` runs `check`, `loop`, `coldstart` and `jitter` on it. The bench fails when a deck reports an error, when a fit misses its bound, or when a model run fails or prints no figure. Nothing is read from an earlier run.
 
 ## Decks
 
 | Circuit | What runs | Parameters |
 |---|---|---|
 | pump | eight pumps holding up or dn on into 0.85 V, codes 00 to 11, each on its own 20 µA; one operating point | icp_up_a, icp_dn_a |
-| bias | the bias block with a receiver diode on each current output, en raised at 10 ns; operating point, then 300 ns | vmid in preset_v; bias_start_ns is printed only |
+| bias | the bias block with a receiver diode on each current output and vc_window on ib_c2c, en raised at 10 ns; operating points at preset_sel 0, 1 and 2, then 300 ns | preset_v (vpre at each preset_sel), vc_window_v (the window's taps); bias_start_ns is printed only |
 | pfd | PFD and pump at code 01 with out held at 0.85 V; ref through 50 Ω, fdiv through 200 Ω, inv_1 and inv_2; 50 ns | pfd_reset_s, pfd_offset_s, win_threshold_s |
 | mmd | tap and MMD at ratio 25 clocked at 2.5 GHz, out loaded by the PFD's input buffer; 26.5 ns | mmd_delay_s |
 | filter | the loop filter with the QVCO and its coils on vctrl, band 8; six ac sweeps | filter_* |
@@ -15,6 +15,7 @@ The model bench (`benches/model.sh`, command bench `model`) measures every block
 | pump noise | the pump at code 01 with up and dn on into 0.85 V; .noise from 10 kHz to 10 GHz | cp_noise_a2_hz, cp_flicker_corner_hz |
 | isf | the QVCO with its buffers, serializer loads and taps at the band and vctrl of 2.5 GHz; one transient of 66 ns with 24 charge kicks | the sensitivity in vco_pn_dbc_hz and vco_flicker_corner_hz |
 | frozen | the same circuit with the tank nodes held at 8 points of the cycle; 16 .noise runs | the sources in vco_pn_dbc_hz and vco_flicker_corner_hz |
+| start | the isf deck's QVCO with the bias block, band 8 at vmid: a start from en, kicked near in phase, in 10 ns segments; then a run kicked 9° off quadrature | vco_start_s (see Start below) |
 
 The pump, PFD, MMD and filter decks are shell functions in benches/model_decks.sh, which the loop bench also runs for its step file (pump at code 01 only, out and the filter at its start vctrl, in its chosen band). The bias start is the last time any receiver's channel current is more than 2% off its final value. The PFD reset is the up switch's on-time in a cycle where fdiv leads, which is the reset path alone. The window threshold runs from the flip-flops' XOR rising to wset rising, with fdiv 4 ns late. The MMD delay runs from the tank crossing that ends a count to out's second rising edge, traced back one stage at a time.
 
@@ -38,14 +39,17 @@ Two cycles, fdiv about 40 ps early and 80 ps late at the PFD's pins, give the ch
 
 ## Plan values
 
-Three inputs of the parameter file are not measured, and the file marks each of them:
+One input of the parameter file is not measured:
 
 | Key | Value | Reason |
 |---|---|---|
-| preset_v (second and third) | 0.4, 1.3 V | the Kvco presets are not built in transistors |
-| vc_window_v | 0.6, 1.1 V | the lock window's comparators are not built |
-| vco_start_s | 1 µs | the qvco_start run (three starts of the QVCO with its loads and the bias block) takes 650 to 2000 CPU s a corner, over this bench's budget; it reads 0.22 / 0.98 / 0.12 µs |
 | ref_pn_dbc_hz | −135 dBc/Hz at 10 kHz, −150 dBc/Hz floor | the reference is not on the chip; the plan's figure |
+
+## Start
+
+The sequencer's START state waits for the bias block and the QVCO to start and settle in quadrature, and the model's cold start takes that time as vco_start_s. The qvco_start bench runs three full starts to 1° and takes 650 to 2000 CPU s a corner, so the model bench runs a shorter deck and takes a bound (benches/model_start.sh, benches/model_start.awk; note "The model bench's start-up deck").
+
+The start run is qvco_start's in-phase start, the slowest of its three at every corner: en through a kit buffer, 20 fC kicks 20 ns later with Q's 1 ps after I's. It pauses every 10 ns and reads Q's mean lag after I over 16 cycles, and stops once three readings on one side of quadrature fall and the last is within 30°. The quad run starts the same QVCO from its operating point, kicked to full swing with Q 9° late, and reads at a sixth of the start's last time constant until two successive rates agree within 10%, which is the rate of small errors. The bound is the last start reading's time, plus the time for its error to fall to 1° at the slower of the two rates, plus one time constant more, counted from en.
 
 ## Noise
 

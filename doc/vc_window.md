@@ -96,12 +96,17 @@ sigma with the tap's spread added, at the cost of input capacitance that the loo
 
 ## In the PLL
 
-pll.sp would place the cell as
+pll.sp places the cell as
 
     Xwin vdd vss en vctrl ib_c2c vc_low vc_high vc_window
 
-ib_c2c is the bias block's spare output (cml2cmos mirrors the MMD's diode, and leaves it open).
-The line needs 20 fF of wire on ib_c2c, like the other bias lines, and about 5 fF more on vctrl
-for the route. vc_low and vc_high become ports of pll, and they go to pll_ctrl's inputs of the
-same names. The C++ model's vc_window_v of 0.6 and 1.1 V holds at 1.8 V only. At other supplies
-the window is 6/18 and 11/18 of vdd.
+en is the PLL's enable, which also turns the bias block on, so the pairs' channel charge at en
+lands before the band search. ib_c2c is the bias block's output that cml2cmos leaves open, since
+cml2cmos takes its bias from the MMD's first stage. vc_low and vc_high are ports of pll and go to
+pll_ctrl's inputs of the same names. The placement adds 20 fF of wire on ib_c2c, 10 fF on each
+flag and 5 fF on vctrl for the route, so vctrl's wire is 15 fF. The loop bench carries the cell
+and clocks each flag into a kit flip-flop, as the logic's synchroniser does.
+
+The model bench places the same cell on the bias block's ib_c2c and reads both taps at the
+operating point of its corner (vc_window_v in the parameter file): 0.5996 and 1.1004 V at
+typical. The comparators' own offsets from the taps (a few mV, table above) are not in the model.

@@ -102,3 +102,15 @@ We first timed 6 ns of the bench's deck (then with res_xhigh_po bias resistors) 
 That xtrtol row saved nothing on the deck of that time; on the present deck trtol 1 holds the step under the limit (Step control, above). KLU does not hold the operating point (note "Loop bench operating point failed at fast with KLU"). The CML blocks' bias resistors then moved to res_high_po.
 
 The fit's start used to miss the PLL at the stop by 2 to 3 MHz and the bench retuned at typical and fast. The fit now reads a settled point with the bias block in place of ideal 20 uA sources: one 39 ns run at the band and crossing reads f from its zero crossings over 25 to 35 ns and the varactor charge over 37 to 39 ns, and the start moves by (fvco − f) / Kvco. The 39 ns run costs about as much as the rest of the fit. With it the first tries read −0.72 to −1.13 MHz against the settled fit, and typical retuned once in one of two runs.
+
+## KLU in the loop deck
+
+Since the CML blocks' bias resistors moved to res_high_po, KLU finds the loop deck's operating
+point at every corner, and the bench runs it with KLU. If the log holds no initial transient
+solution, the bench runs the deck again with the default solver. With the shared QVCO fit's
+shorter band search, the bench took 359 / 327 / 429 CPU s at typical / slow / fast (this change's
+runs, schematic, beside four to six other runs). The same slow run with the default solver took
+413 s and gave the same figures to four digits. A trial copy with the vctrl window taken out of
+pll.sp lost the operating point at slow with both solvers (cosh overflow after gmin and source
+stepping), so the point is still fragile (note "Loop bench operating point failed at fast with
+KLU").

@@ -229,3 +229,25 @@ Kvco (112.9 MHz/V) to 0.9296 V. The 39 ns run of deck D, same deck at 0.9307 V, 
 above the rows instead: the settled offset falls with vctrl, and the start lands about 0.66 MHz
 low. A second settled run at the moved vctrl would read it directly; it costs about 60 CPU s and
 was not built. The PLL then ran about 0.2 MHz above deck D at the same start.
+
+## With the gain presets and the vctrl window
+
+With the bias block's gain presets, the pump's wider preset switch and the vctrl window placed in
+pll.sp, the loop bench reads an open-loop drift at the stop of +4.6 / −12.4 / −19.7 MHz/µs and a
+drift share of 9.45 / 35.7 / 50.8% at typical / slow / fast (this change's runs, schematic), where
+the earlier tree read 10.55 / 26.1 / 36.0%. Typical now locks; slow and fast do not. We split
+the change at slow, each copy run once (loop bench, schematic):
+
+| Tree at slow | Solver | Drift at the stop | Drift share |
+|---|---|---|---|
+| f25025c | default | +9.86 MHz/µs | 26.1% |
+| f25025c with the shared fit and KLU | KLU | −11.4 MHz/µs | 32.4% |
+| f25025c with the presets and the window | default | −12.4 MHz/µs | 35.7% |
+| this change | KLU | −12.4 MHz/µs | 35.7% |
+| this change | default | −12.4 MHz/µs | 35.7% |
+| this change without the window | both | no operating point | |
+
+The solver alone moved the earlier tree's drift from +9.9 to −11.4 MHz/µs, and with the presets in
+place it moves nothing. The drift's size, about 10 to 12 MHz/µs at slow, is the same in every
+copy; only its sign and a quarter of its size move with the circuit's numerics, so the slow nodes
+behind it are not settled at the stop in any of them. The cause is not found.

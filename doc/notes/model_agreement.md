@@ -156,3 +156,14 @@ since the drift comes from the same fit as K, and no bench reads it.
   0.3 dB low and its bandwidth about 9% high; at fast's low-gain point (1.25 dB in the model) that
   is near the 1.5 dB bar. The model bench was not run with it.
 - a step file holds one gain, which is right for the judged cycles only.
+
+## The gain deck at the loop deck's step
+
+The gain deck now runs at the loop deck's 12 ps step, so that trap's frequency error in it is the
+loop deck's. At the fit's vctrl it then read the band 4.6 MHz low, and the model put its vctrl at
+0.977 V against a deck that spans 0.868 to 0.988 V. The step took vctrl past the top of the span,
+where the model's band is flat, and model_error_pct read 57% at typical. Fix: the bench moves its
+start vctrl up for the step (C1's preload, as the loop deck already did) before the model decks,
+so every model deck and the gain deck's span centre on the loop's own vctrl. Loop bench runs of
+this change, schematic: 8.2 / 31.0 / 27.8% at typical / slow / fast. The same slow run with the
+default solver read the same figures to four digits.

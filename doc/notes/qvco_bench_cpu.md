@@ -30,3 +30,26 @@ Typical is now within the 8 minutes; slow (8.9 minutes) and fast (10.5 minutes) 
 The gain is 16% to 28%, not the half that the profile above suggested. The machine ran six to eight other ngspice processes during these runs, and one 6 ns point (band 8, 0.85 V, typical) repeated three times read 7.2 to 10.2 s on res_high_po and 10.5 to 14.4 s on res_xhigh_po, so each figure here can move by about 20% from run to run. Device evaluation is about 70% of that point's time. One run of the qvco with its coils alone took 2.3 s; runs with single load cells removed gave figures too scattered to rank them.
 
 Not fixed: qvco at slow and fast. Most of the point's time is now in the load cells, which hold only transistors, MIMs and linear kit resistors. qvco_start has not been run since the change.
+
+## The shared QVCO fit
+
+The settle, loop and pfdcp benches run the shared QVCO fit at each corner, and the model bench runs eleven of its 6 ns points; together about 1450 CPU s of a landing. Each point is a 6 ns run from its own operating point, read from 3 ns at 50 points a cycle (about 860 steps and 3.8 Newton iterations a step); the operating point and the reset cost about 0.6 s of a point's 8 s on an idle core, and device evaluation is three quarters of the rest.
+
+The fit ran a binary search over the 16 bands at 0.85 V (four points at every corner), the tuning rows at 0.4 and 1.3 V and the two 50 mV grid rows around the crossing (three at fast), and one more 6 ns point at the crossing for a varactor charge (varactor_charge_c) that no bench reads. The loop bench's settled run (39 ns at the crossing) comes on top, about as much again as the rest.
+
+We changed two things, neither of which moves a reading:
+
+- The band search starts at band 7 and steps by its offset over about 30 MHz a band, then between the nearest bands on either side of the target, until it holds the band just above the target and the one below it. It keeps the nearer as before, so it ends on the same band after two or three points in place of four.
+- The charge point is gone, with its line in the fit file.
+
+Every point still starts from reset, so each reads as before to the last digit. The loop bench's fit (settled, 2491.08 MHz) at each corner, against the committed fit's own runs (rq-me-g-loop runs of the tree of b41913e; the fit has not changed since):
+
+| Loop bench fit, schematic | typical | slow | fast |
+|---|---|---|---|
+| 6 ns points, committed fit | 9 (bands 7, 3, 5, 6) | 9 (bands 7, 3, 5, 6) | 10 (bands 7, 11, 9, 8) |
+| 6 ns points, this fit | 6 (bands 7, 6) | 7 (bands 7, 5, 6) | 8 (bands 7, 8, 9) |
+| band, tune rows, vctrl_v, kvco_hz_per_v, cvar_f, f_settled_hz, varactor_charge_settled_c, fit_node lines | the same | the same | the same |
+
+The two decks of typical, run side by side beside nine to eleven other ngspice runs, took 145.7 CPU s (committed) and 113.9 s (this fit), 22% less. The fits without the settled run (settle and pfdcp benches, 2.5 GHz) lose the same three or so points of eight to ten, about a third of their cost; see the table below.
+
+Tried and not kept: KLU in the fit deck read the same frequency to 7 digits (band 7, 0.85 V, typical) in 14.8 against 16.3 CPU s a point, a gain under the machine's own scatter, and the fast corner's operating points have more than one solution (note "At fast, a QVCO point depends on the run before it"), so the solver was left as it is.

@@ -88,7 +88,20 @@ Both coarser decks close on the offset in plateaus. In the kept deck the error h
 
 The bench still costs 1200 to 1410 CPU s a corner, over the 900 s budget. At 2.0 to 2.4 ms an iteration beside other runs, 790 s for the loop deck (900 s less the fits) allows about 350 k iterations for 8 µs, some 440 a cycle, against about 970 a cycle now. Only chgtol near 1e-13 with the 1 ns limit comes near that (79 k iterations for 1.5 µs at the 200 ps limit), at three times the committed deck's error. What is left:
 
-- A run that ends 2 µs after the figure, in place of at 8 µs, would save about 10% at typical, 4% at slow and 30% at fast at this run's figures. It needs the phase error read during the run. ngspice's stop and resume work in a control block, but in a probe `source` of a generated file restarted the circuit, so the reading would have to be done in nutmeg itself (a meas for each edge). Not built.
+- A run that ends 2 µs after the figure, in place of at 8 µs, would save about 10% at typical, 4% at slow and 30% at fast at this run's figures. It needs the phase error read during the run. ngspice's stop and resume work in a control block, but in a probe `source` of a generated file restarted the circuit, so the reading would have to be done in nutmeg itself (a meas for each edge). Built since; see below.
 - The fits take 89 to 108 s, of which mmd_fit.sp is 22 s and the rest qvco_fit.sp, which the loop, pfdcp and model benches share.
 - The bias's 49 MOSFETs are an eighth of each iteration; they stay on transistors, as the architecture's settle bench requires.
 - The tighter run's figure is the better one, and it costs 1.45 times the committed deck's iterations, so accuracy and CPU pull the same step control apart.
+
+## Early stop
+
+The deck now pauses every 100 ns from 2.1 µs, a quarter cycle before a reference edge, reads the phase error of every cycle that the pause has completed with a meas on each edge pair in nutmeg, and ends once the last 200 cycles lie within ±20 ps, or at 8 µs (benches/settle_pause.sh). Only the run's length comes from the pauses: the figure is measured from the written data as before, and a figure with fewer than 200 cycles behind it is printed as a lower bound. `make test-settle-paused` runs the control block on sources with known lags (a decaying lag and lead, errors just inside and outside 20 ps, one excursion, no divided clock).
+
+| Settle bench, schematic | typical | slow | fast |
+|---|---|---|---|
+| settle_time_us | 4.79 | 5.51 | 3.98 |
+| phase_drift_ps | 5.81 | 4.99 | 5.43 |
+| run ends at | 6.81 µs | 7.61 µs | 6.01 µs |
+| CPU s, whole bench | 670 | 496 | 457 |
+
+This change's runs, beside four to six other runs. The earlier tree read 4.72 / 5.51 / 3.61 µs and 1.26 / 2.86 / 0.07 ps of drift over its last 2 µs of an 8 µs run. An early stop cannot move the figure, so the 0.37 µs at fast comes from this change's circuits (the bias block's presets and the pump's wider preset switch), which we did not split out. The drift row reads the run's last two windows, which now lie right behind the figure, where the error still closes on its offset, rather than 2 to 4 µs after it; all three stay under the 10 ps row. The CPU moves with the machine's load by more than the stop saves: the same deck took 1200 to 1410 s a corner beside more runs, and 1592 to 1775 s in CI's run of fd02789 on 8 cores.
