@@ -96,12 +96,12 @@ Other figures of the blocks, all on the schematic:
 Figures with no tree named come from CI's run of c4c289c or 0991c17, before this change. Every
 figure above names the bench and corner that made it. "Schematic" means the transistor netlists of
 circuits/ with junction areas and estimated wire loads; nothing is extracted yet. The full list of
-what is not met or not built is `signoff/pending`, which CI prints. In this change's runs each
-sign-off bench run stayed under the plan's 15 CPU minutes (settle 457 to 670 s, loop 327 to 429 s,
-model 172 to 265 s, pfdcp 176 to 295 s a corner, beside four to six other runs); CI prints every
-bench's CPU time and the landing's sum. The cp_offset, qvco_drift, qvco_coupling, qvco_start and
-qvco_mismatch benches run by make from benches/sweeps.toml, outside sign-off, and qvco_start and a
-qvco_mismatch sample are still over their CPU (pending: bench_cpu).
+what is not met or not built is `signoff/pending`, which CI prints. CI's run of 7bbbcb4 took 17
+minutes on 8 cores and 4100 CPU s for the sign-off benches, the longest bench run 469 s (settle),
+within the plan's 15 CPU minutes a run and 180 a landing; CI prints every bench's CPU time. The
+cp_offset, qvco_drift, qvco_coupling, qvco_start and qvco_mismatch benches run by make from
+benches/sweeps.toml, outside sign-off, and qvco_start and a qvco_mismatch sample are still over
+their CPU (pending: bench_cpu).
 
 The tuning curves, the settling run, the model's cold start with band search and lock, and the
 model's phase noise by source are drawn in doc/plots/ (generators beside them: `make plot-tuning`,

@@ -50,6 +50,6 @@ Every point still starts from reset, so each reads as before to the last digit. 
 | 6 ns points, this fit | 6 (bands 7, 6) | 7 (bands 7, 5, 6) | 8 (bands 7, 8, 9) |
 | band, tune rows, vctrl_v, kvco_hz_per_v, cvar_f, f_settled_hz, varactor_charge_settled_c, fit_node lines | the same | the same | the same |
 
-The two decks of typical, run side by side beside nine to eleven other ngspice runs, took 145.7 CPU s (committed) and 113.9 s (this fit), 22% less. The fits without the settled run (settle and pfdcp benches, 2.5 GHz) lose the same three or so points of eight to ten, about a third of their cost; see the table below.
+The two decks of typical, run side by side beside nine to eleven other ngspice runs, took 145.7 CPU s (committed) and 113.9 s (this fit), 22% less. The fits without the settled run (settle and pfdcp benches, 2.5 GHz) run the same search and should save the same two to four points, which we did not time apart; the settle bench's two fit decks took 45.7 CPU s at typical in this change's run (32.9 s of it the QVCO fit), against 89 to 108 s before on a busier machine (note "Settle bench CPU time").
 
 Tried and not kept: KLU in the fit deck read the same frequency to 7 digits (band 7, 0.85 V, typical) in 14.8 against 16.3 CPU s a point, a gain under the machine's own scatter, and the fast corner's operating points have more than one solution (note "At fast, a QVCO point depends on the run before it"), so the solver was left as it is.
