@@ -1,6 +1,8 @@
 #include "fit.hpp"
 #include "noise.hpp"
 
+#include "lsq.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -20,41 +22,6 @@ std::string text_of(double value, const char* format = "%.7g")
     char buffer[64];
     std::snprintf(buffer, sizeof buffer, format, value);
     return buffer;
-}
-
-// Gaussian elimination with partial pivoting; a singular system is an error.
-std::vector<double> solve(std::vector<std::vector<double>> m, std::vector<double> v,
-                          const std::string& what)
-{
-    const std::size_t n = v.size();
-    double scale = 0;
-    for (const auto& row : m)
-        for (double x : row)
-            scale = std::max(scale, std::fabs(x));
-    for (std::size_t col = 0; col < n; ++col) {
-        std::size_t pivot = col;
-        for (std::size_t row = col + 1; row < n; ++row)
-            if (std::fabs(m[row][col]) > std::fabs(m[pivot][col]))
-                pivot = row;
-        if (!(std::fabs(m[pivot][col]) > 1e-12 * scale))
-            throw Error(what + ": singular system");
-        std::swap(m[col], m[pivot]);
-        std::swap(v[col], v[pivot]);
-        for (std::size_t row = col + 1; row < n; ++row) {
-            const double k = m[row][col] / m[col][col];
-            for (std::size_t j = col; j < n; ++j)
-                m[row][j] -= k * m[col][j];
-            v[row] -= k * v[col];
-        }
-    }
-    std::vector<double> x(n);
-    for (std::size_t i = n; i-- > 0;) {
-        double sum = v[i];
-        for (std::size_t j = i + 1; j < n; ++j)
-            sum -= m[i][j] * x[j];
-        x[i] = sum / m[i][i];
-    }
-    return x;
 }
 
 bool same(double a, double b) { return std::fabs(a - b) < 1e-6; }
@@ -167,7 +134,7 @@ double fit_linear(const std::vector<TankPoint>& points, const std::vector<double
                 m[i][j] += rows[r][i] * rows[r][j];
             v[i] += rows[r][i] * targets[r];
         }
-    const auto s = solve(m, v, "tank fit (the mid vctrl must be run in two bands)");
+    const auto s = meas::solve(m, v, "tank fit (the mid vctrl must be run in two bands)", 1e-12);
     double error = 0;
     for (std::size_t r = 0; r < rows.size(); ++r) {
         double y = 0;
@@ -369,7 +336,7 @@ FilterFit fit_filter(const std::vector<TwoPort>& input)
             auto damped = a;
             for (std::size_t i = 0; i < n; ++i)
                 damped[i][i] *= 1 + lambda;
-            const auto step = solve(damped, g, "filter fit");
+            const auto step = meas::solve(damped, g, "filter fit", 1e-12);
             auto q = p;
             for (std::size_t i = 0; i < n; ++i)
                 q[i] += step[i];
