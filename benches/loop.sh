@@ -281,7 +281,7 @@ Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
 .ic v(xpll.xpfd.rstb)=0
 
 * KLU finds this operating point at every corner since the CML bias resistors moved to
-* res_high_po, in a third of the default solver's time, and runs the transient in half of it
+* res_high_po, and the bench took about a fifth less CPU with it at slow, with the same figures
 * (note "The loop bench overruns its CPU budget"). It once lost the point at fast (note "Loop
 * bench operating point failed at fast with KLU"), so the bench falls back to the default solver.
 .options method=trap $solver

@@ -109,7 +109,8 @@ EOF
         # by the offset over that spacing, then between the nearest bands on either side, until
         # it holds the band just above the target in frequency and the one below it, and keeps
         # the nearer, a tie to the lower frequency. Band 15 above the target or band 0 below it
-        # ends the search on that band.
+        # ends the search on that band. fit_above -1 and fit_below 16 stand for no band yet, so
+        # one clamp to the bands between them serves every step.
         cat <<'EOF'
 set fit_v = 0.85
 set fit_above = -1
@@ -143,33 +144,21 @@ EOF
     if w gt 15
       let da = $fit_df_above
       let n = a + floor(da / 30e6 + 0.5)
-      if n le a
-        let n = a + 1
-      end
-      if n gt 15
-        let n = 15
-      end
     else
       if a lt 0
         let db = $fit_df_below
         let n = w + floor(db / 30e6 + 0.5)
-        if n ge w
-          let n = w - 1
-        end
-        if n lt 0
-          let n = 0
-        end
       else
         let da = $fit_df_above
         let db = $fit_df_below
         let n = a + floor(gap * da / (da - db) + 0.5)
-        if n le a
-          let n = a + 1
-        end
-        if n ge w
-          let n = w - 1
-        end
       end
+    end
+    if n lt a + 1
+      let n = a + 1
+    end
+    if n gt w - 1
+      let n = w - 1
     end
     set fit_b = "$&n"
   end
