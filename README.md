@@ -20,7 +20,7 @@ pump code, closes the loop, and checks vctrl against a window once locked. Every
          ▲  win              ▲ preset    │  ▲ band[3:0]   │ I tap      Q tap (dummy) ─► seq_det ─► q_leads
          │                   │           ▼  │             ▼
          │                   │   vctrl window ─► vc_low, vc_high
-         └──── fdiv ◄── MMD: CML 2/3 ► CML-to-CMOS ► 3 × TSPC 2/3 ◄── ratio[3:0] ◄── MASH + spread
+         └──── fdiv ◄── MMD: CML 2/3 [drawn] ► CML-to-CMOS ► 3 × TSPC 2/3 ◄── ratio[3:0] ◄── MASH + spread
  logic (pll_ctrl on clk_ref and clk_div): sequencer, band search, gain count, MASH, lock detect, registers
  bias: beta multiplier with start-up, one 20 µA output a receiver, vmid and two gain presets for vctrl
 ```
@@ -133,7 +133,9 @@ CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff ru
 configuration in signoff/ and prints the CPU time of every bench and corner and the pending list.
 
 The project needs these tools, all on the chip machine: `signoff` (the sign-off command), ngspice 45
-with XSPICE and d_cosim, Icarus Verilog, Verilator, g++ and GNU make, and gnuplot for the plots.
+with XSPICE and d_cosim, Icarus Verilog, Verilator, g++ and GNU make, Magic, KLayout and netgen
+(which signoff runs on the drawn cell), gdstk from PyPI for the layout script (.ci/run installs it),
+gnuplot for the plots, and the klayout module of $PYTHON_EXE for the layout plot.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
@@ -142,12 +144,13 @@ that failed is on the pending list.
 | Folder | Holds |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; mmd.sp and pll.sp are the levels above |
+| layout/ | cml_div23.py, the gdstk script of the drawn CML 2/3 cell (`make gds` writes build/gds/) |
 | benches/ | ngspice decks, the scripts of command benches, and sweeps.toml with the longer runs that make runs outside sign-off |
 | rtl/ | the control logic (pll_ctrl and its modules) and pll_mash, with their packages |
 | model/ | the C++ phase-domain model rqs_model, which wraps the Verilated pll_ctrl |
 | fit/ | rqs_fit, which turns the model bench's deck readings into the model's parameter file |
 | meas/ | the measurement tool rqs_meas (C++) |
 | sizing/ | gm/ID and delay sweep decks, their generator and the tables |
-| signoff/ | the configurations (the PLL, and the CML 2/3 cell, not drawn yet), the copies of the locked limits, the pending list |
+| signoff/ | the configurations (the PLL, and the drawn CML 2/3 cell), the copies of the locked limits, the pending list |
 | tests/ | tests; tests/cases holds the inputs the project writes |
 | doc/ | block notes, the design review, design-failure notes, plots |

@@ -65,20 +65,79 @@ fails a period that is missing or short. mmd_fmax feeds a chirp that holds 2.9 G
 then rises 20 MHz a ns, with the ratio alternating 21 and 29, and reports the input frequency at
 the first wrong period.
 
+The MMD's first cell is the drawn one (see Layout below), so sign-off simulates its extracted
+netlist. The table gives both, from this tree's `signoff sim` runs of each bench at each corner,
+`--schematic` for the schematic column. Every other block of the MMD is its schematic with the
+estimated wire loads of mmd.sp.
+
+| Corner | Netlist of cml_div23 | mmd_errors | mmd_periods | Power | Load margin at 16 | mmd_fmax_ghz |
+|---|---|---|---|---|---|---|
+| typical | schematic | 0 | 9 | 3.30 mW | 1.08 ns | 4.63, no failure to the end of the chirp |
+| typical | extracted layout | 0 | 9 | 3.30 mW | 1.08 ns | 3.89, first wrong period |
+| slow | schematic | 0 | 9 | 3.04 mW | 1.05 ns | 3.61, first wrong period |
+| slow | extracted layout | 0 | 9 | 3.03 mW | 1.05 ns | 3.36, first wrong period |
+| fast | schematic | 0 | 9 | 3.52 mW | 1.09 ns | 4.65, no failure to the end of the chirp |
+| fast | extracted layout | 0 | 9 | 3.55 mW | 1.09 ns | 4.45, first wrong period |
+
+Earlier runs on the schematic, before the layout, at the crossings of the specification's ranges
+(run once outside CI, not run again on the extracted cell):
+
 | Corner | mmd_errors | mmd_periods | Power | Load margin at 16 | mmd_fmax_ghz |
 |---|---|---|---|---|---|
-| typical | 0 | 9 | 3.30 mW | 1.08 ns | 4.62, no failure to the end of the chirp |
-| slow | 0 | 9 | 3.04 mW | 1.05 ns | 3.59, first wrong period |
-| fast | 0 | 9 | 3.52 mW | 1.09 ns | 4.65, no failure to the end of the chirp |
 | ss, 1.71 V, −40 °C | 0 | 9 | 3.14 mW | 1.02 ns | 3.56, first wrong period |
 | ff, 1.71 V, 125 °C | 0 | 9 | 3.02 mW | 1.09 ns | not run |
 
 The load margin is the time from the register's change (out + 3 ns) to the load edge, least over
 the checked periods. Power is the MMD's own supply, the tap excluded, against 5.5 mW in the budget.
-All figures come from the schematic with estimated wire loads.
 
-At typical and fast mmd_fmax is a lower bound, since the chirp stops at 4.7 GHz. At slow the
-count is wrong from 3.59 to 3.87 GHz and right again above, which the design note "MMD miscounts
-by one between 3.6 and 4.0 GHz at slow" explains. The last two rows are the crossings of the
-specification's ranges, run once outside CI. mmd_ratio takes 2.5 to 3 CPU minutes a corner and
-mmd_fmax 3.5 to 4.
+On the schematic mmd_fmax is a lower bound at typical and fast, since the chirp stops at 4.7 GHz.
+At slow its count is wrong from 3.59 to 3.87 GHz and right again above, which the design note "MMD
+miscounts by one between 3.6 and 4.0 GHz at slow" explains. On the extracted cell that band at
+slow runs from 3.36 to 3.48 GHz and the count is right again from 3.65 GHz to the end of the chirp.
+At typical and fast the extracted cell stops swallowing from 3.89 and 4.45 GHz on, so every odd
+ratio reads one short up to the chirp's end. Each figure stays above the 3.2 GHz that the divider
+must take. mmd_ratio takes about 50 CPU s a corner and mmd_fmax 2.5 to 4 CPU minutes.
+
+## Layout
+
+The CML 2/3 cell is drawn by layout/cml_div23.py (gdstk), which `make gds` runs to write
+build/gds/cml_div23.gds. signoff/cml_div23.toml checks it (the kit's KLayout deck and Magic's full
+rules, netgen against circuits/cml_div23.sp) and extracts it with capacitance only. Every bench of
+signoff/rushquadspread.toml that holds the cell (qvco, settle, loop, pfdcp, model, mmd_ratio, and
+the MMD and coupling sweeps) then simulates that netlist.
+
+![cml_div23 layout](plots/layout.png)
+
+All transistors stand in one row, each with its own diffusion, fingers as the schematic has them
+and its gate contact on a poly bar below. Pairs sit side by side in the order latch 3, latch 4,
+latch A, latch B, so modout, q3n, q4 and qa each join neighbouring latches, and outp runs back from
+latch B to latch 3. The tails sit together at the right with the reference diode between the two
+big ones, and the PMOS of the two inverters sit in a well at the left. Above the row a substrate
+tap rail carries vss.
+
+Nets run on horizontal met2 tracks. Five tracks lie over the devices and take the slow nodes of
+latches 3 and 4 (2.25 k loads), qa, and modin with its inverter's output; their strips reach them
+directly and gate risers reach them in the gaps between devices. Below the row a channel of 17
+tracks holds outp and outn first, then the latches' local sources, the clock gates, the tails and
+the bias nets. The latches' local nets share tracks (their spans do not overlap), and no pair's two
+sides lie on neighbouring tracks. The resistors lie in rows under the channel, the loads under their
+latches, and each head rises to its track on met3. The two 10 by 10 um MIMs sit at the bottom, their
+top plates on met4 as the ports ckp and ckn.
+
+| Figure | Value |
+|---|---|
+| area | 3946 um², 108 by 36 um |
+| wiring on q4p / q4n, modout / q3n | 9.5 / 9.9, 9.0 / 7.3 fF |
+| wiring on qap / qan, outp / outn | 9.7 / 9.3, 15.7 / 17.9 fF |
+| wiring on gp / gn, modin / modinb | 28.4 / 30.1, 3.0 / 3.1 fF |
+| cml_div23_fmax (cell alone, extracted), typical / slow / fast | 6.02 / 5.10 / 7.68 GHz |
+| cml_div23_fmax (cell alone, schematic), typical / slow / fast | 7.92 / 6.18 / 8.24 GHz |
+
+The wiring figures are the sums of Magic's coupling capacitances on each net from `signoff extract`.
+outn's track lies one below outp's, so its drops are longer and it carries 2.2 fF more. The cell's
+row, cml_div23_fmax, drives the cell alone from a cml_tap, loads it with cml2cmos and toggles modin
+from an XSPICE flop on cml2cmos's falling edge, without cell 2's delay, so it reads higher than
+mmd_fmax. Its limit at typical and fast is cml2cmos, which can no longer pass the cell's
+one-period high phase. The notes "The first drawn CML 2/3 cell did not swallow at slow", "modin's
+wiring moved the MMD's miscount band down to 2.9 GHz" and "A lower resistor row's rise landed on a
+load's head" keep the layout's failures.
