@@ -2,11 +2,12 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "tests", "common"))
+from spice_case import run_deck  # noqa: E402
+
 CHECK = os.path.join(ROOT, "benches", "cml_div23_fmax_check.inc")
 BUILD = os.path.join(ROOT, "build", "tests", "cml_div23_fmax_check")
 F0 = 2.5e9
@@ -66,7 +67,6 @@ def pwl(points, offset, sign):
 
 
 def run_case(name, points, outputs=("o1p", "o1n")):
-    os.makedirs(BUILD, exist_ok=True)
     lines = [f"* cml_div23_fmax_check case {name}"]
     if points is not None:
         for net, sign in zip(outputs, (1, -1)):
@@ -74,17 +74,8 @@ def run_case(name, points, outputs=("o1p", "o1n")):
     lines += [f".csparam f0={F0:g} thold={THOLD:g} slope={SLOPE:g} tcheck={TCHECK:g}",
               ".control", "set num_threads=1", f"tran 4p {TSTOP:.6e}", ".endc",
               f".include {CHECK}", ".end"]
-    deck = os.path.join(BUILD, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=BUILD, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(BUILD, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    figures = {}
-    for key in ("fmax_ghz", "fmax_periods2", "fmax_periods3", "fmax_reached"):
-        found = re.findall(rf"^{key} = ([0-9.eE+-]+)\s*$", log, re.M)
-        figures[key] = float(found[-1]) if found else None
+    figures, log = run_deck(BUILD, name, lines,
+                            ("fmax_ghz", "fmax_periods2", "fmax_periods3", "fmax_reached"))
     figures["lower_bound"] = "lower bound" in log
     return figures
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "tests", "common"))
+from spice_case import run_deck  # noqa: E402
+
 CHECK = os.path.join(ROOT, "benches", "mmd_check.inc")
 BUILD = os.path.join(ROOT, "build", "tests", "mmd_check")
 PATTERN = [22, 28, 22, 28, 21, 29, 16, 31]
@@ -51,7 +52,6 @@ def waveforms(periods, register):
 
 def run_case(name, edges, changes, tstop, tin=TIN):
     bits = range(4) if changes else []
-    os.makedirs(BUILD, exist_ok=True)
     lines = [f"* mmd_check case {name}",
              f"Vclk clkdiv 0 pwl({pwl(clock_points(edges))})"]
     for bit in bits:
@@ -59,17 +59,7 @@ def run_case(name, edges, changes, tstop, tin=TIN):
     lines += [".control", "set num_threads=1", f"tran 10p {tstop:.6e}",
               f"let tin = {tin:.9e}", f"let first = {FIRST}", f"let count = {COUNT}",
               ".endc", f".include {CHECK}", ".end"]
-    deck = os.path.join(BUILD, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=BUILD, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(BUILD, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    figures = {}
-    for key in ("mmd_errors", "mmd_periods"):
-        found = re.findall(rf"^{key} = ([0-9.eE+-]+)\s*$", log, re.M)
-        figures[key] = float(found[-1]) if found else None
+    figures, _ = run_deck(BUILD, name, lines, ("mmd_errors", "mmd_periods"))
     return figures
 
 
