@@ -283,7 +283,8 @@ Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
 * KLU finds this operating point at every corner since the CML bias resistors moved to
 * res_high_po, and the bench took about a fifth less CPU with it at slow, with the same figures
 * (note "The loop bench overruns its CPU budget"). It once lost the point at fast (note "Loop
-* bench operating point failed at fast with KLU"), so the bench falls back to the default solver.
+* bench operating point failed at fast with KLU"), and at fast with the extracted divider cell
+* its first step aborts, so the bench falls back to the default solver on either.
 .options method=trap $solver
 .control
 set noaskquit
@@ -378,10 +379,11 @@ while :; do
     write_deck
     status=0
     ngspice -b loop.sp > loop.log 2>&1 || status=$?
-    if [ "$solver" = klu ] && ! grep -q "^Initial Transient Solution" loop.log; then
+    if [ "$solver" = klu ] && { ! grep -q "^Initial Transient Solution" loop.log ||
+        grep -q "Timestep too small" loop.log; }; then
         cp loop.log loop.klu.log
-        echo "loop: no operating point with KLU (loop.klu.log), the default solver runs" >&2
-        stage_cpu "the KLU operating point"
+        echo "loop: KLU lost the operating point or the transient (loop.klu.log), the default solver runs" >&2
+        stage_cpu "the KLU try"
         solver=sparse
         continue
     fi

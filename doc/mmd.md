@@ -104,7 +104,9 @@ The CML 2/3 cell is drawn by layout/cml_div23.py (gdstk), which `make gds` runs 
 build/gds/cml_div23.gds. signoff/cml_div23.toml checks it (the kit's KLayout deck and Magic's full
 rules, netgen against circuits/cml_div23.sp) and extracts it with capacitance only. Every bench of
 signoff/rushquadspread.toml that holds the cell (qvco, settle, loop, pfdcp, model, mmd_ratio, and
-the MMD and coupling sweeps) then simulates that netlist.
+the MMD and coupling sweeps) then simulates that netlist. circuits/cml_div23.sp carried no wire
+loads of its own. The loads of mmd.sp on o1p, o1n and mod1 stand for the wires between the cells
+at the MMD's level, which is not drawn, so they stay beside the extracted cell.
 
 ![cml_div23 layout](plots/layout.png)
 
