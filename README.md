@@ -27,33 +27,35 @@ pump code, closes the loop, and checks vctrl against a window once locked. Every
 
 ## Results
 
-The table holds figures of the runs named beside them, all on the schematic: `signoff sim` runs of
-one bench at one corner on the working tree of this change ("this change's runs": the gain
-presets and vctrl window in transistors, the model's start deck, the shared QVCO fit, the loop
-bench's solver and the settle bench's early stop), or, where named, an earlier CI run whose
-circuits and benches this change leaves as they were for that row. The model's rows
-come from the model bench, which measures every block at its corner and runs the C++ model on the
-result. CI's own run of every bench at every corner is the one that judges, and its values are in
-build/signoff/rushquadspread/.
+The table holds the figures of CI's run of cbc85f2 (this change, on a clean clone) for every row
+that sign-off judges, and, where named, of runs outside sign-off on earlier trees whose circuits and benches
+this change leaves as they were for that row. "Schematic" means the transistor netlists of
+circuits/ with junction areas and estimated wire loads, with one exception: every bench that holds
+the CML 2/3 cell (qvco, settle, loop, pfdcp, model, mmd_ratio) simulates its extracted layout
+(capacitance only), from CI's run of cbc85f2 on. The runs outside sign-off named below used the
+schematic cell. The model's rows come from the model bench, which measures every block at its
+corner and runs the C++ model on the result. CI's own run of every bench at every corner is the
+one that judges, and its values are in build/signoff/rushquadspread/.
 
 | Row | Limit | typical / slow / fast | Run | Source |
 |---|---|---|---|---|
-| band_low | ≤ 2.45 GHz | 2.236 / 2.173 / 2.303 GHz | qvco, CI's run of f480d35 | schematic |
-| band_high | ≥ 2.56 GHz | 2.781 / 2.740 / 2.818 GHz | qvco, CI's run of f480d35 | schematic |
-| band_overlap | ≥ 0.3334 | 0.661 / 0.606 / 0.691 | qvco, CI's run of f480d35 | schematic |
-| quadrature_error | ≤ 3° at 3σ | mean -1.5°, 3σ 38.7° (not met; five couplings recorded, the strongest 11.7° and not landed) | qvco_mismatch, typical, 20 samples, outside sign-off, tree of f480d35 | schematic |
-| bandwidth | 0.7 to 1.4 MHz | 1.10 to 1.19 / 1.08 / 1.03 to 1.17 MHz | model (band centre and both worst lock points), this change's runs at each corner | model |
-| peaking | ≤ 1.5 dB | 1.09 / 0.96 / 1.25 dB (worst) | model, this change's runs | model |
-| jitter | ≤ 2 ps (slow) | 0.35 / 0.46 / 0.28 ps | model, this change's runs; an estimate from the QVCO's simulated impulse sensitivity and .noise of the QVCO and pump | model |
-| lock_time | ≤ 20 µs | 18.3 / 17.9 / 17.7 µs | model, this change's runs: cold start through the Verilated logic with its 224-sample lock qualification, the bench's own bound on the oscillator start (0.33 / 1.32 / 0.16 µs) and its measured gain presets and vctrl window | model |
-| reference_spur | ≤ -45 dBc | -99.7 / -96.7 / -98.5 dBc | pfdcp, settled at 0.4, 0.85 and 1.3 V with 5% mismatch, this change's runs | schematic |
-| power | ≤ 50 mW (typical) | 42.7 mW (40.3 slow, 46.5 fast; logic not included) | loop, this change's runs | schematic |
-| lock_typical, lock_corners | 1 | 1 / 0 / 0: every count right, first charges of 48.8, 40.6 and 63.7 fC opposing the step and corrections of 98.4, 70.1 and 77.9 ps; the drift share is 9.45%, 35.7% and 50.8% against 10% | loop, this change's runs (12 ps step, KLU) | schematic |
-| model_agreement | ≤ 20% | 8.2 / 31.0 / 27.8 % (not met at slow and fast) | loop, this change's runs, the model run on the bench's own step with the band's gain from a stepped-vctrl deck at the loop's step and vctrl | model against schematic |
-| settle_time | ≤ 6 µs | 4.79 / 5.51 / 3.98 µs | settle, this change's runs (1 ns step limit, KLU, stopped once 200 cycles lie within 20 ps) | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own decks |
-| settle_drift | ≤ 10 ps | 5.81 / 4.99 / 5.43 ps | settle, this change's runs | as above |
-| logic_bench | 0 failures | 0 of 86 checks | logic, rq-logic-1, around the model on synthetic parameter files | model and RTL |
-| logic_reset | 0 | 0 unknown outputs | logic (Icarus), rq-logic-1 | RTL |
+| band_low | ≤ 2.45 GHz | 2.236 / 2.173 / 2.303 GHz | qvco, CI's run of cbc85f2 | schematic |
+| band_high | ≥ 2.56 GHz | 2.781 / 2.740 / 2.818 GHz | qvco, CI's run of cbc85f2 | schematic |
+| band_overlap | ≥ 0.3334 | 0.661 / 0.606 / 0.691 | qvco, CI's run of cbc85f2 | schematic |
+| quadrature_error | ≤ 3° at 3σ | mean -1.5°, 3σ 38.7° (not met; five couplings recorded, the strongest 11.7° and not landed) | qvco_mismatch, typical, 20 samples, outside sign-off, tree of f480d35 | schematic, with the schematic CML 2/3 cell |
+| bandwidth | 0.7 to 1.4 MHz | 1.10 to 1.19 / 1.08 / 1.03 to 1.17 MHz | model (band centre and both worst lock points), CI's run of cbc85f2 | model |
+| peaking | ≤ 1.5 dB | 1.09 / 0.96 / 1.25 dB (worst) | model, CI's run of cbc85f2 | model |
+| jitter | ≤ 2 ps (slow) | 0.35 / 0.46 / 0.28 ps | model, CI's run of cbc85f2; an estimate from the QVCO's simulated impulse sensitivity and .noise of the QVCO and pump | model |
+| lock_time | ≤ 20 µs | 18.3 / 17.9 / 17.7 µs | model, CI's run of cbc85f2: cold start through the Verilated logic with its 224-sample lock qualification, the bench's own bound on the oscillator start (0.33 / 1.32 / 0.16 µs) and its measured gain presets and vctrl window | model |
+| reference_spur | ≤ -45 dBc | -99.7 / -96.7 / -98.5 dBc | pfdcp, settled at 0.4, 0.85 and 1.3 V with 5% mismatch, CI's run of cbc85f2 | schematic |
+| power | ≤ 50 mW (typical) | 42.7 mW (40.3 slow, 46.6 fast; logic not included) | loop, CI's run of cbc85f2 | schematic |
+| lock_typical, lock_corners | 1 | 1 / 0 / 0: every count right, first charges of 48.9, 41.0 and 63.4 fC opposing the step and corrections of 99.1, 73.3 and 76.1 ps; the drift share is 7.26%, 22.0% and 18.5% against 10% | loop, CI's run of cbc85f2 (12 ps step; KLU, and the default solver at fast after KLU's first step aborted) | schematic |
+| model_agreement | ≤ 20% | 7.5 / 24.7 / 31.5 % (not met at slow and fast) | loop, CI's run of cbc85f2, the model run on the bench's own step with the band's gain from a stepped-vctrl deck at the loop's step and vctrl | model against schematic |
+| settle_time | ≤ 6 µs | 4.72 / 5.51 / 3.61 µs | settle, CI's run of cbc85f2 (1 ns step limit, KLU, stopped once 200 cycles lie within 20 ps) | schematic PFD, pump, filter and bias; oscillator and MMD behavioural, fitted by the bench's own decks |
+| settle_drift | ≤ 10 ps | 5.51 / 4.53 / 8.77 ps | settle, CI's run of cbc85f2 | as above |
+| logic_bench | 0 failures | 0 of 86 checks | logic, CI's run of cbc85f2, around the model on synthetic parameter files | model and RTL |
+| logic_reset | 0 | 0 unknown outputs | logic (Icarus), CI's run of cbc85f2 | RTL |
+| cml_div23_fmax | ≥ 3.2 GHz | 6.02 / 5.10 / 7.68 GHz (7.92 / 6.18 / 8.24 on the schematic) | cml_div23_fmax of signoff/cml_div23.toml, CI's run of cbc85f2 (schematic: this change's runs) | extracted layout |
 | flow_setup, flow_hold, flow_route | | not built | | |
 
 Rows of the design review kept beside the specification's:
@@ -62,13 +64,13 @@ Rows of the design review kept beside the specification's:
 |---|---|---|---|
 | margin_with_drift (DR16) | ≥ 0 MHz | -37.5 / -61.9 / -46.2 MHz (not met) | the drift step now in qvco_drift, outside sign-off, tree of f480d35 |
 | cp_offset_0p4 / 0p85 / 1p3 (DR15) | ±0.3 fC | +0.92 / -0.04 / +0.05; +1.14 / +0.26 / +0.43; +1.12 / +0.03 / -1.35 fC | cp_offset, outside sign-off, tree of f480d35 |
-| loop_drift_share (DR23) | ≤ 10% | 9.45 / 35.7 / 50.8 % (not met at slow and fast) | loop, this change's runs |
+| loop_drift_share (DR23) | ≤ 10% | 7.26 / 22.0 / 18.5 % (not met at slow and fast) | loop, CI's run of cbc85f2 |
 | coupling, degrees per fF (DR14) | plan: about 1 | 4.8 / 17.1 / 2.5 (five couplings recorded in the coupling note) | qvco_coupling, outside sign-off, tree of f480d35 |
 | qvco_start_time (DR21) | ≤ 1.5 µs | 0.22 / 0.98 / 0.12 µs, the worst from near in phase; seq_det read the reached order in all nine starts | qvco_start, outside sign-off, tree of f480d35 |
-| vctrl window thresholds | 0.55 to 0.65, 1.03 to 1.17 V | 0.599 / 0.569 / 0.630 V and 1.101 / 1.046 / 1.156 V | vc_window_tb |
-| corner crossings (DR22) | each row as at the locked corners | bands met; at slow and -40 °C quadrature is not stable (19.3° off with no mismatch), the pump's dn current falls by a third at 1.3 V, and the loop does not lock; the loop does not lock at fast, 125 °C and 1.71 V either (note "Slow and cold: the QVCO leaves quadrature and the pump loses its dn current") | qvco, qvco_start, qvco_mismatch (3 seeds), cp_tb, cp_offset, loop, once outside CI on this change's tree |
+| vctrl window thresholds | 0.55 to 0.65, 1.03 to 1.17 V | 0.599 / 0.569 / 0.630 V and 1.101 / 1.046 / 1.156 V, the centres of each flag's two thresholds | vc_window_tb, CI's run of cbc85f2 |
+| corner crossings (DR22) | each row as at the locked corners | bands met; at slow and -40 °C quadrature is not stable (19.3° off with no mismatch), the pump's dn current falls by a third at 1.3 V, and the loop does not lock; the loop does not lock at fast, 125 °C and 1.71 V either (note "Slow and cold: the QVCO leaves quadrature and the pump loses its dn current") | qvco, qvco_start, qvco_mismatch (3 seeds), cp_tb, cp_offset, loop, once outside CI on the tree of 7bbbcb4, with the schematic CML 2/3 cell |
 
-Other figures of the blocks, all on the schematic:
+Other figures of the blocks, on the schematic unless the row says otherwise:
 
 | Block | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -80,8 +82,11 @@ Other figures of the blocks, all on the schematic:
 | cml_buf | power | 7.16 mW | 6.83 mW | 7.39 mW | cml_buf_tb |
 | cml_buf | input capacitance | 19.1 fF | 20.0 fF | 18.3 fF | cml_buf_tb, 30db2b7 |
 | seq_det | output margin | ±196 mV | ±235 mV | ±160 mV | seq_det_tb |
-| mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio, 30db2b7 |
-| mmd | power | 3.30 mW | 3.04 mW | 3.52 mW | mmd_ratio |
+| mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz, cml_div23 extracted | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio, CI's run of cbc85f2 |
+| mmd | power, cml_div23 extracted | 3.30 mW | 3.03 mW | 3.55 mW | mmd_ratio, this change's runs |
+| mmd | first wrong period of the chirp, cml_div23 extracted (schematic) | 3.89 (above 4.63) GHz | 3.36 (3.61) GHz | 4.45 (above 4.65) GHz | mmd_fmax, outside sign-off, this change's runs |
+| cml_div23 | area of the extracted layout | 3946 µm² | | | signoff run of signoff/cml_div23.toml, CI's run of cbc85f2 |
+| cml_div23 | wiring on q4p, modout, qap, outp (extracted layout) | 9.5, 9.0, 9.7, 15.7 fF | | | `signoff extract`, this change |
 | cp | worst up/dn mismatch, codes 00 to 11, 0.4 to 1.3 V | -0.40% | -0.57% | not run | cp_tb, tree of f480d35 |
 | cp | power | 0.60 mW | 0.49 mW | not run | cp_tb, tree of f480d35 |
 | cp | aligned-edge charge at vctrl 0.4 / 0.85 / 1.3 V | +0.92 / -0.04 / +0.05 fC | +1.14 / +0.26 / +0.43 fC | +1.12 / +0.03 / -1.35 fC | cp_offset (`make cp-offset`), tree of f480d35 |
@@ -93,38 +98,47 @@ Other figures of the blocks, all on the schematic:
 | qvco | quadrature error with no mismatch | 0.38° | 0.25° | 0.13° | qvco, tree of f480d35 |
 | vc_window | power | 61.5 µW | 56.0 µW | 68.8 µW | vc_window_tb, tree of f480d35 |
 
-Figures with no tree named come from CI's run of c4c289c or 0991c17, before this change. Every
-figure above names the bench and corner that made it. "Schematic" means the transistor netlists of
-circuits/ with junction areas and estimated wire loads; nothing is extracted yet. The full list of
-what is not met or not built is `signoff/pending`, which CI prints. CI's run of 7bbbcb4 took 17
-minutes on 8 cores and 4100 CPU s for the sign-off benches, the longest bench run 469 s (settle),
-within the plan's 15 CPU minutes a run and 180 a landing; CI prints every bench's CPU time. The
-cp_offset, qvco_drift, qvco_coupling, qvco_start and qvco_mismatch benches run by make from
-benches/sweeps.toml, outside sign-off, and qvco_start and a qvco_mismatch sample are still over
-their CPU (pending: bench_cpu).
+Figures with no tree named come from CI's run of c4c289c or 0991c17, before the layout; the
+benches behind them hold no CML 2/3 cell. Every figure above names the bench and corner that made
+it. The full list of what is not met or not built is `signoff/pending`, which CI prints. CI's run
+of cbc85f2 took 18 minutes on 8 cores and 4715 CPU s (79 minutes) for the sign-off benches of both
+configurations, against the plan's 90 a landing, and its longest run was 584 s (loop at fast, on
+the default solver after KLU's first step aborted), within 15 CPU minutes a run; CI prints every
+bench's CPU time. The cp_offset, qvco_drift, qvco_coupling, qvco_start and qvco_mismatch benches
+run by make from benches/sweeps.toml, outside sign-off, and qvco_start and a qvco_mismatch sample
+are still over their CPU (pending: bench_cpu).
 
-The tuning curves, the settling run, the model's cold start with band search and lock, and the
-model's phase noise by source are drawn in doc/plots/ (generators beside them: `make plot-tuning`,
-`make plot-settle`, `make plot-coldstart` and `make plot-phase-noise` after the benches). The
-tuning curves come from a qvco run at typical of f480d35's tree; the settling plot from this
-change's settle run at typical, which stops once its figure has two windows behind it; the cold
-start from the model parameters of this change's model run at typical, and the phase noise from
-its run at slow.
+The drawn CML 2/3 cell is described, with its figures on both netlists, under Layout in the MMD
+note (doc/mmd.md), and `signoff run signoff/cml_div23.toml` ends SIGNOFF PASS: zero errors in the
+kit's KLayout deck and Magic's full rules, an LVS match, the capacitance extraction, cml_div23_fmax
+at every corner on the extracted netlist, and the planted layout fault (latch A's data pair
+crossed) caught by LVS.
+
+The tuning curves, the settling run, the model's cold start with band search and lock, the
+model's phase noise by source and the drawn cell's layout are in doc/plots/ (generators beside
+them: `make plot-tuning`, `make plot-settle`, `make plot-coldstart` and `make plot-phase-noise`
+after the benches, and `make plot-layout` after `make gds`). They were drawn from CI's run of
+cbc85f2: the tuning curves from its qvco run at typical, the settling plot from its settle run at
+typical, which stops once its figure has two windows behind it, the cold start from the model
+parameters of its model run at typical, and the phase noise from its model run at slow. The
+layout is this change's build/gds/cml_div23.gds.
 
 ![tuning](doc/plots/tuning.png)
 ![settling](doc/plots/settle.png)
 ![cold start](doc/plots/coldstart.png)
 ![phase noise](doc/plots/phase_noise.png)
+![CML 2/3 layout](doc/plots/layout.png)
 
 ## Use
 
-Two commands matter:
+These commands matter:
 
 | Command | What it does |
 |---|---|
 | `signoff sim signoff/rushquadspread.toml loop --corner typical` | the main job: the whole transistor PLL for ten reference cycles at typical (after `make all`) |
 | `signoff sim signoff/rushquadspread.toml model --corner slow` | every block's short deck at one corner, then the C++ model's bandwidth, peaking, jitter estimate and cold start |
 | `make test` | builds and passes every test of the project; its last line is "N passed, N failed" |
+| `signoff run signoff/cml_div23.toml` | the drawn CML 2/3 cell: DRC, LVS, extraction and cml_div23_fmax at every corner (after `make gds`) |
 
 `build/model/rqs_model` runs the model on a parameter file (doc/model.md has its commands), and
 doc/logic.md has the logic's registers and states.
@@ -132,10 +146,11 @@ doc/logic.md has the logic's registers and states.
 CI (`.ci/run`) builds everything from source, runs `make test`, then `signoff run` whole on each
 configuration in signoff/ and prints the CPU time of every bench and corner and the pending list.
 
-The project needs these tools, all on the chip machine: `signoff` (the sign-off command), ngspice 45
+The project needs these tools. The chip machine has `signoff` (the sign-off command), ngspice 45
 with XSPICE and d_cosim, Icarus Verilog, Verilator, g++ and GNU make, Magic, KLayout and netgen
-(which signoff runs on the drawn cell), gdstk from PyPI for the layout script (.ci/run installs it),
-gnuplot for the plots, and the klayout module of $PYTHON_EXE for the layout plot.
+(which signoff runs on the drawn cell), and the klayout module of $PYTHON_EXE for the layout plot.
+gdstk, for the layout script, comes from PyPI and gnuplot, for the plots, from Debian; .ci/run
+installs both.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
