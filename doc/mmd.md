@@ -66,7 +66,7 @@ then rises 20 MHz a ns, with the ratio alternating 21 and 29, and reports the in
 the first wrong period.
 
 The MMD's first cell is the drawn one (see Layout below), so sign-off simulates its extracted
-netlist. The table gives both, from this tree's `signoff sim` runs of each bench at each corner,
+netlist. The table gives both, from this change's `signoff sim` runs of each bench at each corner,
 `--schematic` for the schematic column. Every other block of the MMD is its schematic with the
 estimated wire loads of mmd.sp.
 
@@ -136,10 +136,11 @@ top plates on met4 as the ports ckp and ckn.
 | cml_div23_fmax (cell alone, schematic), typical / slow / fast | 7.92 / 6.18 / 8.24 GHz |
 
 The wiring figures are the sums of Magic's coupling capacitances on each net from `signoff extract`.
-outn's track lies one below outp's, so its drops are longer and it carries 2.2 fF more. The cell's
+outn's track lies two below outp's, so its drops are longer and it carries 2.2 fF more. The cell's
 row, cml_div23_fmax, drives the cell alone from a cml_tap, loads it with cml2cmos and toggles modin
 from an XSPICE flop on cml2cmos's falling edge, without cell 2's delay, so it reads higher than
-mmd_fmax. Its limit at typical and fast is cml2cmos, which can no longer pass the cell's
-one-period high phase. The notes "The first drawn CML 2/3 cell did not swallow at slow", "modin's
+mmd_fmax. On the schematic its waveforms at typical and fast showed cml2cmos as the limit, since it
+can no longer pass the cell's one-period high phase; the extracted cell's waveforms were not read
+for this. The notes "The first drawn CML 2/3 cell did not swallow at slow", "modin's
 wiring moved the MMD's miscount band down to 2.9 GHz" and "A lower resistor row's rise landed on a
 load's head" keep the layout's failures.
