@@ -103,8 +103,10 @@ benches behind them hold no CML 2/3 cell. Every figure above names the bench and
 it. The full list of what is not met or not built is `signoff/pending`, which CI prints. CI's run
 of cbc85f2 took 18 minutes on 8 cores and 4715 CPU s (79 minutes) for the sign-off benches of both
 configurations, against the plan's 90 a landing, and its longest run was 584 s (loop at fast, on
-the default solver after KLU's first step aborted), within 15 CPU minutes a run; CI prints every
-bench's CPU time. The cp_offset, qvco_drift, qvco_coupling, qvco_start and qvco_mismatch benches
+the default solver after KLU's first step aborted), within 15 CPU minutes a run. CI's run of
+75a8afc, with the same benches and the same figures, printed 5215 CPU s (87 minutes) on the same
+machine, the longest run 685 s (loop at fast), so the landing is within the budget with little to
+spare. CI prints every bench's CPU time. The cp_offset, qvco_drift, qvco_coupling, qvco_start and qvco_mismatch benches
 run by make from benches/sweeps.toml, outside sign-off, and qvco_start and a qvco_mismatch sample
 are still over their CPU (pending: bench_cpu).
 
