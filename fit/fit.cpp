@@ -126,15 +126,8 @@ double fit_linear(const std::vector<TankPoint>& points, const std::vector<double
         rows.push_back(x);
         targets.push_back(1e21 / std::pow(two_pi * p.freq, 2));
     }
-    std::vector<std::vector<double>> m(n, std::vector<double>(n, 0));
-    std::vector<double> v(n, 0);
-    for (std::size_t r = 0; r < rows.size(); ++r)
-        for (std::size_t i = 0; i < n; ++i) {
-            for (std::size_t j = 0; j < n; ++j)
-                m[i][j] += rows[r][i] * rows[r][j];
-            v[i] += rows[r][i] * targets[r];
-        }
-    const auto s = meas::solve(m, v, "tank fit (the mid vctrl must be run in two bands)", 1e-12);
+    const auto s = meas::least_squares(rows, targets,
+                                       "tank fit (the mid vctrl must be run in two bands)", 1e-12);
     double error = 0;
     for (std::size_t r = 0; r < rows.size(); ++r) {
         double y = 0;

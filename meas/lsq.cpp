@@ -41,7 +41,8 @@ std::vector<double> solve(std::vector<std::vector<double>> m, std::vector<double
 
 // Normal equations, whose largest entry lies on the diagonal
 std::vector<double> least_squares(const std::vector<std::vector<double>>& rows,
-                                  const std::vector<double>& targets, const std::string& what)
+                                  const std::vector<double>& targets, const std::string& what,
+                                  double rel_tol)
 {
     const std::size_t n = rows.front().size();
     if (rows.size() < n)
@@ -55,7 +56,7 @@ std::vector<double> least_squares(const std::vector<std::vector<double>>& rows,
                 m[i][j] += rows[r][i] * rows[r][j];
             v[i] += rows[r][i] * targets[r];
         }
-    return solve(m, v, what, 1e-13);
+    return solve(m, v, what, rel_tol);
 }
 
 }  // namespace meas

@@ -12,9 +12,10 @@ namespace meas {
 std::vector<double> solve(std::vector<std::vector<double>> m, std::vector<double> v,
                           const std::string& what, double rel_tol);
 
-// Least squares of rows x = targets; fewer rows than unknowns or a singular system is an error
-// named by what.
+// Least squares of rows x = targets by the normal equations, solved with rel_tol as solve takes
+// it; fewer rows than unknowns or a singular system is an error named by what.
 std::vector<double> least_squares(const std::vector<std::vector<double>>& rows,
-                                  const std::vector<double>& targets, const std::string& what);
+                                  const std::vector<double>& targets, const std::string& what,
+                                  double rel_tol = 1e-13);
 
 }  // namespace meas
