@@ -88,6 +88,11 @@ Cwire_out out 0 15f
 DRIVE
 }
 
+# The run in which the MMD's delay is read at out's second edge. The first edge's time depends on
+# the state that the divider starts in and on its start-up (19.0 ns at slow on the extracted first
+# cell, 29.5 ns at ss with low passives), so 50 ns holds the second with about a period to spare.
+MMD_DELAY_TRAN="tran 8p 50n 0 8p"
+
 # SUBCIRCUIT PORTS
 # `subckt_ports NAME FILE` prints NAME's port list from FILE, continuation lines included.
 subckt_ports() {

@@ -111,10 +111,8 @@ CONTROL
 # MMD
 # The delay runs from the tank crossing that ends a count to the second rising edge of out,
 # traced back a stage at a time: each hop takes the last crossing of its stage's input before
-# the edge found so far. The first edge comes while the clock's swing still grows. Its time
-# depends on the state that the divider starts in and on its start-up (19.0 ns at slow on the
-# extracted first cell, 29.5 ns at ss with low passives), so the run is 50 ns. The caller has
-# circuits/mmd.sp at hand.
+# the edge found so far. The first edge comes while the clock's swing still grows. The caller
+# has circuits/mmd.sp at hand.
 mmd_deck() {
     {
         echo "MMD delay"
@@ -130,7 +128,7 @@ mmd_deck() {
 mmd_control() {
     echo "source mmd.cir"
     cat <<CONTROL
-tran 8p 50n 0 8p
+$MMD_DELAY_TRAN
 let d_o1 = v(xmmd.o1p) - v(xmmd.o1n)
 let d_ck = v(ckp) - v(ckn)
 let d_tank = v(vip) - v(vin)

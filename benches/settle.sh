@@ -31,9 +31,8 @@ stage_cpu "qvco_fit.sp"
 # count to out at vdd/2, traced back a stage at a time: each hop takes the last crossing of the
 # stage's clock before the stage's output edge, which holds while every stage is faster than
 # half its clock period. The second edge is read: the clock's swing still grows at the first,
-# which read 27 ps short at typical. The first edge's time depends on the divider's start
-# state and start-up (19.0 ns at slow on the extracted first cell), so the run is 50 ns. A copy
-# of the bench's dac_bridge chain gives that chain's own delay, and the d_buffer takes the rest.
+# which read 27 ps short at typical. A copy of the bench's dac_bridge chain gives that chain's
+# own delay, and the d_buffer takes the rest.
 half=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
 cat > mmd_fit.sp <<EOF
 MMD delay at ratio 25
@@ -59,7 +58,7 @@ Cwire_chain chain_out 0 15f
 .control
 set noaskquit
 option method=trap
-tran 8p 50n 0 8p
+$MMD_DELAY_TRAN
 let vtank = v(vip) - v(vin)
 let vck = v(ckp) - v(ckn)
 let vo1 = v(xmmd.o1p) - v(xmmd.o1n)
