@@ -1,0 +1,8 @@
+# The platform's layers and adjustment, with 40% of met1 and 70% of met2 given to the global
+# route, so that the detailed route has room beside the cells' pins.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2
+set_global_routing_layer_adjustment met1 0.6
+set_global_routing_layer_adjustment met2 0.3
+
+set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

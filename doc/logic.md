@@ -286,7 +286,8 @@ Every figure in this note comes from those targets on the RTL, run with Icarus V
 
 ## Timing
 
-The logic has not been through the OpenROAD flow. `make logic-timing` maps it onto
+The routed logic is timed at both corners by the flow bench (note "Flow bench of the control
+logic"), which meets setup and hold. Before any flow, `make logic-timing` maps it onto
 sky130_fd_sc_hd at ss_100C_1v60 with Yosys and ABC, with no buffering or sizing, and times it in
 OpenSTA with clk_ref at 10 ns and clk_div at 8.0 ns. Its figures move by about 1 ns from one
 mapping to the next, and every path near the limit carries an unbuffered net of high fanout,
