@@ -1,0 +1,15 @@
+# Demo
+
+{{verdict:demo}}
+
+{{rows:demo:spec}}
+
+{{open:demo:spec}}
+
+{{rows:demo:project}}
+
+{{open:demo:project}}
+
+{{faults:demo}}
+
+From @RUN@.
