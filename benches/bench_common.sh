@@ -88,10 +88,26 @@ Cwire_out out 0 15f
 DRIVE
 }
 
-# The run in which the MMD's delay is read at out's second edge. The first edge's time depends on
-# the state that the divider starts in and on its start-up (19.0 ns at slow on the extracted first
-# cell, 29.5 ns at ss with low passives), so 50 ns holds the second with about a period to spare.
-MMD_DELAY_TRAN="tran 8p 50n 0 8p"
+# MMD DELAY RUN
+# `mmd_delay_tran` prints the run in which the MMD's delay is read at out's second rising edge,
+# with $half at vdd / 2. The first edge's time depends on the state that the divider starts in and
+# on its start-up (19.0 ns at slow on the extracted first cell, 29.5 ns at ss with low passives),
+# so the run may go to 50 ns, but it stops at the second rise: out starts at 0 V with the supply
+# ramp, so that is the third stop below. The reads all lie before it, and the stops do not move
+# them (note "The MMD delay decks ended before the divider's second edge at slow").
+mmd_delay_tran() {
+    cat <<RUN
+stop when v(out) > $half
+tran 8p 50n 0 8p
+delete all
+stop when v(out) < $half
+resume
+delete all
+stop when v(out) > $half
+resume
+delete all
+RUN
+}
 
 # SUBCIRCUIT PORTS
 # `subckt_ports NAME FILE` prints NAME's port list from FILE, continuation lines included.

@@ -283,8 +283,8 @@ Ikick_q xpll.qn xpll.qp pulse(0 2m 100p 10p 10p 80p 1)
 * KLU finds this operating point at every corner since the CML bias resistors moved to
 * res_high_po, and the bench took about a fifth less CPU with it at slow, with the same figures
 * (note "The loop bench overruns its CPU budget"). It once lost the point at fast (note "Loop
-* bench operating point failed at fast with KLU"), and at fast with the extracted divider cell
-* its first step aborts, so the bench falls back to the default solver on either.
+* bench operating point failed at fast with KLU"). Its transient can abort in the first steps,
+* which the first step decides (RUN below).
 .options method=trap $solver
 .control
 set noaskquit
@@ -294,7 +294,7 @@ save v(ref) v(fdiv) v(clk_i_p) v(clk_i_n) v(r3) v(r2) v(r1) v(r0) v(vctrl) v(xpl
 
 * OPEN LOOP
 stop when v(mash_run) > $half
-tran 8p ${limit}n 0 $step_max
+tran $tstep ${limit}n 0 $step_max
 let t_stop = time[length(time) - 1]
 meas tran t_last when v(fdiv)=$half rise=last
 let t_from = t_last - 12e-9
@@ -373,18 +373,33 @@ log_value() {
 # A start off fvco moves C1 along kvco, then along the secant of the last two tries. The
 # imbalance at the stop is what is left after about 0.55 time constants of R1 with C2, C3 and
 # the varactors, so the shift moves by 1.7 times it.
+#
+# KLU keeps the pivot order of its first step, and from some first steps Newton then fails in the
+# first picosecond (note "The loop bench's first step aborted at fast with KLU"). The first step
+# is a hundredth of the print step, so a KLU run that aborts runs again at a 5 ps print step,
+# which ran at every corner, and then with the default solver. A KLU run with no operating point
+# goes to the default solver at once.
 retunes=0
 solver=klu
+tsteps=(8p 5p)
+try=0
 while :; do
+    tstep=${tsteps[try]}
     write_deck
     status=0
     ngspice -b loop.sp > loop.log 2>&1 || status=$?
     if [ "$solver" = klu ] && { ! grep -q "^Initial Transient Solution" loop.log ||
         grep -q "Timestep too small" loop.log; }; then
-        cp loop.log loop.klu.log
-        echo "loop: KLU lost the operating point or the transient (loop.klu.log), the default solver runs" >&2
-        stage_cpu "the KLU try"
-        solver=sparse
+        cp loop.log "loop.klu_$tstep.log"
+        stage_cpu "the KLU try at $tstep"
+        if grep -q "^Initial Transient Solution" loop.log && [ $((try + 1)) -lt ${#tsteps[@]} ]; then
+            try=$((try + 1))
+            echo "loop: KLU aborted the transient (loop.klu_$tstep.log), KLU runs again at print step ${tsteps[try]}" >&2
+        else
+            try=0
+            solver=sparse
+            echo "loop: KLU lost the operating point or the transient (loop.klu_$tstep.log), the default solver runs" >&2
+        fi
         continue
     fi
     [ "$status" -eq 0 ] || fail "ngspice failed (loop.log)"

@@ -128,7 +128,7 @@ mmd_deck() {
 mmd_control() {
     echo "source mmd.cir"
     cat <<CONTROL
-$MMD_DELAY_TRAN
+$(mmd_delay_tran)
 let d_o1 = v(xmmd.o1p) - v(xmmd.o1n)
 let d_ck = v(ckp) - v(ckn)
 let d_tank = v(vip) - v(vin)

@@ -177,20 +177,29 @@ EOF
 } > "$dir/spur.sp"
 
 # WINDOW DECK
-if [ "$selftest" = 0 ]; then
-{
+# KLU reads every window figure as the default solver does at each corner, in a fifth less CPU,
+# but it lost the spur deck's operating point at slow (note "pfdcp bench CPU time"), so a KLU
+# run that loses its point or a step runs again on the default solver.
+win_deck() {
     echo "pfdcp lock window cases"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
+    [ "$1" = klu ] && echo ".options klu"
     tail -n +2 "$root/benches/pfd_win.sp"
-} > "$dir/win.sp"
-fi
+}
 
 # RUNS
 ngspice -b spur.sp > spur.log 2>&1 || fail "ngspice failed on spur.sp (see $dir/spur.log)"
 logs=spur.log
 if [ "$selftest" = 0 ]; then
-    ngspice -b win.sp > win.log 2>&1 || fail "ngspice failed on win.sp (see $dir/win.log)"
+    win_deck klu > "$dir/win.sp"
+    if ! ngspice -b win.sp > win.log 2>&1 ||
+            grep -qiE "true gmin stepping failed|source stepping failed|timestep too small" win.log; then
+        mv win.log win.klu.log
+        echo "pfdcp: KLU failed on win.sp (win.klu.log), the default solver runs" >&2
+        win_deck sparse > "$dir/win.sp"
+        ngspice -b win.sp > win.log 2>&1 || fail "ngspice failed on win.sp (see $dir/win.log)"
+    fi
     logs="spur.log win.log"
 fi
 for log in $logs; do

@@ -58,7 +58,7 @@ Cwire_chain chain_out 0 15f
 .control
 set noaskquit
 option method=trap
-$MMD_DELAY_TRAN
+$(mmd_delay_tran)
 let vtank = v(vip) - v(vin)
 let vck = v(ckp) - v(ckn)
 let vo1 = v(xmmd.o1p) - v(xmmd.o1n)

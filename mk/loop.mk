@@ -2,8 +2,8 @@ SETTLE_CONFIG ?= signoff/rushquadspread.toml
 SETTLE_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.settle/spec/settle/typical
 
 .PHONY: loop-behav settle-typical plot-settle plot-tuning test-settle-pairing test-settle-fit \
-	test-settle-paused
-TESTS += test-settle-pairing test-settle-fit test-settle-paused
+	test-settle-paused test-mmd-delay-stop
+TESTS += test-settle-pairing test-settle-fit test-settle-paused test-mmd-delay-stop
 
 # DESIGN AID
 loop-behav:
@@ -27,6 +27,9 @@ test-settle-fit:
 
 test-settle-paused: $(BUILD)/bin/rqs_meas
 	bash tests/settle/test_paused_run.sh $(BUILD)/bin/rqs_meas $(BUILD)/tests/settle
+
+test-mmd-delay-stop:
+	bash tests/settle/test_mmd_delay_stop.sh $(BUILD)/tests/settle
 
 QVCO_RUN ?= $(BUILD)/signoff/$(basename $(notdir $(SETTLE_CONFIG))).sim.qvco/spec/qvco/typical
 

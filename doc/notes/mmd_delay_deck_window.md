@@ -15,3 +15,24 @@ spare. The delay is still read from the second edge, so the figure is unchanged 
 run had it. The deck costs a few CPU seconds more. The runs were CI's run of 08b4e2f (failed) and
 the model bench's MMD deck from its slow run folder read for 50 ns (edges at 19.0, 28.75, 38.75
 and 48.75 ns).
+
+## Stopping at the second edge
+
+The 50 ns run held the second edge at 22.9 ns (typical), 24.4 ns (fast) and 28.8 ns (slow) in CI's
+run of feb8432, so about half of each run came after the last reading. The run now stops on a
+count: out starts at 0 V with the supply ramp, and three stops (out above vdd/2, below, above)
+end it at the sample after out's second rise, or at 50 ns if that never comes, where the measure
+fails as before. Every reading lies before the last stop, and the stops come after the chain's
+reading at 5 ns.
+
+| MMD delay deck (settle bench, typical) | t_out | mmd_fit_s | chain_s | Analysis CPU |
+|---|---|---|---|---|
+| 50 ns run | 22.92305 ns | 9.2094e-10 | 1.71436e-10 | 15.8 s |
+| stops at the second rise | 22.92305 ns | 9.2094e-10 | 1.71436e-10 | 7.0 s |
+| stops with a first stop at 0 s (out below vdd/2), tried | 22.92305 ns | 9.2094e-10 | 1.71421e-10 | 7.5 s |
+
+A stop at the first point moved the steps after it, and with them the chain's reading, so the
+chain of stops starts with out's first rise. The model bench at typical printed every figure as
+CI's run did, and its small block decks took 18.5 CPU s against 29.2 s. The deck runs in the
+model bench's small blocks, the loop bench's model decks and the settle bench's MMD fit, at each
+corner.

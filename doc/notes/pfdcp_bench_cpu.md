@@ -23,3 +23,29 @@ rows may differ by one revision of circuits/cp.sp, which was changing in the tre
 
 The pfd_win deck left the sign-off configuration, since pfdcp runs it and its rows read pfdcp's
 figures. `make pfd-win` still runs it alone.
+
+## KLU
+
+The bench's two decks ran on the default solver. We ran each with KLU (`.options klu`), first as
+decks from CI's run folders of feb8432, one pair at a time beside other workers' runs, then as
+whole benches (`signoff sim` from a scratch copy of the tree):
+
+| Deck | Corner | Iterations, default / KLU | Analysis CPU, default / KLU | Figures with KLU |
+|---|---|---|---|---|
+| spur | typical | 12183 / 12257 | 106.2 / 85.3 s | ripples up to 10% off, drifts up to twice, ref_spur_dbc −99.67 to −99.44 dBc |
+| spur | slow | | | operating point lost: true gmin and source stepping failed, stopped in the transient op |
+| spur | fast | | | ref_spur_dbc −98.46 to −98.45 dBc |
+| window | typical | 30502 / 30519 | 26.9 / 22.0 s | the same |
+| window | slow | 27836 / 27791 | 28.6 / 21.9 s | the same |
+| window | fast | | | pfd_reset_ps 372.343 to 372.344, the rest the same |
+
+The spur deck stays on the default solver: KLU lost its point at slow, and its ripples moved by
+as much as the step control's own error. The window deck now runs with KLU, and a KLU run that
+fails its operating point or a step runs again on the default solver (the same kind of failure
+stopped the loop bench, note "The loop bench's first step aborted at fast with KLU"). That saves
+5 to 7 CPU s a corner with the same window figures.
+
+We also read the spur deck's typical run over cycles 5 to 10 and 6 to 11 in place of 7 to 12, as a
+shorter run would: the ripples stay within 4% (worst chain 18.50, 18.53 and 18.83 µV), but the
+drifts move by up to 40%, since the charge still drains into C1 there. That is a change of what
+the bench reads, not of its numerics, so the run keeps its 12 cycles.

@@ -105,3 +105,34 @@ The deck now pauses every 100 ns from 2.1 µs, a quarter cycle before a referenc
 | CPU s, whole bench | 670 | 496 | 457 |
 
 This change's runs, beside four to six other runs. The earlier tree read 4.72 / 5.51 / 3.61 µs and 1.26 / 2.86 / 0.07 ps of drift over its last 2 µs of an 8 µs run. An early stop cannot move the figure, so the 0.37 µs at fast comes from this change's circuits (the bias block's presets and the pump's wider preset switch), which we did not split out. The drift row reads the run's last two windows, which now lie right behind the figure, where the error still closes on its offset, rather than 2 to 4 µs after it; all three stay under the 10 ps row. The CPU moves with the machine's load by more than the stop saves: the same deck took 1200 to 1410 s a corner beside more runs, and 1592 to 1775 s in CI's run of fd02789 on 8 cores.
+
+## Where the time goes now
+
+CI's run of feb8432 spent 443 of the bench's 486 CPU s at typical in settle.sp: 560.5 k Newton
+iterations for 6.81 µs (680 cycles), 101.1 k accepted and 36.1 k rejected points, about 0.8 ms an
+iteration. We cut 300 ns from the same deck (typical, KLU, one run at a time beside other
+workers' runs) and binned the accepted points of ten settled cycles by their place in the cycle:
+
+| Part of the reference cycle | Accepted points, ten cycles | Share |
+|---|---|---|
+| 0.5 ns before to 1.5 ns after the rising edges (flip-flops, reset, pump pulses) | 980 | 66% |
+| the falling edges of ref and fdiv (the flip-flops' clock inverters and master latches) | 413 | 28% |
+| the 7 ns in between, at the 1 ns limit | 100 | 7% |
+
+The falling edges do nothing to up and dn, but they are the reference's and the divider's own
+edges, so they stay. A perf profile puts the time in device evaluation (exp and log of the
+BSIM4 models); the flip-flops are two dfrtp_1 of 28 MOSFETs each. Nothing else moved the counts:
+
+| Change on the 300 ns cut | Iterations | Accepted / rejected |
+|---|---|---|
+| as the bench (10 ps print step, KLU) | 27939 | 4978 / 1847 |
+| 100 ps print step | 27755 | 4940 / 1845 |
+| 1 ns print step | 27662 | 4932 / 1809 |
+| default solver | 27651 | 4949 / 1803 |
+
+The print step only sets the first step, and the solver's iterations match, so neither is a cut,
+and the bench already saves six waves only. The step controls that do cut iterations move the
+phase error by two to three times the deck's own error (What was tried, above), and the settle
+figure sits on plateaus of that error, so none is taken. The bench's saving is in its MMD fit,
+which now stops at the divider's second edge (note "The MMD delay decks ended before the
+divider's second edge at slow"): about 9 CPU s a corner, with the same delay.
