@@ -67,14 +67,14 @@ EOF
     # RUNNING TANK
     # Each point starts from a fresh circuit: at fast the operating point after an oscillating
     # run failed gmin and source stepping, and one had not finished as a transient op when the
-    # bench timed out.
+    # bench timed out. qvco_fit_run resets the circuit itself, and each run saves the tank
+    # voltage alone.
     echo "set fit_target = 0"
     local point
     for point in $curve_points $fit_points $check_points; do
-        echo "reset"
         echo "set fit_b = ${point%%:*}"
         echo "set fit_v = ${point##*:}"
-        qvco_fit_run
+        qvco_fit_run | sed '/^ *tran /i\    save ip in'
         echo 'echo "mb tran $fit_b $fit_v $fit_df"'
         echo "set tank_f_${point%%:*}_$(tr . p <<< "${point##*:}") = \"\$fit_df\""
     done

@@ -141,6 +141,7 @@ EOF
     band_lines '$isf_b'
     cat <<EOF
 alter Vctrl dc = \$isf_vc
+save ip in qp qn
 tran $step $tstop 0 $step
 let vdi = v(ip) - v(in)
 wrdata isf_wave.txt vdi

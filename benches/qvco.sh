@@ -6,6 +6,7 @@ source benches/bench_common.sh
 vmid=0.85
 vlo=0.4
 vhi=1.3
+tlen=4.5n
 
 [ -x "$meas" ] || fail "$meas is missing (make meas)"
 enter_run
@@ -28,6 +29,10 @@ source "$root/benches/qvco_circuit.sh"
 # One run from the operating point for each band and control voltage: the varactor gates then
 # start at their bias, which a ramp or a step would leave behind by their 6 ns time constant.
 # The step gives 50 points a cycle at the band's highest frequency at fast.
+# The frequency is read from 3 ns to the run's end at 4.5 ns; runs to 6 ns read up to 0.8 MHz
+# higher or lower, from the slow drift that settle_offset_mhz measures.
+# Device bypass stays off: at fast it finds an operating point with the bias mirrors off.
+# Only the vectors read are saved.
 {
     echo "QVCO tuning table"
     circuit
@@ -40,9 +45,10 @@ source "$root/benches/qvco_circuit.sh"
         echo "foreach vc $vlo $vmid $vhi"
         echo "  reset"
         echo "  option method=trap"
+        echo "  save ip in"
         band_lines '$&b'
         echo "  alter Vctrl dc = \$vc"
-        echo "  tran $step 6n 0 $step"
+        echo "  tran $step $tlen 0 $step"
         echo "  let vdi = v(ip) - v(in)"
         echo "  wrdata tune_${b}_{\$vc}.txt vdi"
         echo "  destroy all"
@@ -52,6 +58,7 @@ source "$root/benches/qvco_circuit.sh"
     echo ".end"
 } > tune.sp
 run_deck tune.sp
+stage_cpu tune
 
 : > bands.txt
 for b in $(seq 0 15); do
@@ -69,7 +76,7 @@ echo "quad_band = $band"
 
 # GAIN AND QUADRATURE
 # Two more control voltages in that band give the local gain with the table's three. The
-# quadrature run is long enough to read the settled frequency, which the table's 3 to 6 ns
+# quadrature run is long enough to read the settled frequency, which the table's 3 to 4.5 ns
 # window reads low by settle_offset_mhz.
 gain_vcs="0.625 1.075"
 {
@@ -82,15 +89,17 @@ gain_vcs="0.625 1.075"
     echo "foreach vc $gain_vcs"
     echo "  reset"
     echo "  option method=trap"
+    echo "  save ip in"
     band_lines '$&b'
     echo "  alter Vctrl dc = \$vc"
-    echo "  tran 7p 6n 0 7p"
+    echo "  tran 7p $tlen 0 7p"
     echo "  let vdi = v(ip) - v(in)"
     echo "  wrdata gain_{\$vc}.txt vdi"
     echo "  destroy all"
     echo "end"
     echo "reset"
     echo "option method=trap"
+    echo "save ip in clk_i_p clk_i_n clk_q_p clk_q_n q_leads vddq#branch"
     band_lines '$&b'
     echo "alter Vctrl dc = $vmid"
     echo "tran 7p 30n 0 7p"
@@ -117,6 +126,7 @@ gain_vcs="0.625 1.075"
     echo ".end"
 } > gain.sp
 run_deck gain.sp
+stage_cpu gain
 grep -E "^(qvco_power_mw|cvar_pf) = " gain.log
 
 awk -v b="$band" '$1 == b { print "0.4", $2; print "0.85", $4; print "1.3", $3 }' bands.txt > gain.txt

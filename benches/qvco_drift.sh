@@ -42,7 +42,8 @@ EOF
 # `drift_run NAME TEMP VDD BAND VCTRL` prints one 6 ns run from the operating point, read from
 # 3 ns as the qvco bench reads its table. alterparam holds through reset, and reset puts the
 # deck's .temp back, so the temperature is set after it. The QVCO's supply current and vddq at
-# the operating point show that the temperature and supply reached the models.
+# the operating point show that the temperature and supply reached the models. With drift_save
+# set, the run saves those vectors alone; a save before reset is lost.
 drift_run() {
     local name=$1 temp=$2 vdd=$3 band=$4 vc=$5
     echo "alterparam vdd=$vdd"
@@ -54,6 +55,9 @@ drift_run() {
     cat <<EOF
 alter Vctrl dc = $vc
 let step = 1 / (50 * (3.0e9 - 35e6 * b))
+EOF
+    [ -z "${drift_save:-}" ] || echo "save $drift_save"
+    cat <<EOF
 tran \$&step 6n 0 \$&step
 let vdi = v(ip) - v(in)
 let v0 = abs(vdi[0])
@@ -94,7 +98,7 @@ drift_check_args() {
 }
 
 qvco_drift_at() {
-    local band=${1:-} vc=${2:-} name temp vdd
+    local band=${1:-} vc=${2:-} name temp vdd drift_save="ip in vddq vddq#branch"
     drift_check_args "$band"
     awk -v v="$vc" 'BEGIN { exit !(v ~ /^[0-9]*\.?[0-9]+$/ && v >= 0.4 && v <= 1.3) }' ||
         fail "qvco_drift_at: vctrl '$vc' is not 0.4 to 1.3 V"

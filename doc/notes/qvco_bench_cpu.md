@@ -53,3 +53,46 @@ Every point still starts from reset, so each reads as before to the last digit. 
 The two decks of typical, run side by side beside nine to eleven other ngspice runs, took 145.7 CPU s (committed) and 113.9 s (this fit), 22% less. The fits without the settled run (settle and pfdcp benches, 2.5 GHz) run the same search and should save the same two to four points, which we did not time apart; the settle bench's two fit decks took 45.7 CPU s at typical in this change's run (32.9 s of it the QVCO fit), against 89 to 108 s before on a busier machine (note "Settle bench CPU time").
 
 Tried and not kept: KLU in the fit deck read the same frequency to 7 digits (band 7, 0.85 V, typical) in 14.8 against 16.3 CPU s a point, a gain under the machine's own scatter, and the fast corner's operating points have more than one solution (note "At fast, a QVCO point depends on the run before it"), so the solver was left as it is.
+
+## The tuning runs end at 4.5 ns
+
+The qvco bench took 227, 193 and 202 CPU s at fast, slow and typical in CI's last run. We profiled one point on the bench circuit (typical, band 8, 0.85 V, one ngspice process). The `reset` before each run re-reads the deck in 0.23 s, and the operating point takes 0.28 s (about 0.6 s at fast, where dynamic gmin stepping fails and true gmin stepping finds the point). The 6 ns transient takes about 2.8 s at 3.8 Newton iterations a step. The step is fixed by the tool notes' 50 points a cycle, so the run length is what can go.
+
+From 3 ns on, the period changes by about 1e-4 of itself each cycle, and the reading drifts slowly towards the settled frequency (settle_offset_mhz). We read every tuning point of CI's runs at all three corners over shorter windows, cutting the 6 ns waveforms at the new end. This is the same run as a shorter transient, since the step is set by the maximum step and not by the stop time:
+
+| Window | largest change of one point | band_low | band_high | band_overlap |
+|---|---|---|---|---|
+| 3 to 5 ns | 0.25 MHz | 0.23 MHz | 0.22 MHz | 0.0004 |
+| 3 to 4.5 ns | 0.75 MHz | 0.75 MHz | 0.41 MHz | 0.0003 |
+| 2.5 to 4.5 ns | 1.4 MHz | not taken | | |
+| 2 to 4 ns | 3.2 MHz | not taken | | |
+
+Change: the tuning runs and the two gain runs end at 4.5 ns and are still read from 3 ns. The runs save only the vectors that the bench reads (ip and in; the quadrature run also the buffer outputs, q_leads and the supply current); this moves no reading. The bench now prints its CPU after each deck. The step, the start from reset, the kick and the 30 ns quadrature run are unchanged.
+
+Scratch runs of this change and of the committed bench, schematic with the extracted CML 2/3 cell, two or three runs at once:
+
+| Figure | fast before | fast after | slow before | slow after | typical before | typical after |
+|---|---|---|---|---|---|---|
+| band_low, f_low_ghz | 2.303098 | 2.302978 | 2.173121 | 2.173868 | 2.235946 | 2.236093 |
+| band_high, f_high_ghz | 2.817733 | 2.818145 | 2.739570 | 2.739867 | 2.780821 | 2.781150 |
+| band_overlap | 0.691358 | 0.691564 | 0.606020 | 0.606334 | 0.661437 | 0.661661 |
+| band_step_max_mhz | 34.784 | 34.815 | 41.748 | 41.805 | 38.346 | 38.364 |
+| band_margin_mhz | -8.427 | -8.367 | -12.084 | -12.143 | -8.134 | -8.219 |
+| quad_band | 8 | 8 | 5 | 5 | 6 | 6 |
+| kvco_min_mhz_v | 70.93 | 71.08 | 80.84 | 80.82 | 85.04 | 85.34 |
+| kvco_max_mhz_v | 112.7 | 112.9 | 109.8 | 109.9 | 116.1 | 116.3 |
+| settle_offset_mhz | 1.827 | 1.831 | 0.943 | 0.729 | 1.447 | 1.351 |
+| qvco_power_mw, cvar_pf, q_leads, quad_error_deg | | the same | | the same | | the same |
+| CPU after the tuning deck | 181.2 s | 141.6 s | 153.9 s | 115.1 s | 167.0 s | 122.9 s |
+| cpu_s | 208.1 s | 165.7 s | 176.6 s | 136.7 s | 189.9 s | 144.7 s |
+
+All three rows keep their status at every corner. Each band figure matches the reading of CI's waveform cut at 4.5 ns to the last digit. settle_offset_mhz moves by as much as the table's reading at the chosen band, since it is the settled frequency less that reading. The bench takes 20% to 24% less CPU, short of the 40% we aimed at.
+
+Tried and not kept:
+
+- Device bypass (`option bypass=1`) took 17% off the transient at typical and moved the frequencies by under 0.1 MHz, but at fast the operating point with bypass has the bias mirrors off (ibq at 0.02 V against 0.83 V), and bands 2 to 15 read 34 to 53 MHz low: band_overlap fell to 0.216 and missed its limit. An `op` without bypass before the transient did not help, since the transient's own operating point searched again and found the same false point. Turning bypass on at 0.3 ns and resuming stopped with "Too many iterations without convergence".
+- KLU read band 8 at three voltages to the last digit in about 9% less time. We did not take it, since its first step aborts on a varactor's cosh in some tuning runs (note "The loop bench's first step aborted at fast with KLU").
+- `option noopiter` changed neither the CPU nor the readings.
+- Saving only the read vectors alone took about 2% off a point.
+
+Not done: a step set by each point's own frequency at fast in place of the band's upper estimate (3.0 GHz less 35 MHz a band, 4% to 7% above the fast readings). The step would fall by about 5%, but the trapezoidal rule's frequency error, which grows with the square of the step, would lower the readings by up to 0.6 MHz. The bench would also need a check that no point is read at fewer than 50 points a cycle.
