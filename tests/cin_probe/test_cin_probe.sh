@@ -5,8 +5,11 @@ deck=tests/cin_probe/cin_probe_test.sp
 work=${1:-build/tests/cin_probe}
 mkdir -p "$work"
 root=$(pwd)
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset sourcepath = ( %s )\n' "$root" > "$work/.spiceinit"
-(cd "$work" && ngspice -b "$root/$deck" > run.log 2>&1)
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$work/.spiceinit"
+# The includes are made absolute in a copy: ngspice lowercases a sourcepath set in .spiceinit,
+# which lost a checkout whose path holds capitals.
+sed "s|^\.include benches/|.include $root/benches/|" "$deck" > "$work/cin_probe_test.sp"
+(cd "$work" && ngspice -b cin_probe_test.sp > run.log 2>&1)
 status=$?
 log=$work/run.log
 source tests/check.sh

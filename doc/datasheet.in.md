@@ -151,7 +151,10 @@ figures on both netlists.
 
 ### Planted faults
 
-Each fault is a patch applied by `signoff run` to a copy of the project; its row must fail.
+Each fault is a patch applied by `signoff run` to a copy of the project; its row must fail. The
+pump fault aims at bandwidth_slow, a row with the bandwidth row's limits at the slow corner
+alone, so that its rerun of the model bench takes one corner; the bandwidth row itself is judged
+at every corner.
 
 {{faults:rushquadspread}}
 

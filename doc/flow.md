@@ -151,3 +151,8 @@ flow a diode and a second detailed route with its own pin access, about 100 to 1
 layout has none, but a change to the RTL or the floorplan can bring one back. The flow draws no
 random numbers, and two runs of this configuration gave the same figures and the same
 detailed-route passes.
+
+Placement without its timing-driven and routability-driven modes (GPL_TIMING_DRIVEN = 0,
+GPL_ROUTABILITY_DRIVEN = 0) took 461.4 CPU s in one scratch run of 8996599's configuration
+with those two lines added, against 347 to 366 s, with setup slack 0.2368 ns and hold slack
+0.0882 ns: the routes got longer, so the stock modes stay.

@@ -136,3 +136,7 @@ phase error by two to three times the deck's own error (What was tried, above), 
 figure sits on plateaus of that error, so none is taken. The bench's saving is in its MMD fit,
 which now stops at the divider's second edge (note "The MMD delay decks ended before the
 divider's second edge at slow"): about 9 CPU s a corner, with the same delay.
+
+Device bypass (`option bypass=1` beside KLU) took the typical run from 466 to 360 CPU s, but
+settle_time read 6.17 µs against 4.72 (scratch run of 1d0e0ae's settle bench with the one line
+added), past the row's 6 µs, so bypass moves the settling itself and is not taken.
