@@ -20,6 +20,9 @@ source "$root/benches/qvco_circuit.sh"
 source "$root/benches/qvco_fit.sh"
 source "$root/benches/model_decks.sh"
 enter_run
+# The MASH's compiled RTL is read from the run folder: ngspice lowercases the path in the
+# model card, which lost a checkout whose path holds capitals.
+cp "$mash" pll_mash_cosim.vvp
 
 calc() {
     awk "BEGIN { printf \"%.9g\", ($1) }"
@@ -260,7 +263,7 @@ Xr0 rb0 vss vss vdl vdl r0 sky130_fd_sc_hd__buf_2
 .model inverter d_inverter(rise_delay=1p fall_delay=1p)
 .model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 .model high d_pullup(load=1e-15)
-.model mash d_cosim simulation="ivlng" sim_args=["$mash"] delay=$mash_delay
+.model mash d_cosim simulation="ivlng" sim_args=["pll_mash_cosim.vvp"] delay=$mash_delay
 .model to_volts dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=100p t_fall=100p)
 
 * START
