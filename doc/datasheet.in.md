@@ -131,7 +131,7 @@ Rows not met or not run in sign-off, with the pending list's reason:
 
 {{open:rushquadspread:spec}}
 
-### Rows of the design review in sign-off
+### Project rows in sign-off: design review cases, model checks and the pump fault's row
 
 {{rows:rushquadspread:project}}
 
