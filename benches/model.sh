@@ -74,7 +74,7 @@ EOF
     for point in $curve_points $fit_points $check_points; do
         echo "set fit_b = ${point%%:*}"
         echo "set fit_v = ${point##*:}"
-        qvco_fit_run | sed '/^ *tran /i\    save ip in'
+        fit_save="ip in" qvco_fit_run
         echo 'echo "mb tran $fit_b $fit_v $fit_df"'
         echo "set tank_f_${point%%:*}_$(tr . p <<< "${point##*:}") = \"\$fit_df\""
     done

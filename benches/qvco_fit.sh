@@ -22,7 +22,8 @@
 # qvco bench does, with 50 points a cycle at the band's fast-corner frequency. Leaves
 # f - target in $fit_df. The level is 0 on the differential tank voltage.
 qvco_fit_run() {
-    # From reset, as the qvco bench's runs (qvco_latched_op note).
+    # From reset, as the qvco bench's runs (qvco_latched_op note). With fit_save set, the run
+    # saves those vectors alone; a save before reset is lost.
     cat <<'EOF'
     reset
     option method=trap
@@ -32,6 +33,9 @@ EOF
     cat <<'EOF'
     alter Vctrl dc = $fit_v
     let step = 1 / (50 * (3.0e9 - 35e6 * b))
+EOF
+    [ -z "${fit_save:-}" ] || echo "    save $fit_save"
+    cat <<'EOF'
     tran $&step 6n 0 $&step
     let vdi = v(ip) - v(in)
     meas tran fit_t1 when vdi=0 rise=1 td=3n
