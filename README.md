@@ -106,7 +106,7 @@ Other figures of the blocks, on the schematic unless the row says otherwise:
 | pfd | win for 0.5 / 2 / 5 ns errors, each sign | 0 / 1 / 1 | 0 / 1 / 1 | 0 / 1 / 1 | pfdcp, tree of f480d35 |
 | qvco | power | 15.7 mW | 14.7 mW | 17.0 mW | qvco_coupling, tree of f480d35 |
 | qvco | swing a side, least of four nodes | 0.654 V | 0.605 V | 0.674 V | qvco_coupling, tree of f480d35 |
-| qvco | quadrature error with no mismatch | 0.38° | 0.25° | 0.13° | qvco, tree of f480d35 |
+| qvco | quadrature error with no mismatch, band nearest 2.5 GHz at vmid, read 20 to 30 ns after a kick to quadrature; not a settled error | 0.38° | 0.25° | 0.13° | qvco, tree of f480d35 |
 | vc_window | power | 61.5 µW | 56.0 µW | 68.8 µW | vc_window_tb, tree of f480d35 |
 
 Figures with no tree named come from CI's run of c4c289c or 0991c17, before the layout; the
