@@ -1,9 +1,9 @@
 * MMD ratio sequence at 2.9 GHz with the tap and the MMD on the bias block, as pll wires them
 
 * SUPPLIES
-* Ramped from zero, as in mmd_ratio; en follows vdd, so the bias starts with the supply.
-Vdd vdd 0 pwl(0 0 1n {vdd})
-Vddm vddm 0 pwl(0 0 1n {vdd})
+* From the operating point, so the bias block's start-up, which bias_dc times, is not judged here.
+Vdd vdd 0 {vdd}
+Vddm vddm 0 {vdd}
 
 * BIAS
 * preset_sel 00; every output but the tap's and the MMD's into its receiver's diode

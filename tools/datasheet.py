@@ -24,7 +24,10 @@ SOURCE = {
     "logic": "RTL around the model; Icarus",
     "flow": "routed logic, stock flow",
     "cml_div23_fmax": "extracted layout",
+    "mmd_bias": "schematic with the bias block, extracted CML 2/3 cell",
 }
+# Words for a row's `at` conditions, as values.csv prints them after the corner.
+CONDITION = {"temp": "{:g} °C", "vdd": "{:g} V"}
 # Rows whose figure compares two sources.
 ROW_SOURCE = {"model_agreement": "model against schematic"}
 
@@ -142,6 +145,19 @@ def fault_lines(report):
     return out
 
 
+def conditions(at):
+    """'temp=-40.0 vdd=1.71' as '-40 °C, 1.71 V'."""
+    words = []
+    for item in at.split():
+        key, _, text = item.partition("=")
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"values.csv: garbled condition '{item}'")
+        words.append(CONDITION.get(key, key + " {:g}").format(value))
+    return ", ".join(words)
+
+
 def bench_of(row):
     return row["figure"].split(".")[0]
 
@@ -163,15 +179,18 @@ def row_lines(name, rows, values, table, run):
             if corner not in judged:
                 shown.append("")
                 continue
-            if corner not in got:
+            # a row with `at` has its values at "corner temp=... vdd=..."
+            found = [(value, conditions(where.partition(" ")[2])) for where, listed in got.items()
+                     if where.partition(" ")[0] == corner for value in listed]
+            if not found:
                 shown.append("not measured")
                 continue
             # the value with the least margin at this corner
-            value = min(got[corner], key=lambda v: margin(row, v))
-            shown.append(number(value))
+            value, at = min(found, key=lambda pair: margin(row, pair[0]))
+            shown.append(number(value) + (f" at {at}" if at else ""))
             left = margin(row, value)
             worst = left if worst is None else min(worst, left)
-        others = [where for where in got if where not in CORNERS]
+        others = [where for where in got if where.partition(" ")[0] not in CORNERS]
         if others:
             raise DatasheetError(f"{name}: {row['name']} has values at {', '.join(others)}")
         bench = bench_of(row)

@@ -41,6 +41,8 @@ check("| width | at least 1, at most 3 um | 1.2 | 2.9 | 3.4 | -0.4 um | missed |
 check("| noise | at most 5 | | 4 | | 1 | met | model, on block benches at the corner | model, the test run |" in text,
       "one-corner row", text)
 check("| count | at least 4 | 4 | 5 | 6 | 0 | met |" in text, "project row", text)
+check("| cold | at most 0 | | 9 at -40 °C | | -9 | missed | schematic with the bias block, extracted CML 2/3 cell"
+      " | mmd_bias, the test run |" in text, "row at a crossing: worst of its conditions, the worse second", text)
 check("- width: wider than the row at fast" in text, "pending reason of a missed row", text)
 check("| half_tail | caught | caught by spec:width |" in text, "fault table", text)
 check("SIGNOFF OPEN" in text and "From the test run." in text, "verdict and run", text)
@@ -90,6 +92,17 @@ case = copy()
 values = case / "run/demo/spec/values.csv"
 values.write_text(values.read_text() + "count,cold,7,,schematic\n")
 check(run(case)[0] != 0, "a value at an unknown corner fails")
+
+case = copy()
+values = case / "run/demo/spec/values.csv"
+values.write_text(values.read_text().replace("cold,slow temp=125.0,2", "cold,slow temp=hot,2"))
+check(run(case)[0] != 0, "a garbled condition fails")
+
+case = copy()
+values = case / "run/demo/spec/values.csv"
+values.write_text(values.read_text().replace("cold,slow temp=125.0,2", "cold,slow temp=125.0,12"))
+code, text, err = run(case)
+check(code == 0 and "| 12 at 125 °C |" in text, "row at a crossing: the worse value first", text + err)
 
 print(f"failures = {failures}")
 sys.exit(1 if failures else 0)

@@ -79,13 +79,20 @@ estimated wire loads of mmd.sp.
 | fast | schematic | 0 | 9 | 3.52 mW | 1.09 ns | 4.65, no failure to the end of the chirp |
 | fast | extracted layout | 0 | 9 | 3.55 mW | 1.09 ns | 4.45, first wrong period |
 
-Earlier runs on the schematic, before the layout, at the crossings of the specification's ranges
-(run once outside CI, not run again on the extracted cell):
+At the crossings of the specification's ranges, mmd_bias runs the same sequence with the tap and
+the MMD on the bias block as pll wires them (every other bias output into its receiver's diode),
+on the extracted cell, from the operating point. Its rows judge it at slow and −40 °C; we ran the
+other crossing with `signoff sim` on this change's tree.
 
-| Corner | mmd_errors | mmd_periods | Power | Load margin at 16 | mmd_fmax_ghz |
-|---|---|---|---|---|---|
-| ss, 1.71 V, −40 °C | 0 | 9 | 3.14 mW | 1.02 ns | 3.56, first wrong period |
-| ff, 1.71 V, 125 °C | 0 | 9 | 3.02 mW | 1.09 ns | not run |
+| Crossing | Bias block's output | mmd_errors | mmd_periods |
+|---|---|---|---|
+| ss, 1.71 V, −40 °C (rows mmd_bias_errors, mmd_bias_periods) | 13.49 µA | 9, no divider edge | 0 |
+| ff, 1.71 V, 125 °C | 29.95 µA | 0 | 9 |
+
+At slow and −40 °C the MMD fails: cml2cmos gives no edge at 13.5 µA, and on ideal 20 µA
+references the first cell still loses every swallow at 2.9 GHz there (24 µA passes). The rows are
+pending; the cause and nine attempts are in the note "The divider stops at slow and -40 °C on the
+bias block's current".
 
 The load margin is the time from the register's change (out + 3 ns) to the load edge, least over
 the checked periods. Power is the MMD's own supply, the tap excluded, against 5.5 mW in the budget.
