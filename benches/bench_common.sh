@@ -59,19 +59,57 @@ print_cpu() {
     }' cpu_times.txt
 }
 
+# DIVIDER BIAS
+# `div_bias` sets div_ib to the current that the bias block's ib_div gives at this corner into the
+# MMD's reference diode, from an operating point with every other output in its receiver's diode.
+# That output carries a CTAT share, so it is not the other outputs' 20 uA. It runs in the bench's
+# own shell, so that its CPU is counted.
+div_bias() {
+    cat > div_bias.sp <<DECK
+Divider bias
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vdd 0 0 vpre ib_vco ib_cp ib_buf_i ib_buf_q ib_tap_i ib_tap_q ib_seq ib_divm ib_c2c
++ ib_dummy bias
+Vm_div ib_divm ib_div 0
+XMl_div ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMl_buf_i ib_buf_i ib_buf_i 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_buf_q ib_buf_q ib_buf_q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_tap_i ib_tap_i ib_tap_i 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_tap_q ib_tap_q ib_tap_q 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_seq ib_seq ib_seq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_c2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl_dummy ib_dummy ib_dummy 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.control
+op
+let div_ib = i(vm_div)
+echo "div_ib = \$&div_ib"
+.endc
+.end
+DECK
+    run_deck div_bias.sp
+    div_ib=$(awk '$1 == "div_ib" && $2 == "=" { print $3 }' div_bias.log)
+    awk -v i="$div_ib" 'BEGIN { exit !(i > 5e-6 && i < 60e-6) }' || fail "div_bias.log: ib_div '$div_ib'"
+}
+
 # MMD DRIVE
 # `mmd_drive FREQ` prints the MMD at ratio 25, clocked through a tap by core I's swing at FREQ as
 # the mmd_ratio bench drives it, with out loaded by the PFD's input buffer. The supplies ramp
 # from zero, since the fast corner's operating point fails with the clock at rest, and the tap's
 # and the first stage's clock couplings start at their bias (0.82 and 2/3 of vdd), or they take
-# over 40 ns to settle. The caller includes circuits/mmd.sp.
+# over 40 ns to settle. The MMD takes div_ib, as from the bias block (div_bias first). The caller
+# includes circuits/mmd.sp.
 mmd_drive() {
     local freq=$1 vbg vck
+    [ -n "${div_ib:-}" ] || fail "mmd_drive: no div_ib; run div_bias first"
     vbg=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", 0.82 * vdd }')
     vck=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", vdd * 2 / 3 }')
     cat <<DRIVE
 Vdd vdd 0 pwl(0 0 0.2n {vdd})
-Iib vdd ib pwl(0 0 0.2n 20u)
+Iib vdd ib pwl(0 0 0.2n $div_ib)
 Iibt vdd ibt pwl(0 0 0.2n 20u)
 Xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 .ic v(xtap.vbg)=$vbg v(xtap.gp)=$vbg v(xtap.gn)=$vbg

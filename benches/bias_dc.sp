@@ -60,11 +60,12 @@ foreach out vco cp buf_i buf_q tap_i tap_q seq div c2c dummy
   let iout = i(vm_$out)*1e6
   echo "ib_{$out}_ua = $&iout"
 end
-* Spread over the ten, max and min taken one output at a time
+* Spread over the eight beta-multiplier outputs, max and min taken one output at a time; div
+* and dummy carry the CTAT share and are printed above.
 let imax = i(vm_vco)*1e6
 let imin = imax
 let isum = 0
-foreach out vco cp buf_i buf_q tap_i tap_q seq div c2c dummy
+foreach out vco cp buf_i buf_q tap_i tap_q seq c2c
   let iout = i(vm_$out)*1e6
   let isum = isum + iout
   if iout gt imax
@@ -74,7 +75,7 @@ foreach out vco cp buf_i buf_q tap_i tap_q seq div c2c dummy
     let imin = iout
   end
 end
-let ib_spread_pct = (imax - imin)/(isum/10)*100
+let ib_spread_pct = (imax - imin)/(isum/8)*100
 echo "ib_spread_pct = $&ib_spread_pct"
 let vmid_v = v(vpre)
 let power_uw = -i(vdd)*v(vdd)*1e6

@@ -171,6 +171,7 @@ echo "loop: step $step_max s against the fit's $step_fit s, C1 starts $(calc "$w
 # fails stops the bench early.
 pump_deck "$vstart" 1
 pfd_deck "$vstart"
+div_bias
 mmd_deck
 filter_deck "$band"
 kvco_deck "$band" "$vstart" "$step_max"

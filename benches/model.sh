@@ -95,7 +95,9 @@ pump_deck "$vmid" "0 1 2 3"
 # vctrl window on ib_c2c as in the PLL. The three presets at the pump's preset node and the
 # window's taps are read at operating points with en high; the start is the last time any
 # receiver's current is more than 2% off its final value. The channel current is read, since a
-# probe's current rings under trap (note "Trap probe ringing").
+# probe's current rings under trap (note "Trap probe ringing"). The divider's CTAT reference takes
+# up to about 1 us, so the run goes to 1.5 us and fails past 1.2 us, inside the sequencer's 3 us
+# bias wait.
 bias_ports=$(subckt_ports bias "$SIGNOFF_NETLIST")
 [ -n "$bias_ports" ] || fail "no bias subcircuit in the netlist"
 receivers=""
@@ -159,7 +161,7 @@ bias_control() {
     for rx in $receivers; do
         echo "save @m.xrx_$rx.msky130_fd_pr__nfet_01v8[id]"
     done
-    echo "tran 0.2n 300n 0 1n"
+    echo "tran 0.2n 1.5u 0 1n"
     echo "let settle = 0"
     echo "foreach rx$receivers"
     cat <<'EOF'
@@ -173,7 +175,7 @@ bias_control() {
     let settle = vecmax(off)
   end
 end
-if settle gt 200n
+if settle gt 1.2u
   echo "bias error: still settling at $&settle s"
 end
 let bias_start = settle - 10.05n
@@ -187,6 +189,7 @@ EOF
 pfd_deck "$vmid"
 
 # MMD
+div_bias
 mmd_deck
 
 # NOISE

@@ -34,6 +34,7 @@ stage_cpu "qvco_fit.sp"
 # which read 27 ps short at typical. A copy of the bench's dac_bridge chain gives that chain's
 # own delay, and the d_buffer takes the rest.
 half=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
+div_bias
 cat > mmd_fit.sp <<EOF
 MMD delay at ratio 25
 .include $SIGNOFF_HEADER

@@ -37,7 +37,7 @@ XMst pgate su ngate vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.
 
 * OUTPUTS
 * One output for each receiver: each receiver mirrors its own diode, and two diodes on one
-* output split it.
+* output split it. ib_div and ib_dummy are below the CTAT reference.
 * Copies of M3, 20 uA each. gm/gds 74 (gmid_pfet_01v8_lvt, L 1.00, Vgs 0.70), so the
 * receivers' diode voltages, 0.73 to 0.84 V, move an output by under 1%.
 XMo_vco ib_vco pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -47,9 +47,36 @@ XMo_buf_q ib_buf_q pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.
 XMo_tap_i ib_tap_i pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMo_tap_q ib_tap_q pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMo_seq ib_seq pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMo_div ib_div pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMo_c2c ib_c2c pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMo_dummy ib_dummy pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CTAT REFERENCE
+* The MMD's first stage loses its swallow at slow and -40 C below about 24 uA, where the beta
+* multiplier gives 13.5 uA, so the divider and its dummy take a current that rises at cold.
+* Vth-referenced loop: Mc1's Vgs across Rc, Mc2 closes it, so Ic = Vgs(Mc1)/Rc.
+* Mc1 at 0.05 uA/um, gm/ID 23 (gmid_nfet_01v8, L 1.00, Vgs 0.50): weak inversion, so its Vgs
+* falls about 0.9 mV/K and Ic by a third from -40 to 125 C
+XMc1 cx cy vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=16 ad=46.4 as=46.4 pd=322 ps=322
+XMc2 cp cx cy vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 60.7 kOhm, about 8 uA at 0.5 V
+XRc cy vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+* 1.7 uA/um, |Vgs| 0.68 (gmid_pfet_01v8_lvt, L 1.00)
+XMcp1 cx cp vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMcp2 cp cp vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Start-up: about 3 uA from the mirror into cx, which has a zero-current state; it starts the
+* loop within 1 us of en at every corner and crossing
+XMcst cx pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Dominant pole of the loop at cx, 0.65 pF: without it the loop rang for microseconds; with it
+* the output settles with under 2% of overshoot
+XMccx vss cx vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMcoff cx enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* DIVIDER AND DUMMY OUTPUTS
+* A fifth of M3 and 2.9 copies of XMcp2: 27.5 / 21.9 / 27.9 / 34.4 uA at slow and -40 C / slow /
+* typical / fast. The dummy matches the divider's first stage, so it takes the same current.
+XMo_div ib_div pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoc_div ib_div cp vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=14.5 nf=4 ad=4.21 as=4.21 pd=29.02 ps=29.02
+XMo_dummy ib_dummy pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoc_dummy ib_dummy cp vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=14.5 nf=4 ad=4.21 as=4.21 pd=29.02 ps=29.02
 
 * VMID REFERENCE
 * 0.4722 of vdd, 4.6 uA

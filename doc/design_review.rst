@@ -243,9 +243,9 @@ plainly whether that test exists yet.
        at 1.3 V (cause found in the replica amplifier's PMOS pair; an NMOS pair is proposed and
        tried in a scratch copy, not landed), and the loop does not lock; at fast and hot the loop
        does not lock and the PLL draws 57.4 mW; the loop bench's MMD delay deck ends too soon at
-       ss with low passives. The MMD on the bias block is sign-off's ``mmd_bias`` rows at slow and
-       -40 C, extracted cell: no divider edge there (note "The divider stops at slow and -40 °C
-       on the bias block's current").
+       ss with low passives. The MMD on the bias block gave no edge at slow and -40 C; its bias
+       now carries a CTAT share, and ``mmd_ratio`` judges that crossing in sign-off (note "The
+       divider stops at slow and -40 °C on the bias block's current").
      - run; failures listed
    * - DR23
      - The ten-cycle run started while the oscillator still drifted about 41 MHz/us.

@@ -16,7 +16,7 @@ SOURCE = {
     "qvco": "schematic, extracted CML 2/3 cell",
     "loop": "schematic, extracted CML 2/3 cell",
     "pfdcp": "schematic, extracted CML 2/3 cell",
-    "mmd_ratio": "schematic, extracted CML 2/3 cell",
+    "mmd_ratio": "schematic with the bias block, extracted CML 2/3 cell",
     "settle": "schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner",
     "model": "model, on block benches at the corner",
     "vc_window_tb": "schematic",
@@ -24,7 +24,6 @@ SOURCE = {
     "logic": "RTL around the model; Icarus",
     "flow": "routed logic, stock flow",
     "cml_div23_fmax": "extracted layout",
-    "mmd_bias": "schematic with the bias block, extracted CML 2/3 cell",
 }
 # Words for a row's `at` conditions, as values.csv prints them after the corner.
 CONDITION = {"temp": "{:g} °C", "vdd": "{:g} V"}

@@ -55,9 +55,11 @@ for name in bias_max_first bias_min_first bias_dead_output bias_nine_ports; do
 done
 
 # KNOWN ANSWERS
-# 22, 18 and eight of 20 uA: spread 4/20 = 20%, whichever end the extremes sit at.
+# 22, 18 and six of 20 uA on the eight beta-multiplier outputs: spread 4/20 = 20%, whichever end
+# the extremes sit at; ib_div and ib_dummy at 27 uA are left out of it.
 expect bias_max_first ib_vco_ua 21.9 22.1 "max first: ib_vco reads 22 uA"
-expect bias_max_first ib_dummy_ua 17.9 18.1 "max first: ib_dummy reads 18 uA"
+expect bias_max_first ib_c2c_ua 17.9 18.1 "max first: ib_c2c reads 18 uA"
+expect bias_max_first ib_dummy_ua 26.9 27.1 "max first: ib_dummy reads 27 uA"
 expect bias_max_first ib_spread_pct 19.9 20.1 "max first: spread reads 20%"
 expect bias_min_first ib_vco_ua 17.9 18.1 "min first: ib_vco reads 18 uA"
 expect bias_min_first ib_spread_pct 19.9 20.1 "min first: spread reads 20%"

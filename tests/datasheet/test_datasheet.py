@@ -42,7 +42,7 @@ check("| noise | at most 5 | | 4 | | 1 | met | model, on block benches at the co
       "one-corner row", text)
 check("| count | at least 4 | 4 | 5 | 6 | 0 | met |" in text, "project row", text)
 check("| cold | at most 0 | | 9 at -40 °C | | -9 | missed | schematic with the bias block, extracted CML 2/3 cell"
-      " | mmd_bias, the test run |" in text, "row at a crossing: worst of its conditions, the worse second", text)
+      " | mmd_ratio, the test run |" in text, "row at a crossing: worst of its conditions, the worse second", text)
 check("- width: wider than the row at fast" in text, "pending reason of a missed row", text)
 check("| half_tail | caught | caught by spec:width |" in text, "fault table", text)
 check("SIGNOFF OPEN" in text and "From the test run." in text, "verdict and run", text)

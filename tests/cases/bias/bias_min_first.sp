@@ -7,7 +7,7 @@ I_ib_buf_q vdd ib_buf_q 20u
 I_ib_tap_i vdd ib_tap_i 20u
 I_ib_tap_q vdd ib_tap_q 20u
 I_ib_seq vdd ib_seq dc 20u pwl(0 0 200n 0 210n 20u)
-I_ib_div vdd ib_div 20u
-I_ib_c2c vdd ib_c2c 20u
-I_ib_dummy vdd ib_dummy 22u
+I_ib_div vdd ib_div 27u
+I_ib_c2c vdd ib_c2c 22u
+I_ib_dummy vdd ib_dummy 27u
 .ends bias

@@ -8,7 +8,7 @@ about = "count of the test row"
 
 [[spec]]
 name = "cold"
-figure = "mmd_bias.errors"
+figure = "mmd_ratio.errors"
 max = 0
 corners = ["slow"]
 at = {temp = [125, -40]}

@@ -22,7 +22,7 @@ pump code, closes the loop, and checks vctrl against a window once locked. Every
          │                   │   vctrl window ─► vc_low, vc_high
          └──── fdiv ◄── MMD: CML 2/3 [drawn] ► CML-to-CMOS ► 3 × TSPC 2/3 ◄── ratio[3:0] ◄── MASH + spread
  logic (pll_ctrl on clk_ref and clk_div): sequencer, band search, gain count, MASH, lock detect, registers
- bias: beta multiplier with start-up, one 20 µA output a receiver, vmid and two gain presets for vctrl
+ bias: beta multiplier with start-up, one 20 µA output a receiver (the divider's with a CTAT share), vmid and two gain presets for vctrl
 ```
 
 ## Results
@@ -85,16 +85,17 @@ Other figures of the blocks, on the schematic unless the row says otherwise:
 
 | Block | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|---|
-| bias | output current | 19.9 µA | 20.0 µA | 20.6 µA | bias_dc |
-| bias | power | 0.80 mW | 0.76 mW | 0.86 mW | bias_dc |
+| bias | output current, the eight beta-multiplier outputs | 19.9 µA | 20.0 µA | 20.6 µA | bias_dc |
+| bias | ib_div and ib_dummy, with the CTAT share (27.5 µA at slow and −40 °C) | 27.9 µA | 21.8 µA | 34.4 µA | bias_dc, this change's runs |
+| bias | power | 0.86 mW | 0.79 mW | 0.96 mW | bias_dc, this change's runs |
 | bias | gain presets, low / high | 0.4016 / 1.3004 V | 0.3818 / 1.2355 V | 0.4214 / 1.3654 V | preset_tb |
 | bias | count difference against the presets' span, C1 following | −1.07% | −1.36% | −0.88% | preset_tb |
 | cml_buf | swing at the serializer load | 501 mV | 594 mV | 416 mV | cml_buf_tb |
 | cml_buf | power | 7.16 mW | 6.83 mW | 7.39 mW | cml_buf_tb |
 | cml_buf | input capacitance | 19.1 fF | 20.0 fF | 18.3 fF | cml_buf_tb, 30db2b7 |
 | seq_det | output margin | ±196 mV | ±235 mV | ±160 mV | seq_det_tb |
-| mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz, cml_div23 extracted | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio, CI's run of cbc85f2 |
-| mmd | power, cml_div23 extracted | 3.30 mW | 3.03 mW | 3.55 mW | mmd_ratio, this change's runs |
+| mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz, cml_div23 extracted, tap and MMD on the bias block (0 of 9 also at slow and −40 °C) | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio, this change's runs |
+| mmd | power, cml_div23 extracted, on ib_div | 4.23 mW | 3.21 mW | 5.43 mW | mmd_ratio, this change's runs |
 | mmd | first wrong period of the chirp, cml_div23 extracted (schematic) | 3.89 (above 4.63) GHz | 3.36 (3.61) GHz | 4.45 (above 4.65) GHz | mmd_fmax, outside sign-off, this change's runs |
 | cml_div23 | area of the extracted layout | 3946 µm² | | | signoff run of signoff/cml_div23.toml, CI's run of cbc85f2 |
 | cml_div23 | wiring on q4p, modout, qap, outp (extracted layout) | 9.5, 9.0, 9.7, 15.7 fF | | | `signoff extract`, this change |

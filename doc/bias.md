@@ -2,9 +2,31 @@
 
 The bias block makes every reference current of the PLL and the voltages that the pump's preset
 switch puts on the loop filter while the loop is open. A beta multiplier with a start-up branch
-sets 20 µA, and ten equal PMOS copies give one output to each receiver (note "Bias outputs shared
-between receivers"). A switch in the mirror's supply cuts every output with en low (note "Bias
+sets 20 µA, and eight equal PMOS copies give one output to each receiver (note "Bias outputs shared
+between receivers"). The divider and its dummy take a share of the beta multiplier and a share of
+a CTAT reference, below. A switch in the mirror's supply cuts every output with en low (note "Bias
 outputs leak with en low").
+
+## Divider reference
+
+The beta multiplier's current goes as 1/(µR²), so it rises with temperature: 13.5 µA at slow and
+−40 °C against 20.0 µA at slow (125 °C). The MMD's first stage loses its swallow at 2.9 GHz below
+about 24 µA at slow and −40 °C, and cml2cmos stops toggling at 13.5 µA (note "The divider
+stops at slow and -40 °C on the bias block's current"). So ib_div and ib_dummy add a current that
+falls with temperature to a fifth of the beta multiplier's.
+
+The CTAT reference is a Vth-referenced loop: Mc1's gate-source voltage sits across Rc, and Mc2,
+a follower onto Rc, closes the loop, so its current is Vgs(Mc1)/Rc, about 8 µA at typical. Mc1 runs
+in weak inversion (0.05 µA/µm), where its Vgs falls about 0.9 mV/K, so the current falls by about
+a third from −40 to 125 °C. Rc is high_po, as the beta multiplier's resistor, so the process
+spread of the two shares is alike. A 0.65 pF gate capacitor at Mc1's drain is the loop's dominant
+pole; without it the loop rang for microseconds. The loop has a zero-current state, so a PMOS copy
+of the mirror puts about 3 µA into Mc1's drain, which starts it within 1 µs of en at every corner
+and at slow and −40 °C, inside the sequencer's 3 µs bias wait. With en low the loop's supply is
+the switched one and its drain is pulled low.
+
+Each of the two outputs is a fifth of M3 plus 2.9 copies of the loop's PMOS. The dummy is a whole
+first stage beside the divider's, so it takes the same current.
 
 The preset voltages are vmid, which holds vctrl through start, the order check and the band
 search, and the two gain presets, at which the logic counts the chosen band to set the pump code
@@ -59,7 +81,8 @@ The drivers, the divider and the decode add 0.19 mW to the block (bias_dc, typic
 | en | in | CMOS | high turns the block on; low cuts every output and driver |
 | preset_sel1, preset_sel0 | in | CMOS | the logic's preset_sel: 0 vmid, 1 low gain preset, 2 high gain preset, 3 as 0 |
 | vpre | out | 0.38 to 1.37 V | the selected preset, to the pump's preset switch |
-| ib_vco, ib_cp, ib_buf_i, ib_buf_q, ib_tap_i, ib_tap_q, ib_seq, ib_div, ib_c2c, ib_dummy | out | 20 µA sourced | one receiver each; ib_c2c biases vc_window, since cml2cmos takes its bias from the MMD's first stage |
+| ib_vco, ib_cp, ib_buf_i, ib_buf_q, ib_tap_i, ib_tap_q, ib_seq, ib_c2c | out | 20 µA sourced | one receiver each; ib_c2c biases vc_window, since cml2cmos takes its bias from the MMD's first stage |
+| ib_div, ib_dummy | out | 27.9 / 21.9 / 34.4 µA sourced at typical / slow / fast, 27.5 µA at slow and −40 °C | the MMD and the dummy first stage; a share of the beta multiplier and of the CTAT reference |
 
 The pump's port that was vmid is now vpre. Its other ports are unchanged.
 
@@ -102,5 +125,16 @@ that charge on C1, and the model carries it (C1 follows the preset through R1).
 The combined impedance of the driver and the filter at the pump's out stays below the filter's
 own from 10 kHz to 200 MHz at every corner, in a scratch ac run of the same deck, so the
 drivers add no resonance with the filter. The preset steps settle without ringing.
+
+The divider reference, from bias_dc and mmd_ratio on the schematic (`signoff sim` of this
+change's tree; the crossing with `--at temp=-40`):
+
+| Figure | typical | slow | fast | slow, −40 °C |
+|---|---|---|---|---|
+| beta multiplier's outputs (bias_dc ib_vco_ua) | 19.84 µA | 19.95 µA | 20.53 µA | 13.49 µA |
+| ib_div and ib_dummy (bias_dc, mmd_ratio ib_div_ua) | 27.88 µA | 21.85 µA | 34.39 µA | 27.49 µA |
+| start from en, every output within 2% (bias_dc bias_start_ns) | 311 ns | 306 ns | 297 ns | |
+| block power, en high (bias_dc power_uw) | 0.86 mW | 0.79 mW | 0.96 mW | |
+| outputs' current with en low (bias_dc ib_off_na) | 0.03 nA | 0.62 nA | 0.02 nA | |
 
 Mismatch is not in sign-off. PENDING

@@ -17,7 +17,7 @@ loop and checks vctrl against a window once locked.
          │                   │   vctrl window ─► vc_low, vc_high
          └──── fdiv ◄── MMD: CML 2/3 [drawn] ► CML-to-CMOS ► 3 × TSPC 2/3 ◄── ratio[3:0] ◄── MASH + spread
  logic (pll_ctrl on clk_ref and clk_div): sequencer, band search, gain count, MASH, lock detect, registers
- bias: beta multiplier with start-up, one 20 µA output a receiver, vmid and two gain presets for vctrl
+ bias: beta multiplier with start-up, one 20 µA output a receiver (the divider's with a CTAT share), vmid and two gain presets for vctrl
 ```
 
 ## Operating conditions
@@ -29,8 +29,9 @@ loop and checks vctrl against a window once locked.
 | fast | ff | 1.89 V | −40 °C | low, low |
 
 The specification asks for 1.8 V ± 5% over −40 to 125 °C. Sign-off judges the three corners
-above; the crossings (slow and cold, fast and hot at low supply) were run once outside sign-off
-and are listed under Open items.
+above, and the divider on the bias block also at slow and −40 °C (mmd_ratio_cold_errors and
+mmd_ratio_cold_periods); the other crossings (slow and cold, fast and hot at low supply) were run
+once outside sign-off and are listed under Open items.
 
 ## Pins
 
@@ -175,7 +176,8 @@ These benches run by make (benches/sweeps.toml) for their CPU, and are not part 
 The crossings (slow at −40 °C, fast at 125 °C and 1.71 V, high and low passives) were run once
 outside CI on the tree of 7bbbcb4 with the schematic CML 2/3 cell; what they found is in the
 pending list's crossings row and the note "Slow and cold: the QVCO leaves quadrature and the pump
-loses its dn current".
+loses its dn current". The divider at slow and −40 °C is a row of sign-off on the extracted cell
+(note "The divider stops at slow and -40 °C on the bias block's current").
 
 ## Plots
 

@@ -18,12 +18,12 @@ rising edge.
 | mmd | ckp, ckn | in | CML from cml_tap | input clock, up to 3.2 GHz at slow |
 | mmd | r3 r2 r1 r0 | in | CMOS | ratio[3:0], loaded at the point below |
 | mmd | out | out | CMOS | divided clock, rising edge timed |
-| mmd | ib | in | 20 µA sourced | the MMD's only reference |
+| mmd | ib | in | ib_div: 27.9 / 21.8 / 34.4 µA sourced at typical / slow / fast | the MMD's only reference |
 | cml_div23 | ckp, ckn | in | CML | AC coupled inside, re-biased at 2/3 vdd |
 | cml_div23 | modin, p | in | CMOS | drive switches in triode, so they take no headroom |
 | cml_div23 | outp, outn | out | CML, 0.45 V swing | to cml2cmos |
 | cml_div23 | modout | out | CML, true side only | end-of-cycle latch; unused in the MMD |
-| cml_div23 | ib | in | 20 µA | into the reference diode (2 µm / 0.5 µm) |
+| cml_div23 | ib | in | ib_div | into the reference diode (2 µm / 0.5 µm) |
 | cml2cmos | inp, inn, out | in, in, out | CML to CMOS | first TSPC cell's clock |
 | cml2cmos | ib | in | bias voltage | gate of cml_div23's diode; cml2cmos has no diode |
 | tspc_div23 | ck, modin, p, out, modout | | CMOS | as cml_div23, single ended |
@@ -58,44 +58,46 @@ from edge k + 1 to edge k + 2.
 ## Results
 
 The bench mmd_ratio drives the MMD from cml_tap at 2.9 GHz (core I's swing, 0.4 V a side through
-100 Ω), loads out with the PFD's flip-flop and 30 fF, and plays 22, 28, 22, 28, 21, 29, 16, 31
-from an XSPICE register clocked by out and 3 ns late. It checks 9 periods in a row, which hold all
-eight changes of the sequence, against the register's value at the start of each period, and
-fails a period that is missing or short. mmd_fmax feeds a chirp that holds 2.9 GHz to 60 ns and
-then rises 20 MHz a ns, with the ratio alternating 21 and 29, and reports the input frequency at
-the first wrong period.
+100 Ω), with the tap and the MMD on the bias block as pll wires them (every other output into its
+receiver's diode), from the operating point. It loads out with the PFD's flip-flop and 30 fF, and
+plays 22, 28, 22, 28, 21, 29, 16, 31 from an XSPICE register clocked by out and 3 ns late. It checks
+9 periods in a row, which hold all eight changes of the sequence, against the register's value at
+the start of each period, and fails a period that is missing or short. Its rows judge it at the
+three corners and at slow and −40 °C, the crossing where the beta multiplier gives its least
+current. The MMD takes ib_div, which carries a CTAT share (doc/bias.md, Divider reference; note
+"The divider stops at slow and -40 °C on the bias block's current"). mmd_fmax feeds a chirp that
+holds 2.9 GHz to 60 ns and then rises 20 MHz a ns, with the ratio alternating 21 and 29, and
+reports the input frequency at the first wrong period; it still runs on ideal 20 µA references.
 
 The MMD's first cell is the drawn one (see Layout below), so sign-off simulates its extracted
-netlist. The table gives both, from this change's `signoff sim` runs of each bench at each corner,
-`--schematic` for the schematic column. Every other block of the MMD is its schematic with the
+netlist. The table gives both, from this change's `signoff sim` runs of mmd_ratio at each corner,
+`--schematic` for the schematic rows. Every other block of the MMD is its schematic with the
 estimated wire loads of mmd.sp.
 
-| Corner | Netlist of cml_div23 | mmd_errors | mmd_periods | Power | Load margin at 16 | mmd_fmax_ghz |
+| Corner | Netlist of cml_div23 | ib_div | mmd_errors | mmd_periods | Power | Load margin at 16 |
 |---|---|---|---|---|---|---|
-| typical | schematic | 0 | 9 | 3.30 mW | 1.08 ns | 4.63, no failure to the end of the chirp |
-| typical | extracted layout | 0 | 9 | 3.30 mW | 1.08 ns | 3.89, first wrong period |
-| slow | schematic | 0 | 9 | 3.04 mW | 1.05 ns | 3.61, first wrong period |
-| slow | extracted layout | 0 | 9 | 3.03 mW | 1.05 ns | 3.36, first wrong period |
-| fast | schematic | 0 | 9 | 3.52 mW | 1.09 ns | 4.65, no failure to the end of the chirp |
-| fast | extracted layout | 0 | 9 | 3.55 mW | 1.09 ns | 4.45, first wrong period |
-
-At the crossings of the specification's ranges, mmd_bias runs the same sequence with the tap and
-the MMD on the bias block as pll wires them (every other bias output into its receiver's diode),
-on the extracted cell, from the operating point. Its rows judge it at slow and −40 °C; we ran the
-other crossing with `signoff sim` on this change's tree.
-
-| Crossing | Bias block's output | mmd_errors | mmd_periods |
-|---|---|---|---|
-| ss, 1.71 V, −40 °C (rows mmd_bias_errors, mmd_bias_periods) | 13.49 µA | 9, no divider edge | 0 |
-| ff, 1.71 V, 125 °C | 29.95 µA | 0 | 9 |
-
-At slow and −40 °C the MMD fails: cml2cmos gives no edge at 13.5 µA, and on ideal 20 µA
-references the first cell still loses every swallow at 2.9 GHz there (24 µA passes). The rows are
-pending; the cause and nine attempts are in the note "The divider stops at slow and -40 °C on the
-bias block's current".
+| typical | schematic | 27.88 µA | 0 | 9 | 4.23 mW | 1.08 ns |
+| typical | extracted layout | 27.88 µA | 0 | 9 | 4.23 mW | 1.08 ns |
+| slow | schematic | 21.85 µA | 0 | 9 | 3.22 mW | 1.05 ns |
+| slow | extracted layout | 21.85 µA | 0 | 9 | 3.21 mW | 1.05 ns |
+| fast | schematic | 34.39 µA | 0 | 9 | 5.39 mW | 1.09 ns |
+| fast | extracted layout | 34.39 µA | 0 | 9 | 5.43 mW | 1.09 ns |
+| ss, 1.71 V, −40 °C | schematic | 27.49 µA | 0 | 9 | 3.92 mW | 1.02 ns |
+| ss, 1.71 V, −40 °C | extracted layout | 27.49 µA | 0 | 9 | 3.91 mW | 1.02 ns |
+| ff, 1.71 V, 125 °C | extracted layout | 27.61 µA | 0 | 9 | 3.85 mW | 1.09 ns |
 
 The load margin is the time from the register's change (out + 3 ns) to the load edge, least over
-the checked periods. Power is the MMD's own supply, the tap excluded, against 5.5 mW in the budget.
+the checked periods. Power is the MMD's own supply, the tap excluded, against 5.5 mW in the budget;
+fast takes 5.43 mW of it. On the beta multiplier's 13.49 µA at slow and −40 °C, before the CTAT
+share, the extracted MMD gave no edge at all there.
+
+mmd_fmax, on ideal 20 µA references, from the runs before the layout and of the layout's change:
+
+| Corner | schematic | extracted layout |
+|---|---|---|
+| typical | 4.63 GHz, no failure to the end of the chirp | 3.89 GHz, first wrong period |
+| slow | 3.61 GHz, first wrong period | 3.36 GHz, first wrong period |
+| fast | 4.65 GHz, no failure to the end of the chirp | 4.45 GHz, first wrong period |
 
 On the schematic mmd_fmax is a lower bound at typical and fast, since the chirp stops at 4.7 GHz.
 At slow its count is wrong from 3.59 to 3.87 GHz and right again above, which the design note "MMD

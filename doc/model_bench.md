@@ -7,9 +7,9 @@ The model bench (`benches/model.sh`, command bench `model`) measures every block
 | Circuit | What runs | Parameters |
 |---|---|---|
 | pump | eight pumps holding up or dn on into 0.85 V, codes 00 to 11, each on its own 20 µA; one operating point | icp_up_a, icp_dn_a |
-| bias | the bias block with a receiver diode on each current output and vc_window on ib_c2c, en raised at 10 ns; operating points at preset_sel 0, 1 and 2, then 300 ns | preset_v (vpre at each preset_sel), vc_window_v (the window's taps); bias_start_ns is printed only |
+| bias | the bias block with a receiver diode on each current output and vc_window on ib_c2c, en raised at 10 ns; operating points at preset_sel 0, 1 and 2, then 1.5 µs, since the divider's CTAT reference starts within 1 µs | preset_v (vpre at each preset_sel), vc_window_v (the window's taps); bias_start_ns is printed only |
 | pfd | PFD and pump at code 01 with out held at 0.85 V; ref through 50 Ω, fdiv through 200 Ω, inv_1 and inv_2; 50 ns | pfd_reset_s, pfd_offset_s, win_threshold_s |
-| mmd | tap and MMD at ratio 25 clocked at 2.5 GHz, out loaded by the PFD's input buffer; 50 ns | mmd_delay_s |
+| mmd | tap and MMD at ratio 25 clocked at 2.5 GHz, out loaded by the PFD's input buffer, the MMD on the current that ib_div gives at an operating point of the bias block (div_bias); 50 ns | mmd_delay_s |
 | filter | the loop filter with the QVCO and its coils on vctrl, band 8; six ac sweeps | filter_* |
 | tank | the QVCO with the qvco bench's loads; 16 ac runs, 11 transients of 6 ns | tune_band_N_hz |
 | pump noise | the pump at code 01 with up and dn on into 0.85 V; .noise from 10 kHz to 10 GHz | cp_noise_a2_hz, cp_flicker_corner_hz |
@@ -122,6 +122,10 @@ The figures below come from the model bench at each corner on the working tree o
 | bw_mhz (model) | 1.10 to 1.50 | 1.08 to 1.36 | 1.03 to 1.47 |
 | peaking_db (model) | 0.83 to 1.09 | 0.82 to 0.96 | 0.93 to 1.25 |
 | lock_time_us (model) | 16.48 | 14.86 | 16.96 |
+
+The divider's bias now carries a CTAT share. On this change's tree the model bench at typical
+reads a bias start of 313 ns and an MMD delay of 1012 ps, on 27.9 µA (`signoff sim`, schematic);
+the table's other rows were not run again for it.
 
 ## Tests
 

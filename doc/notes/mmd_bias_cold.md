@@ -1,13 +1,13 @@
 # The divider stops at slow and -40 °C on the bias block's current
 
-At ss, 1.71 V and -40 °C the bias block gives 13.49 µA at each output, two thirds of the 20 µA
+At ss, 1.71 V and -40 °C the beta multiplier gives 13.49 µA at each output, two thirds of the 20 µA
 that the tap and the MMD are sized for (bias_dc gives 20.0 µA at slow, where the corner is hot).
-mmd_bias runs mmd_ratio's sequence at 2.9 GHz with the tap and the MMD on the bias block as pll
-wires them, on the extracted CML 2/3 cell, from the operating point. At that crossing no divider
-edge comes: the first cell still divides (0.38 V a side at its outputs), but cml2cmos's mirror
-output nb only swings 0.46 to 1.12 V, the first inverter never falls far, and c2 stays at vdd. With
+We ran mmd_ratio's sequence at 2.9 GHz with the tap and the MMD on the bias block as pll wires
+them, on the extracted CML 2/3 cell, from the operating point (then a bench of its own, mmd_bias;
+mmd_ratio is now that deck). At that crossing no divider edge came: the first cell still divides
+(0.38 V a side at its outputs), but cml2cmos's mirror output nb only swings 0.46 to 1.12 V, the first inverter never falls far, and c2 stays at vdd. With
 no clk_div the band search ends in cal_fail and the PLL does not lock. At fast, 125 °C and 1.71 V
-(29.95 µA) the same bench reads 0 errors in 9 periods. The earlier crossing runs of the MMD used
+(29.95 µA) the same deck read 0 errors in 9 periods. The earlier crossing runs of the MMD used
 ideal 20 µA references and the schematic cell, so they did not see this.
 
 ## What limits it
@@ -53,12 +53,26 @@ it. The fall comes only 145, 82 and 179 ps before the next window opens. The pul
 late in its range already at slow, and every change that moved it earlier (3, 6) broke the fast,
 hot crossing or slow.
 
-## Not tried
+## Fix
 
-- A bias output for the MMD whose current holds at cold, from a PTAT and a CTAT share, as the
-  architecture's bias row gives for the oscillator's reference. From the table above it would
-  have to give at least 24 µA at this crossing and keep the slow corner's 20 µA.
-- cell 2's whole end-of-cycle flop resized, with modin's pulse read against the window at every
-  corner and both crossings before it lands.
+The tenth attempt mends the bias: ib_div and ib_dummy take a fifth of the beta multiplier's
+current plus a current that falls with temperature, from a Vth-referenced CTAT loop in the bias
+block (doc/bias.md, Divider reference). The divider gets 27.9 / 21.9 / 34.4 µA at typical / slow /
+fast, 27.5 µA at slow and -40 °C and 27.6 µA at fast, 125 °C and 1.71 V. The MMD and cml2cmos are
+unchanged, and the tap stays on the beta multiplier (26 µA into the MMD passed with the tap at
+13.5 µA on the ideal deck).
 
-Until one of these is built, mmd_bias_errors and mmd_bias_periods stay on the pending list.
+| mmd_ratio, extracted cell, bias block | ib_div | mmd_errors | mmd_periods | MMD power |
+|---|---|---|---|---|
+| typical | 27.88 µA | 0 | 9 | 4.23 mW |
+| slow | 21.85 µA | 0 | 9 | 3.21 mW |
+| fast | 34.39 µA | 0 | 9 | 5.43 mW |
+| slow, -40 °C | 27.49 µA | 0 | 9 | 3.91 mW |
+| fast, 125 °C, 1.71 V | 27.61 µA | 0 | 9 | 3.85 mW |
+
+Those are `signoff sim` runs of this change's tree. The loop first rang for microseconds, so it has
+a dominant-pole capacitor, and its start-up was too slow for the model bench's bias deck (1 µA
+into a 0.65 pF node), so the start-up puts in 3 µA. The model bench's bias run goes to 1.5 µs for
+this start, and the MMD delay decks take ib_div from an operating point of the bias block at the
+corner (div_bias) in place of an ideal 20 µA. The MMD draws 0.9 mW more at typical and its dummy
+about 0.8 mW more. At fast it draws 5.43 mW against the 5.5 mW of its budget line.
