@@ -380,12 +380,13 @@ log_value() {
 #
 # KLU keeps the pivot order of its first step, and from some first steps Newton then fails in the
 # first picosecond (note "The loop bench's first step aborted at fast with KLU"). The first step
-# is a hundredth of the print step, so a KLU run that aborts runs again at a 5 ps print step,
-# which ran at every corner, and then with the default solver. A KLU run with no operating point
-# goes to the default solver at once.
+# is a hundredth of the print step, so KLU runs first at a 5 ps print step, and a run that aborts
+# runs again at 8 ps and then with the default solver. At 8 ps first, KLU aborted at fast in its
+# first steps and at typical at 140 ns, after 300 CPU s; at 5 ps first it aborts at slow in its
+# first steps. A KLU run with no operating point goes to the default solver at once.
 retunes=0
 solver=klu
-tsteps=(8p 5p)
+tsteps=(5p 8p)
 try=0
 while :; do
     tstep=${tsteps[try]}

@@ -48,17 +48,18 @@ Cwire_clkdiv clkdiv 0 30f
 .control
 set num_threads=1
 option klu
-tran 6.9p 145n 0 6.9p
+* clkdiv's 12th rise, the last that the check reads, comes near 98 ns from the operating point.
+tran 6.9p 115n 0 6.9p
 let tin = 1/2.9e9
 let first = 3
 let count = 9
 
 * MMD CURRENT AND POWER
-meas tran idiv avg i(vm_div) from=60n to=140n
+meas tran idiv avg i(vm_div) from=40n to=110n
 let ib_div_ua = idiv*1e6
 echo "ib_div_ua = $&ib_div_ua"
-meas tran imdd avg i(vddm) from=60n to=140n
-meas tran vmdd avg v(vddm) from=60n to=140n
+meas tran imdd avg i(vddm) from=40n to=110n
+meas tran vmdd avg v(vddm) from=40n to=110n
 let power = -1000*imdd*vmdd
 echo "mmd_power_mw = $&power"
 

@@ -95,7 +95,7 @@ Other figures of the blocks, on the schematic unless the row says otherwise:
 | cml_buf | input capacitance | 19.1 fF | 20.0 fF | 18.3 fF | cml_buf_tb, 30db2b7 |
 | seq_det | output margin | ±196 mV | ±235 mV | ±160 mV | seq_det_tb |
 | mmd | wrong periods in 22, 28, 22, 28, 21, 29, 16, 31 at 2.9 GHz, cml_div23 extracted, tap and MMD on the bias block (0 of 9 also at slow and −40 °C) | 0 of 9 | 0 of 9 | 0 of 9 | mmd_ratio, this change's runs |
-| mmd | power, cml_div23 extracted, on ib_div | 4.23 mW | 3.21 mW | 5.43 mW | mmd_ratio, this change's runs |
+| mmd | power, cml_div23 extracted, on ib_div | 4.24 mW | 3.21 mW | 5.44 mW | mmd_ratio, this change's runs |
 | mmd | first wrong period of the chirp, cml_div23 extracted (schematic) | 3.89 (above 4.63) GHz | 3.36 (3.61) GHz | 4.45 (above 4.65) GHz | mmd_fmax, outside sign-off, this change's runs |
 | cml_div23 | area of the extracted layout | 3946 µm² | | | signoff run of signoff/cml_div23.toml, CI's run of cbc85f2 |
 | cml_div23 | wiring on q4p, modout, qap, outp (extracted layout) | 9.5, 9.0, 9.7, 15.7 fF | | | `signoff extract`, this change |

@@ -77,18 +77,18 @@ estimated wire loads of mmd.sp.
 | Corner | Netlist of cml_div23 | ib_div | mmd_errors | mmd_periods | Power | Load margin at 16 |
 |---|---|---|---|---|---|---|
 | typical | schematic | 27.88 µA | 0 | 9 | 4.23 mW | 1.08 ns |
-| typical | extracted layout | 27.88 µA | 0 | 9 | 4.23 mW | 1.08 ns |
+| typical | extracted layout | 27.88 µA | 0 | 9 | 4.24 mW | 1.08 ns |
 | slow | schematic | 21.85 µA | 0 | 9 | 3.22 mW | 1.05 ns |
 | slow | extracted layout | 21.85 µA | 0 | 9 | 3.21 mW | 1.05 ns |
-| fast | schematic | 34.39 µA | 0 | 9 | 5.39 mW | 1.09 ns |
-| fast | extracted layout | 34.39 µA | 0 | 9 | 5.43 mW | 1.09 ns |
+| fast | schematic | 34.39 µA | 0 | 9 | 5.40 mW | 1.09 ns |
+| fast | extracted layout | 34.39 µA | 0 | 9 | 5.44 mW | 1.09 ns |
 | ss, 1.71 V, −40 °C | schematic | 27.49 µA | 0 | 9 | 3.92 mW | 1.02 ns |
 | ss, 1.71 V, −40 °C | extracted layout | 27.49 µA | 0 | 9 | 3.91 mW | 1.02 ns |
 | ff, 1.71 V, 125 °C | extracted layout | 27.61 µA | 0 | 9 | 3.85 mW | 1.09 ns |
 
 The load margin is the time from the register's change (out + 3 ns) to the load edge, least over
 the checked periods. Power is the MMD's own supply, the tap excluded, against 5.5 mW in the budget;
-fast takes 5.43 mW of it. On the beta multiplier's 13.49 µA at slow and −40 °C, before the CTAT
+fast takes 5.44 mW of it. On the beta multiplier's 13.49 µA at slow and −40 °C, before the CTAT
 share, the extracted MMD gave no edge at all there.
 
 mmd_fmax, on ideal 20 µA references, from the runs before the layout and of the layout's change:
@@ -105,7 +105,8 @@ miscounts by one between 3.6 and 4.0 GHz at slow" explains. On the extracted cel
 slow runs from 3.36 to 3.48 GHz and the count is right again from 3.65 GHz to the end of the chirp.
 At typical and fast the extracted cell stops swallowing from 3.89 and 4.45 GHz on, so every odd
 ratio reads one short up to the chirp's end. Each figure stays above the 3.2 GHz that the divider
-must take. mmd_ratio takes about 50 CPU s a corner and mmd_fmax 2.5 to 4 CPU minutes.
+must take. mmd_ratio took 62 to 69 CPU s a run in this change's runs, six at once, and mmd_fmax
+2.5 to 4 CPU minutes.
 
 ## Layout
 

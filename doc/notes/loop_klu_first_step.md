@@ -87,3 +87,9 @@ source, and the bench failed. The runs that finished read the same frequencies t
 the default solver (band 7 at typical, 0.4, 0.85 and 1.3 V) in 8% less analysis time. Without a
 fallback in every deck that is not worth the risk, so only the loop bench uses KLU with the
 varactors.
+
+Once the divider's bias carried its CTAT share, the 8 ps run at typical aborted too, at 140 ns with
+the same cosh overflow, after 300 CPU s, and the 5 ps run behind it passed (CI's run of e3c1cb4:
+loop at typical 691 CPU s). The loop bench now tries 5 ps first and 8 ps second. At slow the 5 ps
+run aborts in its first steps (27 CPU s) and the 8 ps run passes (`signoff sim`, this change's
+tree).

@@ -64,9 +64,9 @@ unchanged, and the tap stays on the beta multiplier (26 µA into the MMD passed 
 
 | mmd_ratio, extracted cell, bias block | ib_div | mmd_errors | mmd_periods | MMD power |
 |---|---|---|---|---|
-| typical | 27.88 µA | 0 | 9 | 4.23 mW |
+| typical | 27.88 µA | 0 | 9 | 4.24 mW |
 | slow | 21.85 µA | 0 | 9 | 3.21 mW |
-| fast | 34.39 µA | 0 | 9 | 5.43 mW |
+| fast | 34.39 µA | 0 | 9 | 5.44 mW |
 | slow, -40 °C | 27.49 µA | 0 | 9 | 3.91 mW |
 | fast, 125 °C, 1.71 V | 27.61 µA | 0 | 9 | 3.85 mW |
 
@@ -75,4 +75,4 @@ a dominant-pole capacitor, and its start-up was too slow for the model bench's b
 into a 0.65 pF node), so the start-up puts in 3 µA. The model bench's bias run goes to 1.5 µs for
 this start, and the MMD delay decks take ib_div from an operating point of the bias block at the
 corner (div_bias) in place of an ideal 20 µA. The MMD draws 0.9 mW more at typical and its dummy
-about 0.8 mW more. At fast it draws 5.43 mW against the 5.5 mW of its budget line.
+about 0.8 mW more. At fast it draws 5.44 mW against the 5.5 mW of its budget line.
