@@ -18,7 +18,7 @@ loop and checks vctrl against a window once locked.
          │                   │   vctrl window ─► vc_low, vc_high
          └──── fdiv ◄── MMD: CML 2/3 [drawn] ► CML-to-CMOS ► 3 × TSPC 2/3 ◄── ratio[3:0] ◄── MASH + spread
  logic (pll_ctrl on clk_ref and clk_div): sequencer, band search, gain count, MASH, lock detect, registers
- bias: beta multiplier with start-up, one 20 µA output a receiver, vmid and two gain presets for vctrl
+ bias: beta multiplier with start-up, one 20 µA output a receiver (the divider's with a CTAT share), vmid and two gain presets for vctrl
 ```
 
 ## Operating conditions
@@ -30,8 +30,9 @@ loop and checks vctrl against a window once locked.
 | fast | ff | 1.89 V | −40 °C | low, low |
 
 The specification asks for 1.8 V ± 5% over −40 to 125 °C. Sign-off judges the three corners
-above; the crossings (slow and cold, fast and hot at low supply) were run once outside sign-off
-and are listed under Open items.
+above, and the divider on the bias block also at slow and −40 °C (mmd_ratio_cold_errors and
+mmd_ratio_cold_periods); the other crossings (slow and cold, fast and hot at low supply) were run
+once outside sign-off and are listed under Open items.
 
 ## Pins
 
@@ -105,7 +106,7 @@ The sequencer's states and the logic's choices are in the logic note (doc/logic.
 
 ## Results
 
-Every figure below comes from CI's run of 68f3776, on a clean clone: `signoff run` whole on each configuration,
+Every figure below comes from CI's run of 7e0d255, on a clean clone: `signoff run` whole on each configuration,
 at the three corners, each bench measuring what it needs at its own corner. The tables are
 generated (tools/datasheet.py) from that run's values.csv and table.md under build/signoff. A row
 gives the worst value at each corner it is judged at, and the margin is the least distance inside
@@ -128,76 +129,78 @@ rushquadspread: SIGNOFF OPEN
 
 | Row | Limit | typical | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| band_low | at most 2.45 GHz | 2.236 | 2.174 | 2.303 | 0.147 GHz | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 68f3776 |
-| band_high | at least 2.56 GHz | 2.781 | 2.74 | 2.818 | 0.1799 GHz | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 68f3776 |
-| band_overlap | at least 0.3334 | 0.6617 | 0.6063 | 0.6916 | 0.2729 | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 68f3776 |
+| band_low | at most 2.45 GHz | 2.236 | 2.174 | 2.303 | 0.147 GHz | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 7e0d255 |
+| band_high | at least 2.56 GHz | 2.781 | 2.74 | 2.818 | 0.1799 GHz | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 7e0d255 |
+| band_overlap | at least 0.3334 | 0.6617 | 0.6063 | 0.6916 | 0.2729 | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 7e0d255 |
 | quadrature_error | at least -3, at most 3 deg | not measured | not measured | not measured | | not measured | schematic | |
-| bandwidth | at least 0.7, at most 1.4 MHz | 1.187 | 1.08 | 1.167 | 0.2128 MHz | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| peaking | at most 1.5 dB | 1.095 | 0.9599 | 1.251 | 0.2488 dB | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| jitter | at most 2 ps | | 0.458 | | 1.542 ps | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| jitter_stretch | at most 1.5 ps | | 0.458 | | 1.042 ps | met (stretch) | model, on block benches at the corner | model, CI's run of 68f3776 |
-| lock_time | at most 20 us | 18.26 | 17.89 | 17.66 | 1.74 us | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| reference_spur | at most -45 dBc | -99.67 | -96.73 | -98.46 | 51.73 dBc | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| lock_typical | at least 1 | 1 | | | 0 | met | schematic, extracted CML 2/3 cell | loop, CI's run of 68f3776 |
-| lock_corners | at least 1 | 1 | 0 | 0 | -1 | missed | schematic, extracted CML 2/3 cell | loop, CI's run of 68f3776 |
-| model_agreement | at most 20 % | 7.485 | 24.69 | 31.66 | -11.66 % | missed | model against schematic | loop, CI's run of 68f3776 |
-| power | at most 50 mW | 42.67 | | | 7.334 mW | met | schematic, extracted CML 2/3 cell | loop, CI's run of 68f3776 |
-| settle_time | at most 6 us | 4.723 | 5.513 | 3.613 | 0.4875 us | met | schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner | settle, CI's run of 68f3776 |
-| settle_drift | at most 10 ps | 5.513 | 4.532 | 8.773 | 1.227 ps | met | schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner | settle, CI's run of 68f3776 |
-| logic_bench | at most 0 | 0 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 68f3776 |
-| logic_reset | at most 0 | 0 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 68f3776 |
-| flow_setup | at least 0 ns | 0.2411 | | | 0.2411 ns | met | routed logic, stock flow | flow, CI's run of 68f3776 |
-| flow_hold | at least 0 ns | 0.113 | | | 0.113 ns | met | routed logic, stock flow | flow, CI's run of 68f3776 |
-| flow_route | at most 0 | 0 | | | 0 | met | routed logic, stock flow | flow, CI's run of 68f3776 |
+| bandwidth | at least 0.7, at most 1.4 MHz | 1.187 | 1.08 | 1.167 | 0.2128 MHz | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| peaking | at most 1.5 dB | 1.095 | 0.9599 | 1.251 | 0.2488 dB | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| jitter | at most 2 ps | | 0.458 | | 1.542 ps | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| jitter_stretch | at most 1.5 ps | | 0.458 | | 1.042 ps | met (stretch) | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| lock_time | at most 20 us | 17.96 | 17.8 | 17.98 | 2.02 us | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| reference_spur | at most -45 dBc | -99.67 | -96.73 | -98.46 | 51.73 dBc | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| lock_typical | at least 1 | 1 | | | 0 | met | schematic, extracted CML 2/3 cell | loop, CI's run of 7e0d255 |
+| lock_corners | at least 1 | 1 | 0 | 0 | -1 | missed | schematic, extracted CML 2/3 cell | loop, CI's run of 7e0d255 |
+| model_agreement | at most 20 % | 7.181 | 25.23 | 38.91 | -18.91 % | missed | model against schematic | loop, CI's run of 7e0d255 |
+| power | at most 50 mW | 44.52 | | | 5.478 mW | met | schematic, extracted CML 2/3 cell | loop, CI's run of 7e0d255 |
+| settle_time | at most 6 us | 4.723 | 5.533 | 3.623 | 0.4675 us | met | schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner | settle, CI's run of 7e0d255 |
+| settle_drift | at most 10 ps | 5.472 | 4.627 | 9.187 | 0.8129 ps | met | schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner | settle, CI's run of 7e0d255 |
+| logic_bench | at most 0 | 0 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 7e0d255 |
+| logic_reset | at most 0 | 0 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 7e0d255 |
+| flow_setup | at least 0 ns | 0.2411 | | | 0.2411 ns | met | routed logic, stock flow | flow, CI's run of 7e0d255 |
+| flow_hold | at least 0 ns | 0.113 | | | 0.113 ns | met | routed logic, stock flow | flow, CI's run of 7e0d255 |
+| flow_route | at most 0 | 0 | | | 0 | met | routed logic, stock flow | flow, CI's run of 7e0d255 |
 
 Rows not met or not run in sign-off, with the pending list's reason:
 
 - quadrature_error: the qvco_mismatch bench is built but runs outside sign-off (benches/sweeps.toml, make qvco-mismatch), since its 20 samples take about 3000 CPU s; its 20 fixed-seed samples at typical read a mean of -1.5 degrees and 3 sigma of 38.7 (-40.2 to +37.2 degrees; qvco_mismatch run on the tree of f480d35, schematic, circuit unchanged since). Out of reach after five recorded attempts at the coupling (note "The thesis's coupling pair pulls the cores in phase unless its gate is held low"): the varactors' kit mismatch needs 0.5 degrees per fF at every corner for 3 degrees, the circuit gives 4.8 / 17.1 / 2.5, and the strongest attempt (5.8 mA tails, 2.07 / 3.55 / 1.23 degrees per fF, 3 sigma 11.7 degrees over 19 samples) made the whole PLL's oscillator drift 46 to 89 MHz/us after the loop bench's stop and did not land
-- lock_corners: loop.lock needs the oscillator's drift share under 10% (design review DR23); every count, the first charge (41.0 and 63.8 fC with the step's sign) and the correction (73.3 and 76.2 ps) pass at slow and fast, but the drift share is 22.0% and 24.0% (loop bench, CI's run of 1d0e0ae, schematic with the extracted CML 2/3 cell; 18.5% at fast in CI's run of cbc85f2 on the default solver; 35.7% and 50.8% on b98a402's tree with the schematic cell); met at typical (7.26%) (note "The loop bench's oscillator drifts through the judged cycles")
-- model_agreement: 24.7% at slow and 31.7% at fast against 20%, met at typical (7.5%) (loop bench, CI's run of 1d0e0ae, schematic with the extracted CML 2/3 cell; the open-loop drift at the stop reads -8.05 MHz/us at slow and -9.11 at fast, and the model does not carry it; CI's run of cbc85f2 read 31.5% at fast on the default solver, which the fast run no longer falls back to); b98a402's tree with the schematic cell read 8.2 / 31.0 / 27.8%, and the tree before it 6.8 / 19.2 / 28.1%; the gain deck runs at the loop deck's 12 ps step and at the loop's own start vctrl, which brought typical from 57% back to 8% (note "Model agreement with the transistor loop"); three attempts recorded in that note
+- lock_corners: loop.lock needs the oscillator's drift share under 10% (design review DR23); every count, the first charge (41.0 and 62.2 fC with the step's sign) and the correction (73.0 and 72.5 ps) pass at slow and fast, but the drift share is 33.7% and 49.4% (loop bench, CI's run of 7e0d255, schematic with the extracted CML 2/3 cell and the divider's bias with its CTAT share; 22.0% and 24.0% in CI's run of 1d0e0ae before that share; 18.5% at fast in CI's run of cbc85f2 on the default solver; 35.7% and 50.8% on b98a402's tree with the schematic cell); met at typical (8.74%) (note "The loop bench's oscillator drifts through the judged cycles")
+- model_agreement: 25.2% at slow and 38.9% at fast against 20%, met at typical (7.2%) (loop bench, CI's run of 7e0d255, schematic with the extracted CML 2/3 cell and the divider's bias with its CTAT share; the open-loop drift at the stop reads -12.3 MHz/us at slow and -17.8 at fast, and the model does not carry it); before that share CI's run of 1d0e0ae read 24.7% and 31.7% (-8.05 and -9.11 MHz/us), and we have not found why the drift grew with it; CI's run of cbc85f2 read 31.5% at fast on the default solver; b98a402's tree with the schematic cell read 8.2 / 31.0 / 27.8%, and the tree before it 6.8 / 19.2 / 28.1%; the gain deck runs at the loop deck's 12 ps step and at the loop's own start vctrl, which brought typical from 57% back to 8% (note "Model agreement with the transistor loop"); three attempts recorded in that note
 
 ### Project rows in sign-off: design review cases, model checks and the pump fault's row
 
 | Row | Limit | typical | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| mmd_ratio_errors | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | mmd_ratio, CI's run of 68f3776 |
-| mmd_ratio_periods | at least 9 | 9 | 9 | 9 | 0 | met | schematic, extracted CML 2/3 cell | mmd_ratio, CI's run of 68f3776 |
-| pfd_win_up_0p5 | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| pfd_win_dn_0p5 | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| pfd_win_up_2 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| pfd_win_dn_2 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| pfd_win_up_5 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| pfd_win_dn_5 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| pfd_win_aligned_high | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| pfd_win_up_sustained | at least 4 | 4 | 4 | 4 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| pfd_win_dn_sustained | at least 4 | 4 | 4 | 4 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 68f3776 |
-| logic_bench_checks | at least 86 | 86 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 68f3776 |
-| model_tank_check | at least -5, at most 5 MHz | -0.194 | -0.216 | -0.103 | 4.784 MHz | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| model_tank_gain | at least -3, at most 3 % | -0.153 | -0.147 | 0.0623 | 2.847 % | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| model_filter_fit | at most 4 % | 2.35 | 1.68 | 3.18 | 0.82 % | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| bandwidth_slow | at least 0.7, at most 1.4 MHz | | 1.08 | | 0.3195 MHz | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| model_pfd_slope | at least 0.7, at most 1.5 | 1.12 | 1.19 | 1.26 | 0.24 | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| vc_low_fall | at least 0.55, at most 0.65 V | 0.6022 | 0.572 | 0.6322 | 0.0178 V | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_low_rise | at least 0.55, at most 0.65 V | 0.5965 | 0.5662 | 0.627 | 0.01623 V | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_high_rise | at least 1.03, at most 1.17 V | 1.104 | 1.049 | 1.158 | 0.01174 V | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_high_fall | at least 1.03, at most 1.17 V | 1.098 | 1.043 | 1.153 | 0.01305 V | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_low_ratio | at least 0.328, at most 0.339 | 0.333 | 0.3328 | 0.3331 | 0.004802 | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_high_ratio | at least 0.605, at most 0.618 | 0.6116 | 0.6117 | 0.6115 | 0.006282 | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_window_edges_low | at least 4, at most 4 | 4 | 4 | 4 | 0 | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_window_edges_high | at least 2, at most 2 | 2 | 2 | 2 | 0 | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_window_cin | at most 20 fF | 10.67 | 12.85 | 13.76 | 6.245 fF | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_window_kickback | at most 100 uV | 1.396 | 1.478 | 1.378 | 98.52 uV | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_window_flags | at most 0 | 0 | 0 | 0 | 0 | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_window_power | at most 200 uW | 61.55 | 56.04 | 68.76 | 131.2 uW | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_window_mask | at least 50, at most 1000 ns | 155.3 | 182.2 | 126.9 | 76.94 ns | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| vc_window_power_off | at most 100 nW | 0.6612 | 13.1 | 0.1591 | 86.9 nW | met | schematic | vc_window_tb, CI's run of 68f3776 |
-| model_isf_fit | at most 10 fs | 2.82 | 2.51 | 3.37 | 6.63 fs | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| model_isf_gamma_rms | at least 0.45, at most 1.1 | 0.753 | 0.7827 | 0.7327 | 0.2827 | met | model, on block benches at the corner | model, CI's run of 68f3776 |
-| loop_drift_share | at most 10 % | 7.262 | 22.05 | 23.98 | -13.98 % | missed | schematic, extracted CML 2/3 cell | loop, CI's run of 68f3776 |
+| mmd_ratio_errors | at most 0 | 0 | 0 | 0 | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of 7e0d255 |
+| mmd_ratio_periods | at least 9 | 9 | 9 | 9 | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of 7e0d255 |
+| mmd_ratio_cold_errors | at most 0 | | 0 at -40 °C | | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of 7e0d255 |
+| mmd_ratio_cold_periods | at least 9 | | 9 at -40 °C | | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of 7e0d255 |
+| pfd_win_up_0p5 | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| pfd_win_dn_0p5 | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| pfd_win_up_2 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| pfd_win_dn_2 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| pfd_win_up_5 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| pfd_win_dn_5 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| pfd_win_aligned_high | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| pfd_win_up_sustained | at least 4 | 4 | 4 | 4 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| pfd_win_dn_sustained | at least 4 | 4 | 4 | 4 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
+| logic_bench_checks | at least 86 | 86 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 7e0d255 |
+| model_tank_check | at least -5, at most 5 MHz | -0.194 | -0.216 | -0.103 | 4.784 MHz | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| model_tank_gain | at least -3, at most 3 % | -0.153 | -0.147 | 0.0623 | 2.847 % | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| model_filter_fit | at most 4 % | 2.35 | 1.68 | 3.18 | 0.82 % | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| bandwidth_slow | at least 0.7, at most 1.4 MHz | | 1.08 | | 0.3195 MHz | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| model_pfd_slope | at least 0.7, at most 1.5 | 1.12 | 1.19 | 1.26 | 0.24 | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| vc_low_fall | at least 0.55, at most 0.65 V | 0.6022 | 0.572 | 0.6322 | 0.0178 V | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_low_rise | at least 0.55, at most 0.65 V | 0.5965 | 0.5662 | 0.627 | 0.01623 V | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_high_rise | at least 1.03, at most 1.17 V | 1.104 | 1.049 | 1.158 | 0.01174 V | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_high_fall | at least 1.03, at most 1.17 V | 1.098 | 1.043 | 1.153 | 0.01305 V | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_low_ratio | at least 0.328, at most 0.339 | 0.333 | 0.3328 | 0.3331 | 0.004802 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_high_ratio | at least 0.605, at most 0.618 | 0.6116 | 0.6117 | 0.6115 | 0.006282 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_window_edges_low | at least 4, at most 4 | 4 | 4 | 4 | 0 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_window_edges_high | at least 2, at most 2 | 2 | 2 | 2 | 0 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_window_cin | at most 20 fF | 10.67 | 12.85 | 13.76 | 6.245 fF | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_window_kickback | at most 100 uV | 1.396 | 1.478 | 1.378 | 98.52 uV | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_window_flags | at most 0 | 0 | 0 | 0 | 0 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_window_power | at most 200 uW | 61.55 | 56.04 | 68.76 | 131.2 uW | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_window_mask | at least 50, at most 1000 ns | 155.3 | 182.2 | 126.9 | 76.94 ns | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| vc_window_power_off | at most 100 nW | 0.6612 | 13.1 | 0.1591 | 86.9 nW | met | schematic | vc_window_tb, CI's run of 7e0d255 |
+| model_isf_fit | at most 10 fs | 2.82 | 2.51 | 3.37 | 6.63 fs | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| model_isf_gamma_rms | at least 0.45, at most 1.1 | 0.753 | 0.7827 | 0.7327 | 0.2827 | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
+| loop_drift_share | at most 10 % | 8.744 | 33.72 | 49.39 | -39.39 % | missed | schematic, extracted CML 2/3 cell | loop, CI's run of 7e0d255 |
 
 Not met:
 
-- loop_drift_share: 22.0% at slow and 24.0% at fast against 10%, met at typical (7.26%) (loop bench, CI's run of 1d0e0ae, schematic with the extracted CML 2/3 cell; open-loop drift -8.05 and -9.11 MHz/us at the stop; at fast the run is now KLU at a 5 ps print step, where CI's run of cbc85f2 fell back to the default solver and read 18.5% and -7.03 MHz/us, and a trial at 1 ps read 68%, so the figure follows the start's numerics (note "The loop bench's first step aborted at fast with KLU")); b98a402's tree with the schematic cell read 9.45 / 35.7 / 50.8% (-12.4 and -19.7 MHz/us); attempts recorded in the note "The loop bench's oscillator drifts through the judged cycles": the slow nodes started at their running values (f480d35), the slope read as a parabola through every tank crossing of the last 10 ns, and a 45 ns open loop (22.2% at typical, not kept); the earlier tree read 10.55 / 26.1 / 36.0%; at slow the drift was about 10 to 12 MHz/us in every copy of a split of an earlier change (f25025c 26.1%, with KLU 32.4%, with the presets and window 35.7% on either solver), and only its sign moves with the numerics, so its slow nodes are not settled at the stop (note above); a QVCO whose plates don't rectify was not tried
+- loop_drift_share: 33.7% at slow and 49.4% at fast against 10%, met at typical (8.74%) (loop bench, CI's run of 7e0d255, schematic with the extracted CML 2/3 cell and the divider's bias with its CTAT share; open-loop drift -12.3 and -17.8 MHz/us at the stop; CI's run of 1d0e0ae read 22.0% and 24.0% (-8.05 and -9.11 MHz/us) before that share, and we have not found why it grew; at fast the run is KLU at a 5 ps print step, where CI's run of cbc85f2 fell back to the default solver and read 18.5% and -7.03 MHz/us, and a trial at 1 ps read 68%, so the figure follows the start's numerics (note "The loop bench's first step aborted at fast with KLU")); b98a402's tree with the schematic cell read 9.45 / 35.7 / 50.8% (-12.4 and -19.7 MHz/us); attempts recorded in the note "The loop bench's oscillator drifts through the judged cycles": the slow nodes started at their running values (f480d35), the slope read as a parabola through every tank crossing of the last 10 ns, and a 45 ns open loop (22.2% at typical, not kept); the earlier tree read 10.55 / 26.1 / 36.0%; at slow the drift was about 10 to 12 MHz/us in every copy of a split of an earlier change (f25025c 26.1%, with KLU 32.4%, with the presets and window 35.7% on either solver), and only its sign moves with the numerics, so its slow nodes are not settled at the stop (note above); a QVCO whose plates don't rectify was not tried
 
 ### The drawn CML 2/3 cell
 
@@ -205,7 +208,7 @@ cml_div23: SIGNOFF PASS
 
 | Row | Limit | typical | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| cml_div23_fmax | at least 3.2 GHz | 6.016 | 5.098 | 7.681 | 1.898 GHz | met | extracted layout | cml_div23_fmax, CI's run of 68f3776 |
+| cml_div23_fmax | at least 3.2 GHz | 6.016 | 5.098 | 7.681 | 1.898 GHz | met | extracted layout | cml_div23_fmax, CI's run of 7e0d255 |
 
 The cell is 3946 µm² (108 × 36 µm), with zero errors in the kit's KLayout deck and Magic's full
 rules and an LVS match in the same run. The MMD note (doc/mmd.md) has its layout and its
@@ -243,7 +246,8 @@ These benches run by make (benches/sweeps.toml) for their CPU, and are not part 
 The crossings (slow at −40 °C, fast at 125 °C and 1.71 V, high and low passives) were run once
 outside CI on the tree of 7bbbcb4 with the schematic CML 2/3 cell; what they found is in the
 pending list's crossings row and the note "Slow and cold: the QVCO leaves quadrature and the pump
-loses its dn current".
+loses its dn current". The divider at slow and −40 °C is a row of sign-off on the extracted cell
+(note "The divider stops at slow and -40 °C on the bias block's current").
 
 ## Plots
 
