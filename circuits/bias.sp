@@ -53,11 +53,11 @@ XMo_c2c ib_c2c pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=4 ad=2.9 as
 * The MMD's first stage loses its swallow at slow and -40 C below about 24 uA, where the beta
 * multiplier gives 13.5 uA, so the divider and its dummy take a current that rises at cold.
 * Vth-referenced loop: Mc1's Vgs across Rc, Mc2 closes it, so Ic = Vgs(Mc1)/Rc.
-* Mc1 at 0.05 uA/um, gm/ID 23 (gmid_nfet_01v8, L 1.00, Vgs 0.50): weak inversion, so its Vgs
-* falls about 0.9 mV/K and Ic by a third from -40 to 125 C
+* Mc1 at 0.07 uA/um with the start-up's share, gm/ID 23 (gmid_nfet_01v8, L 1.00, Vgs 0.50): weak
+* inversion, so its Vgs falls about 0.9 mV/K and Ic by a third from -40 to 125 C
 XMc1 cx cy vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=16 ad=46.4 as=46.4 pd=322 ps=322
 XMc2 cp cx cy vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 60.7 kOhm, about 8 uA at 0.5 V
+* 60.7 kOhm, 8.5 uA at 0.52 V at typical
 XRc cy vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 * 1.7 uA/um, |Vgs| 0.68 (gmid_pfet_01v8_lvt, L 1.00)
 XMcp1 cx cp vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -71,7 +71,7 @@ XMccx vss cx vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=2 ad=2.9 as=5.8 pd=20.5
 XMcoff cx enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DIVIDER AND DUMMY OUTPUTS
-* A fifth of M3 and 2.9 copies of XMcp2: 27.5 / 21.9 / 27.9 / 34.4 uA at slow and -40 C / slow /
+* A fifth of M3 and 2.9 copies of XMcp2: 27.5 / 21.8 / 27.9 / 34.4 uA at slow and -40 C / slow /
 * typical / fast. The dummy matches the divider's first stage, so it takes the same current.
 XMo_div ib_div pgate vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoc_div ib_div cp vsw vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=14.5 nf=4 ad=4.21 as=4.21 pd=29.02 ps=29.02

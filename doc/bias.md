@@ -16,8 +16,8 @@ stops at slow and -40 °C on the bias block's current"). So ib_div and ib_dummy 
 falls with temperature to a fifth of the beta multiplier's.
 
 The CTAT reference is a Vth-referenced loop: Mc1's gate-source voltage sits across Rc, and Mc2,
-a follower onto Rc, closes the loop, so its current is Vgs(Mc1)/Rc, about 8 µA at typical. Mc1 runs
-in weak inversion (0.05 µA/µm), where its Vgs falls about 0.9 mV/K, so the current falls by about
+a follower onto Rc, closes the loop, so its current is Vgs(Mc1)/Rc, 8.5 µA at typical. Mc1 runs
+in weak inversion (0.07 µA/µm with the start-up's current), where its Vgs falls about 0.9 mV/K, so the current falls by about
 a third from −40 to 125 °C. Rc is high_po, as the beta multiplier's resistor, so the process
 spread of the two shares is alike. A 0.65 pF gate capacitor at Mc1's drain is the loop's dominant
 pole; without it the loop rang for microseconds. The loop has a zero-current state, so a PMOS copy
@@ -82,7 +82,7 @@ The drivers, the divider and the decode add 0.19 mW to the block (bias_dc, typic
 | preset_sel1, preset_sel0 | in | CMOS | the logic's preset_sel: 0 vmid, 1 low gain preset, 2 high gain preset, 3 as 0 |
 | vpre | out | 0.38 to 1.37 V | the selected preset, to the pump's preset switch |
 | ib_vco, ib_cp, ib_buf_i, ib_buf_q, ib_tap_i, ib_tap_q, ib_seq, ib_c2c | out | 20 µA sourced | one receiver each; ib_c2c biases vc_window, since cml2cmos takes its bias from the MMD's first stage |
-| ib_div, ib_dummy | out | 27.9 / 21.9 / 34.4 µA sourced at typical / slow / fast, 27.5 µA at slow and −40 °C | the MMD and the dummy first stage; a share of the beta multiplier and of the CTAT reference |
+| ib_div, ib_dummy | out | 27.9 / 21.8 / 34.4 µA sourced at typical / slow / fast, 27.5 µA at slow and −40 °C | the MMD and the dummy first stage; a share of the beta multiplier and of the CTAT reference |
 
 The pump's port that was vmid is now vpre. Its other ports are unchanged.
 

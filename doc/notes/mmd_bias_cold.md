@@ -57,7 +57,7 @@ hot crossing or slow.
 
 The tenth attempt mends the bias: ib_div and ib_dummy take a fifth of the beta multiplier's
 current plus a current that falls with temperature, from a Vth-referenced CTAT loop in the bias
-block (doc/bias.md, Divider reference). The divider gets 27.9 / 21.9 / 34.4 µA at typical / slow /
+block (doc/bias.md, Divider reference). The divider gets 27.9 / 21.8 / 34.4 µA at typical / slow /
 fast, 27.5 µA at slow and -40 °C and 27.6 µA at fast, 125 °C and 1.71 V. The MMD and cml2cmos are
 unchanged, and the tap stays on the beta multiplier (26 µA into the MMD passed with the tap at
 13.5 µA on the ideal deck).
@@ -74,5 +74,8 @@ Those are `signoff sim` runs of this change's tree. The loop first rang for micr
 a dominant-pole capacitor, and its start-up was too slow for the model bench's bias deck (1 µA
 into a 0.65 pF node), so the start-up puts in 3 µA. The model bench's bias run goes to 1.5 µs for
 this start, and the MMD delay decks take ib_div from an operating point of the bias block at the
-corner (div_bias) in place of an ideal 20 µA. The MMD draws 0.9 mW more at typical and its dummy
-about 0.8 mW more. At fast it draws 5.44 mW against the 5.5 mW of its budget line.
+corner (div_bias) in place of an ideal 20 µA. The MMD draws 0.94 mW more at typical, and at fast
+5.44 mW against the 5.5 mW of its budget line. The PLL draws 44.52 mW at typical against 42.67 mW
+before (loop bench, CI's runs of 7e0d255 and 68f3776). In the same runs the loop bench's drift
+share moved from 7.26 / 22.0 / 24.0% to 8.74 / 33.7 / 49.4% at typical / slow / fast (slow and
+fast were already pending); we have not found why.
