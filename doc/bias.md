@@ -12,14 +12,14 @@ outputs leak with en low").
 The beta multiplier's current goes as 1/(µR²), so it rises with temperature: 13.5 µA at slow and
 −40 °C against 20.0 µA at slow (125 °C). The MMD's first stage loses its swallow at 2.9 GHz below
 about 24 µA at slow and −40 °C, and cml2cmos stops toggling at 13.5 µA (note "The divider
-stops at slow and -40 °C on the bias block's current"). So ib_div and ib_dummy add a current that
-falls with temperature to a fifth of the beta multiplier's.
+stops at slow and -40 °C on the bias block's current"). So ib_div and ib_dummy take a fifth of the
+beta multiplier's current plus a current that falls with temperature.
 
 The CTAT reference is a Vth-referenced loop: Mc1's gate-source voltage sits across Rc, and Mc2,
 a follower onto Rc, closes the loop, so its current is Vgs(Mc1)/Rc, 8.5 µA at typical. Mc1 runs
-in weak inversion (0.07 µA/µm with the start-up's current), where its Vgs falls about 0.9 mV/K, so the current falls by about
-a third from −40 to 125 °C. Rc is high_po, as the beta multiplier's resistor, so the process
-spread of the two shares is alike. A 0.65 pF gate capacitor at Mc1's drain is the loop's dominant
+in weak inversion (0.07 µA/µm with the start-up's current), where its Vgs falls about 0.9 mV/K,
+so the current falls by about a third from −40 to 125 °C. Rc is high_po, as the beta multiplier's
+resistor. A 0.65 pF gate capacitor at Mc1's drain is the loop's dominant
 pole; without it the loop rang for microseconds. The loop has a zero-current state, so a PMOS copy
 of the mirror puts about 3 µA into Mc1's drain, which starts it within 1 µs of en at every corner
 and at slow and −40 °C, inside the sequencer's 3 µs bias wait. With en low the loop's supply is
@@ -131,10 +131,10 @@ change's tree; the crossing with `--at temp=-40`):
 
 | Figure | typical | slow | fast | slow, −40 °C |
 |---|---|---|---|---|
-| beta multiplier's outputs (bias_dc ib_vco_ua) | 19.84 µA | 19.95 µA | 20.53 µA | 13.49 µA |
+| beta multiplier's outputs (bias_dc ib_vco_ua) | 19.84 µA | 19.95 µA | 20.53 µA | 13.46 µA |
 | ib_div and ib_dummy (bias_dc, mmd_ratio ib_div_ua) | 27.88 µA | 21.85 µA | 34.39 µA | 27.49 µA |
-| start from en, every output within 2% (bias_dc bias_start_ns) | 311 ns | 306 ns | 297 ns | |
-| block power, en high (bias_dc power_uw) | 0.86 mW | 0.79 mW | 0.96 mW | |
-| outputs' current with en low (bias_dc ib_off_na) | 0.03 nA | 0.62 nA | 0.02 nA | |
+| start from en, every output within 2% (bias_dc bias_start_ns) | 311 ns | 306 ns | 297 ns | 394 ns |
+| block power, en high (bias_dc power_uw) | 0.86 mW | 0.79 mW | 0.96 mW | 0.57 mW |
+| outputs' current with en low (bias_dc ib_off_na) | 0.03 nA | 0.62 nA | 0.02 nA | 0.02 nA |
 
 Mismatch is not in sign-off. PENDING
