@@ -96,6 +96,23 @@ LoopFigures loop_figures(const LockPoint& point)
     return figures;
 }
 
+// Peaking need not follow Icp Kvco, so each point is judged on its own.
+LoopExtremes loop_extremes(const std::vector<LockPoint>& points)
+{
+    if (points.empty())
+        throw Error("loop: no lock point to judge");
+    std::vector<JudgedPoint> judged;
+    for (const LockPoint& point : points)
+        judged.push_back({point, loop_figures(point)});
+    const auto [narrowest, widest] = std::minmax_element(
+        judged.begin(), judged.end(),
+        [](const JudgedPoint& a, const JudgedPoint& b) { return a.figures.bw_hz < b.figures.bw_hz; });
+    const auto most_peaking = std::max_element(
+        judged.begin(), judged.end(),
+        [](const JudgedPoint& a, const JudgedPoint& b) { return a.figures.peaking_db < b.figures.peaking_db; });
+    return {*narrowest, *widest, *most_peaking};
+}
+
 // LOCK POINTS
 double kvco_counts(const Params& params, int band)
 {
@@ -118,15 +135,28 @@ int code_for_counts(int difference)
     return best;
 }
 
-// Either whole count on each side of the true difference, since each count can gain or lose
-// an edge with the phase at which its window opens
-std::vector<int> possible_codes(const Params& params, int band)
+// Each count reads floor(x) or floor(x) + 1 with the phase at which its window opens, so two
+// windows read floor(x_high) - floor(x_low) - 1 to + 1. The floors turn on the band's absolute
+// frequency within a count (15.6 MHz of output), finer than the fitted table holds it, so every
+// offset is taken: each whole number less than 2 counts from the true difference.
+std::vector<int> readable_differences(const Params& params, int band)
 {
     const double counts = kvco_counts(params, band);
-    std::vector<int> codes = {code_for_counts(static_cast<int>(std::floor(counts)))};
-    const int upper = code_for_counts(static_cast<int>(std::ceil(counts)));
-    if (upper != codes.front())
-        codes.push_back(upper);
+    std::vector<int> differences;
+    for (int d = static_cast<int>(std::floor(counts)) - 2; d <= static_cast<int>(std::ceil(counts)) + 2; ++d)
+        if (std::abs(d - counts) < 2)
+            differences.push_back(d);
+    return differences;
+}
+
+std::vector<int> possible_codes(const Params& params, int band)
+{
+    std::vector<int> codes;
+    for (int difference : readable_differences(params, band)) {
+        const int code = code_for_counts(difference);
+        if (std::find(codes.begin(), codes.end(), code) == codes.end())
+            codes.push_back(code);
+    }
     return codes;
 }
 
@@ -170,19 +200,12 @@ int centre_band(const Params& params)
     return best;
 }
 
-// Band centre, then the lowest and highest Icp Kvco among the lock points that the logic keeps:
-// every band and vctrl that puts the output between the bottom and top of the spread with vctrl
-// inside the lock window, with every code that the logic can pick for that band.
-std::vector<LockPoint> judged_points(const Params& params, int code)
+// Every band and vctrl that puts the output between the bottom and top of the spread with vctrl
+// inside the lock window, with every code that the logic can pick for that band
+std::vector<LockPoint> lock_candidates(const Params& params, int code)
 {
-    const double aim = (nominal_ratio - spread_depth / 2) * params.fref_hz;
     const double f_low = (nominal_ratio - spread_depth) * params.fref_hz;
     const double f_high = nominal_ratio * params.fref_hz;
-    const int centre = centre_band(params);
-    const auto centre_vctrl = tune_vctrl(params, centre, aim);
-    if (!centre_vctrl)
-        throw Error("band " + std::to_string(centre) + " does not reach " + std::to_string(aim) + " Hz");
-
     std::vector<LockPoint> candidates;
     const auto& v = params.tune_vctrl_v;
     for (int band = 0; band < params.band_count(); ++band) {
@@ -207,7 +230,19 @@ std::vector<LockPoint> judged_points(const Params& params, int code)
     }
     if (candidates.empty())
         throw Error("no band holds the spread's range inside the lock window");
+    return candidates;
+}
 
+// Band centre, then the lowest and highest Icp Kvco among the lock candidates
+std::vector<LockPoint> judged_points(const Params& params, int code)
+{
+    const double aim = (nominal_ratio - spread_depth / 2) * params.fref_hz;
+    const int centre = centre_band(params);
+    const auto centre_vctrl = tune_vctrl(params, centre, aim);
+    if (!centre_vctrl)
+        throw Error("band " + std::to_string(centre) + " does not reach " + std::to_string(aim) + " Hz");
+
+    const std::vector<LockPoint> candidates = lock_candidates(params, code);
     auto gain = [](const LockPoint& point) { return point.icp_a * point.kvco_hz_per_v; };
     auto [lowest, highest] = std::minmax_element(
         candidates.begin(), candidates.end(),

@@ -37,6 +37,15 @@ struct LoopFigures {
     double phase_margin_deg = 0;
 };
 
+struct JudgedPoint {
+    LockPoint point;
+    LoopFigures figures;
+};
+
+struct LoopExtremes {
+    JudgedPoint narrowest, widest, most_peaking;
+};
+
 using Complex = std::complex<double>;
 
 // LOOP EQUATIONS
@@ -44,14 +53,17 @@ Complex filter_impedance(const FilterPoint& filter, double f);
 Complex open_loop(const LockPoint& point, double f);
 Complex closed_loop(const LockPoint& point, double f);
 LoopFigures loop_figures(const LockPoint& point);
+LoopExtremes loop_extremes(const std::vector<LockPoint>& points);
 
 // LOCK POINTS
 double kvco_counts(const Params& params, int band);
 int code_for_counts(int difference);
+std::vector<int> readable_differences(const Params& params, int band);
 std::vector<int> possible_codes(const Params& params, int band);
 int preset_code(const Params& params, int band);
 LockPoint lock_point(const Params& params, const std::string& name, int band, double vctrl, int code = -1);
 int centre_band(const Params& params);
+std::vector<LockPoint> lock_candidates(const Params& params, int code = -1);
 std::vector<LockPoint> judged_points(const Params& params, int code = -1);
 
 // NOISE

@@ -105,6 +105,13 @@ void check(int argc, char** argv)
     print("bands", bands);
 }
 
+void describe(const LockPoint& point)
+{
+    std::printf("# %s: band %d, vctrl %.4f V, %.6g GHz, Kvco %.4g MHz/V, code %d, Icp %.4g uA\n",
+                point.name.c_str(), point.band, point.vctrl_v, point.fvco_hz / 1e9,
+                point.kvco_hz_per_v / 1e6, point.code, point.icp_a * 1e6);
+}
+
 void loop(int argc, char** argv)
 {
     const Args args = parse_args(argc, argv, {"--code"});
@@ -112,14 +119,26 @@ void loop(int argc, char** argv)
     require_full(params, "loop");
     for (const LockPoint& point : judged_points(params, code_option(args))) {
         const LoopFigures figures = loop_figures(point);
-        std::printf("# %s: band %d, vctrl %.4f V, %.6g GHz, Kvco %.4g MHz/V, code %d, Icp %.4g uA\n",
-                    point.name.c_str(), point.band, point.vctrl_v, point.fvco_hz / 1e9,
-                    point.kvco_hz_per_v / 1e6, point.code, point.icp_a * 1e6);
+        describe(point);
         print("bw_mhz", figures.bw_hz / 1e6);
         print("peaking_db", figures.peaking_db);
         print("crossover_mhz", figures.crossover_hz / 1e6);
         print("phase_margin_deg", figures.phase_margin_deg);
     }
+
+    // EVERY CANDIDATE
+    const std::vector<LockPoint> candidates = lock_candidates(params, code_option(args));
+    LoopExtremes extremes = loop_extremes(candidates);
+    std::printf("# %zu candidates\n", candidates.size());
+    extremes.narrowest.point.name = "narrowest";
+    extremes.widest.point.name = "widest";
+    extremes.most_peaking.point.name = "most_peaking";
+    for (const JudgedPoint* judged : {&extremes.narrowest, &extremes.widest}) {
+        describe(judged->point);
+        print("any_count_bw_mhz", judged->figures.bw_hz / 1e6);
+    }
+    describe(extremes.most_peaking.point);
+    print("any_count_peaking_db", extremes.most_peaking.figures.peaking_db);
 }
 
 // Spread off, at 25 fref, in the band that the search aims at

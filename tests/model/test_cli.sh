@@ -28,6 +28,10 @@ prints bw_mhz 3 loop "$cases/typical.params" && check "loop prints three bandwid
     check "loop prints three bandwidths" "$(cat "$work/err.txt")"
 prints peaking_db 3 loop "$cases/slow.params" && check "loop prints three peakings" ok ||
     check "loop prints three peakings" "$(cat "$work/err.txt")"
+prints any_count_bw_mhz 2 loop "$cases/typical.params" && check "loop prints the narrowest and widest candidates" ok ||
+    check "loop prints the narrowest and widest candidates" "$(cat "$work/err.txt")"
+prints any_count_peaking_db 1 loop "$cases/typical.params" && check "loop prints the most peaking candidate" ok ||
+    check "loop prints the most peaking candidate" "$(cat "$work/err.txt")"
 prints jitter_ps 1 jitter "$cases/slow.params" --spectrum "$work/spectrum.txt" &&
     [ "$(grep -vc '^#' "$work/spectrum.txt")" -gt 100 ] && check "jitter prints a figure and a spectrum" ok ||
     check "jitter prints a figure and a spectrum" "$(cat "$work/err.txt")"

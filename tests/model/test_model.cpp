@@ -167,6 +167,22 @@ void test_linear()
     near("linear: twice the pump, peaking", got2.peaking_db, want2.peaking_db, 0.01 * want2.peaking_db);
     check(got2.bw_hz > 1.3 * got.bw_hz, "linear: twice the pump widens the loop");
 
+    // extremes of two points in both orders: the larger pump is wider and peaks less
+    for (bool small_first : {true, false}) {
+        const std::vector<LockPoint> pair = small_first
+            ? std::vector<LockPoint>{second_order(100e-6), second_order(200e-6)}
+            : std::vector<LockPoint>{second_order(200e-6), second_order(100e-6)};
+        const LoopExtremes extremes = loop_extremes(pair);
+        const std::string order = small_first ? " (small pump first)" : " (large pump first)";
+        near("linear: narrowest" + order, extremes.narrowest.figures.bw_hz, want.bw_hz, 0.01 * want.bw_hz);
+        near("linear: widest" + order, extremes.widest.figures.bw_hz, want2.bw_hz, 0.01 * want2.bw_hz);
+        near("linear: most peaking" + order, extremes.most_peaking.figures.peaking_db, want.peaking_db,
+             0.01 * want.peaking_db);
+        check(extremes.widest.point.icp_a == 200e-6 && extremes.most_peaking.point.icp_a == 100e-6,
+              "linear: extremes keep their points" + order);
+    }
+    fails("linear: no point to judge", [] { loop_extremes({}); });
+
     // third order, R3 = 0: Z = 1 / (s (C2 + C3) + 1 / (R1 + 1 / s C1))
     const FilterPoint filter{0.85, 12e3, 120e-12, 2e-12, 0, 2.5e-12};
     for (double f : {1e4, 1e6, 1e8}) {
@@ -201,7 +217,11 @@ void test_lock_points()
     // band 9: 92.3 MHz over 0.9 V is 5.91 counts, 5 or 6
     near("points: Kvco counts of band 9", kvco_counts(params, 9), (2.53002e9 - 2.43776e9) * 160 / 2.5e9, 1e-9);
     check(preset_code(params, 9) == 1, "points: code 1 at 6 counts");
-    check(possible_codes(params, 9) == std::vector<int>{1}, "points: code 1 at 5 or 6 counts");
+    check(readable_differences(params, 9) == std::vector<int>{4, 5, 6, 7}, "points: 5.91 counts read 4 to 7");
+    check(possible_codes(params, 9) == std::vector<int>{3, 1, 0}, "points: codes 3, 1, 0 from 4 to 7 counts");
+    Params whole = params;
+    whole.tune_hz[9] = {2.43776e9, 2.46e9, 2.48e9, 2.51e9, 2.43776e9 + 93.75e6};
+    check(readable_differences(whole, 9) == std::vector<int>{5, 6, 7}, "points: exactly 6 counts read 5 to 7");
     check(code_for_counts(7) == 0 && code_for_counts(3) == 3, "points: codes 0 and 3 at 7 and 3 counts");
     check(code_for_counts(8) == 0 && code_for_counts(4) == 3 && code_for_counts(0) == 3 &&
               code_for_counts(-2) == 3,
