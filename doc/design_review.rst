@@ -93,7 +93,7 @@ plainly whether that test exists yet.
      - misses bandwidth
      - Varactor in series with a MIM, a 2-bit pump code, local Kvco 80 to 125 MHz/V.
      - The ``model`` bench prints bandwidth and peaking at the band centre and both worst lock
-       points of every corner, with either count of the gain measurement (DR19).
+       points of every corner, with every reading of the gain measurement (DR19).
      - built
    * - DR9
      - Every block deck in its own ngspice process: 25 minutes a corner for the model bench and
@@ -203,11 +203,10 @@ plainly whether that test exists yet.
      - Icp x R1 follows vdd, so the highest loop gain reaches 1.42 MHz against 1.4 MHz.
      - misses bandwidth at fast
      - The sequencer counts the chosen band at two vctrl presets and sets the pump code from the
-       difference; the code target sits where both whole counts of the bands' nominal gain take
-       100 uA.
-     - ``model`` judges bandwidth and peaking at the band centre and at the lowest and highest
-       Icp x Kvco that the logic can pick, with either count. The count reads to 18%, not the
-       plan's 10% (listed). The presets are 4/18 and 13/18 of vdd from the bias block, whose
+       difference; every reading that a nominal band can give (4 to 7 counts) keeps 100 uA.
+     - ``model`` judges bandwidth and peaking at every lock point with the code of every reading
+       that two windows give, up to 2 counts off (rows bandwidth_any_count, peaking_any_count).
+       The reading holds Icp x Kvco to that width, not the plan's 10% (listed). The presets are 4/18 and 13/18 of vdd from the bias block, whose
        drivers hold the count difference within 1.4% of the span (``preset_tb``), and the model
        takes their levels from its own deck.
      - built; count resolution open, listed

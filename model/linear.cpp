@@ -121,18 +121,19 @@ double kvco_counts(const Params& params, int band)
     return difference * kvco_window / (nominal_ratio * params.fref_hz);
 }
 
-// As the logic picks it: the first code of least distance, and the largest current when the
-// difference is not positive
+// As the logic picks it: 100 uA for every reading that the nominal difference can give, one
+// code up or down for the first count past that range, the end code beyond
 int code_for_counts(int difference)
 {
-    if (difference <= 0)
-        return 3;
-    int best = 0;
-    for (int code = 1; code < 4; ++code)
-        if (std::abs(code_ua[code] * difference - kvco_target_ua) <
-            std::abs(code_ua[best] * difference - kvco_target_ua))
-            best = code;
-    return best;
+    const int low = (kvco_nominal_tenths - 10 * kvco_read_error) / 10 + 1;
+    const int high = (kvco_nominal_tenths + 10 * kvco_read_error - 1) / 10;
+    if (difference > high)
+        return 0;
+    if (difference >= low)
+        return 1;
+    if (difference == low - 1)
+        return 2;
+    return 3;
 }
 
 // Each count reads floor(x) or floor(x) + 1 with the phase at which its window opens, so two

@@ -13,10 +13,10 @@ constexpr double nominal_ratio = 25;
 constexpr double spread_depth = 0.125;  // ratio units, 0.5% of 25
 
 // The logic's pump code: counts of clk_div at ratio 25 over W reference cycles at each Kvco
-// preset, and the code whose nominal current times the count difference is nearest the target
+// preset, and the code from their difference, as pll_ctrl_pkg
 constexpr int kvco_window = 160;
-constexpr int kvco_target_ua = 560;  // 100 uA at 5.6 counts (97 MHz/V over 0.9 V), as pll_ctrl_pkg
-constexpr int code_ua[4] = {75, 100, 125, 150};
+constexpr int kvco_nominal_tenths = 56;  // 100 uA at 5.6 counts (97 MHz/V over 0.9 V)
+constexpr int kvco_read_error = 2;       // counts
 
 struct LockPoint {
     std::string name;

@@ -45,46 +45,23 @@ package pll_ctrl_pkg;
     localparam bit ABOVE_NEARER   = (AIM_SCALE * AIM_HIGH - AIM) < (AIM - AIM_SCALE * (AIM_HIGH - 1));
 
     // PUMP CODE
-    // Nominal Icp x Kvco is 100 uA at a count difference of 5.6 (97 MHz/V over the
-    // presets' 0.9 V), kept here as uA x counts. The bands' secant gain reads 5 or 6
-    // counts while their slope inside the lock window is 105 to 113 MHz/V, and this
-    // target gives code 1 for both readings. The code nearest the nominal product
-    // falls as the difference rises, so it is applied as three thresholds.
-    localparam int KVCO_TARGET = 560;
+    // Nominal Icp x Kvco is 100 uA at a count difference of 5.6 (97 MHz/V over the presets'
+    // 0.9 V). Each gain count can gain or lose an edge with the phase at which its window opens,
+    // so a difference reads up to 2 counts off the band's own, and every reading that 5.6 can give
+    // (4 to 7) keeps 100 uA. Past that range the code steps one for the first count and to the end
+    // code beyond. A reading of 3 takes 125 uA, since it comes from under 5 counts, where 150 uA
+    // would put Icp x Kvco up to 1.34 times nominal.
+    localparam int KVCO_NOMINAL_TENTHS = 56;
+    localparam int KVCO_READ_ERROR     = 2;
     localparam logic [1:0] CODE_NOMINAL = 2'd1;
 
-    function automatic int icp_ua(input logic [1:0] code);
-        return 75 + 25 * int'(code);
-    endfunction
+    localparam int KVCO_READ_LOW  = (KVCO_NOMINAL_TENTHS - 10 * KVCO_READ_ERROR) / 10 + 1;
+    localparam int KVCO_READ_HIGH = (KVCO_NOMINAL_TENTHS + 10 * KVCO_READ_ERROR - 1) / 10;
 
-    function automatic int nearest_code(input int difference);
-        int best, best_distance, distance;
-        best = 3;
-        best_distance = -1;
-        if (difference > 0) begin
-            for (int k = 0; k < 4; k++) begin
-                distance = icp_ua(2'(k)) * difference - KVCO_TARGET;
-                distance = distance < 0 ? -distance : distance;
-                if (best_distance < 0 || distance < best_distance) begin
-                    best = k;
-                    best_distance = distance;
-                end
-            end
-        end
-        return best;
-    endfunction
-
-    // Smallest difference whose code is at most code
-    function automatic int code_limit(input int code);
-        for (int d = 1; d < 1 << COUNT_BITS; d++)
-            if (nearest_code(d) <= code)
-                return d;
-        return 1 << COUNT_BITS;
-    endfunction
-
-    localparam int LIMIT_CODE_0 = code_limit(0);
-    localparam int LIMIT_CODE_1 = code_limit(1);
-    localparam int LIMIT_CODE_2 = code_limit(2);
+    // Smallest difference of each code
+    localparam int LIMIT_CODE_0 = KVCO_READ_HIGH + 1;
+    localparam int LIMIT_CODE_1 = KVCO_READ_LOW;
+    localparam int LIMIT_CODE_2 = KVCO_READ_LOW - 1;
 
     // PRESET SELECT
     localparam logic [1:0] PRESET_VMID = 2'd0;

@@ -218,14 +218,15 @@ void test_lock_points()
     near("points: Kvco counts of band 9", kvco_counts(params, 9), (2.53002e9 - 2.43776e9) * 160 / 2.5e9, 1e-9);
     check(preset_code(params, 9) == 1, "points: code 1 at 6 counts");
     check(readable_differences(params, 9) == std::vector<int>{4, 5, 6, 7}, "points: 5.91 counts read 4 to 7");
-    check(possible_codes(params, 9) == std::vector<int>{3, 1, 0}, "points: codes 3, 1, 0 from 4 to 7 counts");
+    check(possible_codes(params, 9) == std::vector<int>{1}, "points: code 1 from 4 to 7 counts");
     Params whole = params;
     whole.tune_hz[9] = {2.43776e9, 2.46e9, 2.48e9, 2.51e9, 2.43776e9 + 93.75e6};
     check(readable_differences(whole, 9) == std::vector<int>{5, 6, 7}, "points: exactly 6 counts read 5 to 7");
-    check(code_for_counts(7) == 0 && code_for_counts(3) == 3, "points: codes 0 and 3 at 7 and 3 counts");
-    check(code_for_counts(8) == 0 && code_for_counts(4) == 3 && code_for_counts(0) == 3 &&
-              code_for_counts(-2) == 3,
-          "points: codes 0, 3, 3, 3 at 8, 4, 0 and -2 counts");
+    check(code_for_counts(4) == 1 && code_for_counts(7) == 1, "points: code 1 at 4 and 7 counts");
+    check(code_for_counts(8) == 0 && code_for_counts(12) == 0, "points: code 0 at 8 and 12 counts");
+    check(code_for_counts(3) == 2, "points: code 2 at 3 counts");
+    check(code_for_counts(2) == 3 && code_for_counts(0) == 3 && code_for_counts(-2) == 3,
+          "points: code 3 at 2, 0 and -2 counts");
 
     // Two bands that both hold the spread, one of them steeper, in both orders: the steep one
     // gives the high-gain point and the shallow one the low-gain point.

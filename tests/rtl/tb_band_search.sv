@@ -162,8 +162,8 @@ module tb_band_search;
         dead = 1'b0;
 
         // PUMP CODE
-        // Products nearest 560 uA x counts: 7 -> 75 uA, 5 and 6 -> 100, 4 -> 150.
-        // The other bands carry a difference that picks another code.
+        // 4 to 7 -> 100 uA, 3 -> 125, 2 -> 150, 8 -> 75. The other bands carry a
+        // difference that picks another code.
         line(178, 2);
         set_gain(4, 9, 8);
         run_case("code_75ua", 4'd9, 1'b0, FAIL_NONE, 2'd0, 9);
@@ -172,15 +172,17 @@ module tb_band_search;
         set_gain(8, 9, 5);
         run_case("code_100ua_5_counts", 4'd9, 1'b0, FAIL_NONE, 2'd1, 9);
         set_gain(8, 9, 4);
+        run_case("code_100ua_4_counts", 4'd9, 1'b0, FAIL_NONE, 2'd1, 9);
+        set_gain(8, 9, 7);
+        run_case("code_100ua_7_counts", 4'd9, 1'b0, FAIL_NONE, 2'd1, 9);
+        set_gain(8, 9, 3);
+        run_case("code_125ua", 4'd9, 1'b0, FAIL_NONE, 2'd2, 9);
+        set_gain(8, 9, 2);
         run_case("code_150ua", 4'd9, 1'b0, FAIL_NONE, 2'd3, 9);
         set_gain(8, 9, -5);
         run_case("code_presets_reversed", 4'd9, 1'b0, FAIL_NONE, 2'd3, 9);
         set_gain(8, 9, 0);
         run_case("code_no_gain", 4'd9, 1'b0, FAIL_NONE, 2'd3, 9);
-        set_gain(4, 9, 7);
-        run_case("code_7_counts", 4'd9, 1'b0, FAIL_NONE, 2'd0, 9);
-        set_gain(8, 9, 3);
-        run_case("code_3_counts", 4'd9, 1'b0, FAIL_NONE, 2'd3, 9);
 
         // MANUAL BAND, MANUAL CODE
         do_search  = 1'b0;

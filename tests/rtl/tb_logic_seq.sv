@@ -191,7 +191,7 @@ module tb_logic_seq;
         report("nominal_lock_time", since_release(locked_time) < 20.0 ? 0 : 1,
                $sformatf("%0.2f us with the bench's 1.5 us settling, against 20 us", since_release(locked_time)));
         report("nominal_code", (cp_code === 2'd1) ? 0 : 1,
-               $sformatf("code %0d for 5.76 counts of difference, read as 5 or 6", cp_code));
+               $sformatf("code %0d for 5.76 counts of difference, read as 4 to 7", cp_code));
 
         // SEQUENCE CHECK, OTHER ORDER
         setup(2.80, 0.0, 1'b0, 1'b1);

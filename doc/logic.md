@@ -139,29 +139,34 @@ the oscillator.
 
 ## Gain measurement and pump code
 
-After the search the chosen band is counted at preset_sel 1 and 2, W = 160 each. The pump code is
-the one whose current times the count difference d is nearest 560 µA × counts, which is 100 µA at
-5.6 counts (97 MHz/V over the presets' 0.9 V). The bands' secant gain over the presets reads 5 or 6
-counts, while their slope inside the lock window is 105 to 113 MHz/V (model bench, schematic), and
-the target sits where both readings take 100 µA. That code falls as d rises, so the package turns
-the rule into three thresholds on d at elaboration (7 or more for 75 µA, 5 and 6 for 100 µA, 4 for
-150 µA), and no product is formed in the logic. A difference of zero or less, from an oscillator
-that does not tune or from reversed presets, takes 150 µA. A manual code skips the measurement.
+After the search the chosen band is counted at preset_sel 1 and 2, W = 160 each, and the pump
+code comes from the count difference d. Nominal Icp × Kvco is 100 µA at 5.6 counts (97 MHz/V over
+the presets' 0.9 V). Each count reads floor(x) or floor(x) + 1 of its true value x, with the
+divider's phase when its window opens, and the two windows open at unrelated phases, so d reads
+floor(x_high) − floor(x_low) − 1, + 0 or + 1. Over every offset of the band's frequency, d can be
+any whole number less than 2 counts from the true difference.
 
-| d (counts) | code | Icp | Icp × d / 560 |
+Every reading that 5.6 counts can give (4 to 7) keeps 100 µA. Past that range the code steps one
+for the first count and to the end code beyond. A reading of 3 takes 125 µA and not 150, since it
+comes from a difference under 5 counts, where 150 µA would put Icp × Kvco up to 1.34 times
+nominal. The package holds the rule as three thresholds on d, and no product is formed in the
+logic. A difference of zero or less, from an oscillator that does not tune or from reversed
+presets, takes 150 µA. A manual code skips the measurement.
+
+| d (counts) | true difference that can read it | code | Icp |
 |---|---|---|---|
-| 3 | 3 | 150 µA | 0.80 |
-| 4 | 3 | 150 µA | 1.07 |
-| 5 | 1 | 100 µA | 0.89 |
-| 6 | 1 | 100 µA | 1.07 |
-| 7 | 0 | 75 µA | 0.94 |
-| 8 | 0 | 75 µA | 1.07 |
-| 9 | 0 | 75 µA | 1.21 |
+| 2 or less | under 4 | 3 | 150 µA |
+| 3 | 1 to 5 | 2 | 125 µA |
+| 4 to 7 | 2 to 9 | 1 | 100 µA |
+| 8 or more | over 6 | 0 | 75 µA |
 
-The difference is read to one count, 18% of its nominal value, so the product can land 11% low or
-7% high of nominal before the code's own steps; the plan's ±10% needs a finer reading than W = 160
-gives (note "Gain count resolution"). The model judges bandwidth and peaking with either count at
-every lock point that the logic keeps.
+The bands that hold the lock window read 5.24 to 5.84 counts at the three corners (model bench,
+RUNREF), so every reading there is 4 to 7 and the loop runs at 100 µA whatever the divider's
+phase. A step needs a true difference under 5 counts or over 6, 11% below or 7% above nominal, and
+even then only some phases read it. The code does not follow the pump's own spread over the
+corners. The plan's ±10% on Icp × Kvco needs a finer reading than
+W = 160 gives (note "Gain count resolution"). The model judges bandwidth and peaking with the code
+of every reading at every lock point that the logic keeps.
 
 ## Lock detect and clear
 

@@ -69,12 +69,14 @@ We also print the crossover (|G| = 1) and the phase margin.
 
 The judged points are the band centre (the band whose f at vmid is nearest the spread's centre,
 2.49375 GHz, a tie to the lower frequency, locked at 2.49375 GHz) and the lowest and highest
-Icp Kvco among the lock points that the logic keeps: every band and vctrl that puts the output
-between 2.4875 and 2.5 GHz with vctrl inside vc_window_v, with every pump code that the logic can
-pick for that band. The logic picks the code from the count difference between its two Kvco
-presets over 160 reference cycles (100 µA nearest 5.6 counts, as the logic's package has it), and each count can gain or lose an
-edge with the phase at which its window opens, so both whole counts around the true difference
-are taken.
+Icp Kvco among the lock candidates: every band and vctrl that puts the output between 2.4875 and
+2.5 GHz with vctrl inside vc_window_v, with every pump code that the logic can pick for that band.
+The logic picks the code from the count difference between its two Kvco presets over 160
+reference cycles, as the logic's package has it. Each count can gain or lose an edge with the
+phase at which its window opens, and the floors turn on the band's absolute frequency, so every
+whole number less than 2 counts from the true difference is taken. `rqs_model loop` also judges
+each candidate on its own and prints the narrowest and widest bandwidth and the highest peaking
+(any_count_bw_mhz, any_count_peaking_db), since peaking need not follow Icp Kvco.
 
 ## Jitter
 
@@ -193,16 +195,18 @@ and were run on this tree.
 
 | Run | typical | slow | fast |
 |---|---|---|---|
-| loop, bw_mhz (centre / low gain / high gain) | 1.007 / 1.007 / 1.497 | 1.034 / 1.033 / 1.528 | 0.969 / 0.721 / 1.384 |
-| loop, peaking_db (same points) | 1.04 / 1.04 / 0.82 | 1.05 / 1.04 / 0.84 | 1.05 / 1.30 / 0.90 |
-| jitter, jitter_ps | 0.37 | 0.45 | 0.33 |
-| coldstart, lock_time_us | 14.51 | 16.53 | 16.26 |
+| loop, bw_mhz (centre / low gain / high gain) | 1.007 / 1.007 / 1.182 | 1.034 / 1.033 / 1.209 | 0.969 / 0.721 / 1.384 |
+| loop, peaking_db (same points) | 1.04 / 1.04 / 0.95 | 1.05 / 1.04 / 0.96 | 1.05 / 1.30 / 0.90 |
+| loop, any_count_bw_mhz (narrowest / widest) | 1.007 / 1.182 | 1.033 / 1.209 | 0.721 / 1.384 |
+| loop, any_count_peaking_db | 1.04 | 1.04 | 1.30 |
+| jitter, jitter_ps | 0.36 | 0.45 | 0.33 |
+| coldstart, lock_time_us | 15.95 | 17.97 | 17.69 |
 | drift, drift_held | 1 | 1 | 1 |
 | step at 500 ps, correction after 10 cycles | 119 ps | | |
 
-The high-gain points at typical and slow exceed 1.4 MHz because a band whose count difference falls
-one count low takes the next larger pump code (the note "Bandwidth at the high-gain point with a
-count one short"). The logic bench passes its 86 checks. With the pump of 1 nA the loop slips
+Every candidate at typical and slow reads 4 to 7 counts and takes 100 µA. The synthetic fast file's
+band 11 spans over 6 counts, so a reading of 8 can take 75 µA there, which gives the low-gain point.
+The logic bench passes its 86 checks. With the pump of 1 nA the loop slips
 7 MHz off; it passes the detector's 64 samples but not the 224 that locked needs, so it ends in
 cal_fail without raising locked (the note "Lock declared on a loop that is 7 MHz off").
 

@@ -1,15 +1,24 @@
 # Gain count resolution
 
 The sequencer sets the pump code from the chosen band's counts at the two gain presets, each
-over W = 160 reference cycles. At the nominal 100 MHz/V the two counts differ by 5.76, and each
-count is read to within one, so the difference reads 5 or 6 depending on where the edges fall.
-A reading of 6 keeps 100 µA, and a reading of 5 picks 125 µA, which puts Icp × Kvco 25% above
-nominal with a nominal oscillator. One count is 17% of the difference, and the codes are 20 to 33%
-apart, so the plan's ±10% on Icp × Kvco cannot be held with these windows. The ends of the range
-that DR19 is about still come out right: 125 MHz/V reads 7 or 8 and picks 75 µA, and 76 MHz/V reads
-4 or 5 and picks 150 or 125 µA (tb_band_search cases code_75ua to code_150ua, and the table in
-the logic note).
+over W = 160 reference cycles. Each count reads floor(x) or floor(x) + 1 of its true value with
+the divider's phase when its window opens, and the two windows open at unrelated phases, so the
+difference reads floor(x_high) − floor(x_low) − 1, + 0 or + 1. Over every offset of the band's
+frequency it can be any whole number less than 2 counts from the true difference. At the nominal
+5.6 counts the difference reads 4, 5, 6 or 7, and a single reading says little more than that
+the gain is near nominal.
 
-Not fixed. A finer reading needs a longer gain window, which the lock-time budget has no room
-for, or the last clk_div edge of each window timed against clk_ref. The model bench's bandwidth
-and peaking at each corner show whether the coarse code is enough.
+The first rule took the code whose current times the reading was nearest 560 µA × counts, which
+gave 150 µA for a reading of 4 and 75 µA for 7, readings that a nominal band gives at some
+phases. At slow about one start in ten read band 5's 5.25 counts as 4 and ran the loop at 1.61 MHz
+against the 1.4 MHz limit; the model had judged only the floor and ceiling of the true difference
+and missed it (note "The pump code steps on a reading that a nominal band gives").
+
+Now every reading from 4 to 7 keeps 100 µA, one count past that range steps one code (3 to
+125 µA, 8 to 75 µA), and further readings take the end code. The lock bands of the three corners
+read 4 to 7 at every phase, so the loop runs at 100 µA there, and the model judges bandwidth and
+peaking with the code of every reading at every lock point.
+
+Not fixed: the reading holds Icp × Kvco only to the width of that range, against the plan's ±10%.
+A finer reading needs a longer gain window, which the lock-time budget has no room for, or the
+last clk_div edge of each window timed against clk_ref.
