@@ -206,9 +206,9 @@ plainly whether that test exists yet.
        difference; every reading that a nominal band can give (4 to 7 counts) keeps 100 uA.
      - ``model`` judges bandwidth and peaking at every lock point with the code of every reading
        that two windows give, up to 2 counts off (rows bandwidth_any_count, peaking_any_count).
-       The reading holds Icp x Kvco to that width, not the plan's 10% (listed). The presets are 4/18 and 13/18 of vdd from the bias block, whose
-       drivers hold the count difference within 1.4% of the span (``preset_tb``), and the model
-       takes their levels from its own deck.
+       The reading holds Icp x Kvco to that width, not the plan's 10% (listed). The presets are
+       4/18 and 13/18 of vdd from the bias block, whose drivers hold the count difference within
+       1.4% of the span (``preset_tb``), and the model takes their levels from its own deck.
      - built; count resolution open, listed
    * - DR20
      - The quadrature target ignored the kit's MIM mismatch.

@@ -214,7 +214,7 @@ void test_lock_points()
         check(point.vctrl_v >= 0.6 && point.vctrl_v <= 1.1 && point.fvco_hz >= 2.4875e9 - 1 &&
                   point.fvco_hz <= 2.5e9 + 1,
               "points: " + point.name + " inside the window and the spread");
-    // band 9: 92.3 MHz over 0.9 V is 5.91 counts, 5 or 6
+    // band 9: 92.3 MHz over 0.9 V is 5.91 counts
     near("points: Kvco counts of band 9", kvco_counts(params, 9), (2.53002e9 - 2.43776e9) * 160 / 2.5e9, 1e-9);
     check(preset_code(params, 9) == 1, "points: code 1 at 6 counts");
     check(readable_differences(params, 9) == std::vector<int>{4, 5, 6, 7}, "points: 5.91 counts read 4 to 7");

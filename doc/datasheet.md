@@ -106,7 +106,7 @@ The sequencer's states and the logic's choices are in the logic note (doc/logic.
 
 ## Results
 
-Every figure below comes from CI's run of 7e0d255, on a clean clone: `signoff run` whole on each configuration,
+Every figure below comes from CI's run of e5bc6fb, on a clean clone: `signoff run` whole on each configuration,
 at the three corners, each bench measuring what it needs at its own corner. The tables are
 generated (tools/datasheet.py) from that run's values.csv and table.md under build/signoff. A row
 gives the worst value at each corner it is judged at, and the margin is the least distance inside
@@ -129,27 +129,27 @@ rushquadspread: SIGNOFF OPEN
 
 | Row | Limit | typical | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| band_low | at most 2.45 GHz | 2.236 | 2.174 | 2.303 | 0.147 GHz | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 7e0d255 |
-| band_high | at least 2.56 GHz | 2.781 | 2.74 | 2.818 | 0.1799 GHz | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 7e0d255 |
-| band_overlap | at least 0.3334 | 0.6617 | 0.6063 | 0.6916 | 0.2729 | met | schematic, extracted CML 2/3 cell | qvco, CI's run of 7e0d255 |
+| band_low | at most 2.45 GHz | 2.236 | 2.174 | 2.303 | 0.147 GHz | met | schematic, extracted CML 2/3 cell | qvco, CI's run of e5bc6fb |
+| band_high | at least 2.56 GHz | 2.781 | 2.74 | 2.818 | 0.1799 GHz | met | schematic, extracted CML 2/3 cell | qvco, CI's run of e5bc6fb |
+| band_overlap | at least 0.3334 | 0.6617 | 0.6063 | 0.6916 | 0.2729 | met | schematic, extracted CML 2/3 cell | qvco, CI's run of e5bc6fb |
 | quadrature_error | at least -3, at most 3 deg | not measured | not measured | not measured | | not measured | schematic | |
-| bandwidth | at least 0.7, at most 1.4 MHz | 1.187 | 1.08 | 1.167 | 0.2128 MHz | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| peaking | at most 1.5 dB | 1.095 | 0.9599 | 1.251 | 0.2488 dB | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| jitter | at most 2 ps | | 0.458 | | 1.542 ps | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| jitter_stretch | at most 1.5 ps | | 0.458 | | 1.042 ps | met (stretch) | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| lock_time | at most 20 us | 17.96 | 17.8 | 17.98 | 2.02 us | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| reference_spur | at most -45 dBc | -99.67 | -96.73 | -98.46 | 51.73 dBc | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| lock_typical | at least 1 | 1 | | | 0 | met | schematic, extracted CML 2/3 cell | loop, CI's run of 7e0d255 |
-| lock_corners | at least 1 | 1 | 0 | 0 | -1 | missed | schematic, extracted CML 2/3 cell | loop, CI's run of 7e0d255 |
-| model_agreement | at most 20 % | 7.181 | 25.23 | 38.91 | -18.91 % | missed | model against schematic | loop, CI's run of 7e0d255 |
-| power | at most 50 mW | 44.52 | | | 5.478 mW | met | schematic, extracted CML 2/3 cell | loop, CI's run of 7e0d255 |
-| settle_time | at most 6 us | 4.723 | 5.533 | 3.623 | 0.4675 us | met | schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner | settle, CI's run of 7e0d255 |
-| settle_drift | at most 10 ps | 5.472 | 4.627 | 9.187 | 0.8129 ps | met | schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner | settle, CI's run of 7e0d255 |
-| logic_bench | at most 0 | 0 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 7e0d255 |
-| logic_reset | at most 0 | 0 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 7e0d255 |
-| flow_setup | at least 0 ns | 0.2411 | | | 0.2411 ns | met | routed logic, stock flow | flow, CI's run of 7e0d255 |
-| flow_hold | at least 0 ns | 0.113 | | | 0.113 ns | met | routed logic, stock flow | flow, CI's run of 7e0d255 |
-| flow_route | at most 0 | 0 | | | 0 | met | routed logic, stock flow | flow, CI's run of 7e0d255 |
+| bandwidth | at least 0.7, at most 1.4 MHz | 1.187 | 1.08 | 1.167 | 0.2128 MHz | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| peaking | at most 1.5 dB | 1.095 | 0.9599 | 1.251 | 0.2488 dB | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| jitter | at most 2 ps | | 0.458 | | 1.542 ps | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| jitter_stretch | at most 1.5 ps | | 0.458 | | 1.042 ps | met (stretch) | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| lock_time | at most 20 us | 17.96 | 17.8 | 17.98 | 2.02 us | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| reference_spur | at most -45 dBc | -99.67 | -96.73 | -98.46 | 51.73 dBc | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| lock_typical | at least 1 | 1 | | | 0 | met | schematic, extracted CML 2/3 cell | loop, CI's run of e5bc6fb |
+| lock_corners | at least 1 | 1 | 0 | 0 | -1 | missed | schematic, extracted CML 2/3 cell | loop, CI's run of e5bc6fb |
+| model_agreement | at most 20 % | 7.181 | 25.23 | 38.91 | -18.91 % | missed | model against schematic | loop, CI's run of e5bc6fb |
+| power | at most 50 mW | 44.52 | | | 5.478 mW | met | schematic, extracted CML 2/3 cell | loop, CI's run of e5bc6fb |
+| settle_time | at most 6 us | 4.723 | 5.533 | 3.623 | 0.4675 us | met | schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner | settle, CI's run of e5bc6fb |
+| settle_drift | at most 10 ps | 5.472 | 4.627 | 9.187 | 0.8129 ps | met | schematic PFD, pump, filter and bias; behavioural oscillator and dividers fitted at the corner | settle, CI's run of e5bc6fb |
+| logic_bench | at most 0 | 0 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of e5bc6fb |
+| logic_reset | at most 0 | 0 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of e5bc6fb |
+| flow_setup | at least 0 ns | 0.1493 | | | 0.1493 ns | met | routed logic, stock flow | flow, CI's run of e5bc6fb |
+| flow_hold | at least 0 ns | 0.1118 | | | 0.1118 ns | met | routed logic, stock flow | flow, CI's run of e5bc6fb |
+| flow_route | at most 0 | 0 | | | 0 | met | routed logic, stock flow | flow, CI's run of e5bc6fb |
 
 Rows not met or not run in sign-off, with the pending list's reason:
 
@@ -161,42 +161,44 @@ Rows not met or not run in sign-off, with the pending list's reason:
 
 | Row | Limit | typical | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| mmd_ratio_errors | at most 0 | 0 | 0 | 0 | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of 7e0d255 |
-| mmd_ratio_periods | at least 9 | 9 | 9 | 9 | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of 7e0d255 |
-| mmd_ratio_cold_errors | at most 0 | | 0 at -40 °C | | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of 7e0d255 |
-| mmd_ratio_cold_periods | at least 9 | | 9 at -40 °C | | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of 7e0d255 |
-| pfd_win_up_0p5 | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| pfd_win_dn_0p5 | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| pfd_win_up_2 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| pfd_win_dn_2 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| pfd_win_up_5 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| pfd_win_dn_5 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| pfd_win_aligned_high | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| pfd_win_up_sustained | at least 4 | 4 | 4 | 4 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| pfd_win_dn_sustained | at least 4 | 4 | 4 | 4 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of 7e0d255 |
-| logic_bench_checks | at least 86 | 86 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of 7e0d255 |
-| model_tank_check | at least -5, at most 5 MHz | -0.194 | -0.216 | -0.103 | 4.784 MHz | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| model_tank_gain | at least -3, at most 3 % | -0.153 | -0.147 | 0.0623 | 2.847 % | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| model_filter_fit | at most 4 % | 2.35 | 1.68 | 3.18 | 0.82 % | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| bandwidth_slow | at least 0.7, at most 1.4 MHz | | 1.08 | | 0.3195 MHz | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| model_pfd_slope | at least 0.7, at most 1.5 | 1.12 | 1.19 | 1.26 | 0.24 | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| vc_low_fall | at least 0.55, at most 0.65 V | 0.6022 | 0.572 | 0.6322 | 0.0178 V | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_low_rise | at least 0.55, at most 0.65 V | 0.5965 | 0.5662 | 0.627 | 0.01623 V | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_high_rise | at least 1.03, at most 1.17 V | 1.104 | 1.049 | 1.158 | 0.01174 V | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_high_fall | at least 1.03, at most 1.17 V | 1.098 | 1.043 | 1.153 | 0.01305 V | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_low_ratio | at least 0.328, at most 0.339 | 0.333 | 0.3328 | 0.3331 | 0.004802 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_high_ratio | at least 0.605, at most 0.618 | 0.6116 | 0.6117 | 0.6115 | 0.006282 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_window_edges_low | at least 4, at most 4 | 4 | 4 | 4 | 0 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_window_edges_high | at least 2, at most 2 | 2 | 2 | 2 | 0 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_window_cin | at most 20 fF | 10.67 | 12.85 | 13.76 | 6.245 fF | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_window_kickback | at most 100 uV | 1.396 | 1.478 | 1.378 | 98.52 uV | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_window_flags | at most 0 | 0 | 0 | 0 | 0 | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_window_power | at most 200 uW | 61.55 | 56.04 | 68.76 | 131.2 uW | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_window_mask | at least 50, at most 1000 ns | 155.3 | 182.2 | 126.9 | 76.94 ns | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| vc_window_power_off | at most 100 nW | 0.6612 | 13.1 | 0.1591 | 86.9 nW | met | schematic | vc_window_tb, CI's run of 7e0d255 |
-| model_isf_fit | at most 10 fs | 2.82 | 2.51 | 3.37 | 6.63 fs | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| model_isf_gamma_rms | at least 0.45, at most 1.1 | 0.753 | 0.7827 | 0.7327 | 0.2827 | met | model, on block benches at the corner | model, CI's run of 7e0d255 |
-| loop_drift_share | at most 10 % | 8.744 | 33.72 | 49.39 | -39.39 % | missed | schematic, extracted CML 2/3 cell | loop, CI's run of 7e0d255 |
+| mmd_ratio_errors | at most 0 | 0 | 0 | 0 | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of e5bc6fb |
+| mmd_ratio_periods | at least 9 | 9 | 9 | 9 | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of e5bc6fb |
+| mmd_ratio_cold_errors | at most 0 | | 0 at -40 °C | | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of e5bc6fb |
+| mmd_ratio_cold_periods | at least 9 | | 9 at -40 °C | | 0 | met | schematic with the bias block, extracted CML 2/3 cell | mmd_ratio, CI's run of e5bc6fb |
+| pfd_win_up_0p5 | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| pfd_win_dn_0p5 | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| pfd_win_up_2 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| pfd_win_dn_2 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| pfd_win_up_5 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| pfd_win_dn_5 | at least 1 | 1 | 1 | 1 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| pfd_win_aligned_high | at most 0 | 0 | 0 | 0 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| pfd_win_up_sustained | at least 4 | 4 | 4 | 4 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| pfd_win_dn_sustained | at least 4 | 4 | 4 | 4 | 0 | met | schematic, extracted CML 2/3 cell | pfdcp, CI's run of e5bc6fb |
+| logic_bench_checks | at least 86 | 86 | | | 0 | met | RTL around the model; Icarus | logic, CI's run of e5bc6fb |
+| model_tank_check | at least -5, at most 5 MHz | -0.194 | -0.216 | -0.103 | 4.784 MHz | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| model_tank_gain | at least -3, at most 3 % | -0.153 | -0.147 | 0.0623 | 2.847 % | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| model_filter_fit | at most 4 % | 2.35 | 1.68 | 3.18 | 0.82 % | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| bandwidth_slow | at least 0.7, at most 1.4 MHz | | 1.08 | | 0.3195 MHz | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| bandwidth_any_count | at least 0.7, at most 1.4 MHz | 1.187 | 1.08 | 1.167 | 0.2128 MHz | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| peaking_any_count | at most 1.5 dB | 1.095 | 0.9599 | 1.251 | 0.2488 dB | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| model_pfd_slope | at least 0.7, at most 1.5 | 1.12 | 1.19 | 1.26 | 0.24 | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| vc_low_fall | at least 0.55, at most 0.65 V | 0.6022 | 0.572 | 0.6322 | 0.0178 V | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_low_rise | at least 0.55, at most 0.65 V | 0.5965 | 0.5662 | 0.627 | 0.01623 V | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_high_rise | at least 1.03, at most 1.17 V | 1.104 | 1.049 | 1.158 | 0.01174 V | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_high_fall | at least 1.03, at most 1.17 V | 1.098 | 1.043 | 1.153 | 0.01305 V | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_low_ratio | at least 0.328, at most 0.339 | 0.333 | 0.3328 | 0.3331 | 0.004802 | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_high_ratio | at least 0.605, at most 0.618 | 0.6116 | 0.6117 | 0.6115 | 0.006282 | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_window_edges_low | at least 4, at most 4 | 4 | 4 | 4 | 0 | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_window_edges_high | at least 2, at most 2 | 2 | 2 | 2 | 0 | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_window_cin | at most 20 fF | 10.67 | 12.85 | 13.76 | 6.245 fF | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_window_kickback | at most 100 uV | 1.396 | 1.478 | 1.378 | 98.52 uV | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_window_flags | at most 0 | 0 | 0 | 0 | 0 | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_window_power | at most 200 uW | 61.55 | 56.04 | 68.76 | 131.2 uW | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_window_mask | at least 50, at most 1000 ns | 155.3 | 182.2 | 126.9 | 76.94 ns | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| vc_window_power_off | at most 100 nW | 0.6612 | 13.1 | 0.1591 | 86.9 nW | met | schematic | vc_window_tb, CI's run of e5bc6fb |
+| model_isf_fit | at most 10 fs | 2.82 | 2.51 | 3.37 | 6.63 fs | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| model_isf_gamma_rms | at least 0.45, at most 1.1 | 0.753 | 0.7827 | 0.7327 | 0.2827 | met | model, on block benches at the corner | model, CI's run of e5bc6fb |
+| loop_drift_share | at most 10 % | 8.744 | 33.72 | 49.39 | -39.39 % | missed | schematic, extracted CML 2/3 cell | loop, CI's run of e5bc6fb |
 
 Not met:
 
@@ -208,7 +210,7 @@ cml_div23: SIGNOFF PASS
 
 | Row | Limit | typical | slow | fast | Margin | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| cml_div23_fmax | at least 3.2 GHz | 6.016 | 5.098 | 7.681 | 1.898 GHz | met | extracted layout | cml_div23_fmax, CI's run of 7e0d255 |
+| cml_div23_fmax | at least 3.2 GHz | 6.016 | 5.098 | 7.681 | 1.898 GHz | met | extracted layout | cml_div23_fmax, CI's run of e5bc6fb |
 
 The cell is 3946 µm² (108 × 36 µm), with zero errors in the kit's KLayout deck and Magic's full
 rules and an LVS match in the same run. The MMD note (doc/mmd.md) has its layout and its

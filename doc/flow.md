@@ -31,8 +31,8 @@ The corners are the kit's Liberty, as config.mk gives them to the flow (CORNERS 
 Each corner is timed in a session of its own, as signoff times a block, and the SDC is read
 there again, so the host's budgets count from the final tree's mean arrival. The flow's own
 metrics give only the worst of both corners, against the reference register picked after the
-tree (finish__timing__setup__ws 0.241 ns and finish__timing__hold__ws 0.112 ns in this run,
-against our 0.2411 and 0.1130 ns).
+tree (finish__timing__setup__ws 0.149 ns and finish__timing__hold__ws 0.111 ns in CI's run of
+e5bc6fb, against our 0.1493 and 0.1118 ns).
 
 Not run: the flow's `make lvs` fails as installed, and the bench builds no GDS and runs no DRC
 or LVS. The project's sign-off checks (`signoff run`) are the ones that count.
@@ -44,9 +44,10 @@ or LVS. The project's sign-off checks (`signoff run`) are the ones that count.
 | clk_ref | clk_ref | 10 ns | the 100 MHz reference |
 | clk_div | clk_div | 8.0 ns | the MMD's output; its shortest cycle is ratio 21 at 2.6 GHz, 8.1 ns |
 
-Both are propagated once the tree is built. The tree reaches the registers about 1.3 ns after
-the port at slow and 0.5 ns at fast, with 0.16 ns of setup skew on clk_ref and 0.11 ns on
-clk_div at slow. A 5% derate (early 0.95, late 1.05) applies to every cell and net.
+Both are propagated once the tree is built. In CI's run of e5bc6fb the tree reaches the
+registers 1.2 to 1.5 ns after the port at slow and 0.5 to 0.6 ns at fast, with 0.15 ns of setup
+skew on clk_ref and 0.17 ns on clk_div at slow (the flow's final report). A 5% derate (early
+0.95, late 1.05) applies to every cell and net.
 
 ## Crossings
 
@@ -91,68 +92,77 @@ Inputs are driven by a kit buf_2, win by the PFD's inv_2, and each output carrie
 
 | Item | Value |
 |---|---|
-| die | 268.1 µm square, core margin 2 µm, 96 rows |
+| die | 267.9 µm square, core margin 2 µm, 96 rows |
 | utilisation | 45% set, 51% after buffering and repair |
 | placement density | 0.60 |
 | padding | one site each side of every cell in detailed placement; conb_1 keeps its site each side through every legalisation (npc.2) |
 | port buffers | kit buf_2 (the flow's own pick is a clock delay cell) |
 | global route | the platform's 20% adjustment, with 60% of met1 and 30% of met2 held back |
-| cells | 647 flops, 1927 logic cells and inverters, 124 clock buffers and inverters, 173 port and repair buffers, 931 taps |
+| cells | 647 flops, 1982 logic cells and inverters, 124 clock buffers and inverters, 174 port and repair buffers, 931 taps, 4 diodes |
 
-The padding and the layer adjustments leave the first detailed-route pass fewer met1 shorts at
-the cells' pins: 678 violations in the first pass, none after the fourth. Without them the same
-design started at 1029 and took five passes. The padding also cuts the global route's pin
-access from about 110 to 65 CPU s.
+Die, utilisation after repair and cells are from CI's run of e5bc6fb. The padding and the layer
+adjustments leave the first detailed-route pass fewer met1 shorts at the cells' pins: 695
+violations in the first pass and none after the fifth in that run. In an earlier run, not
+rerun here, the design of that time had 678 and none after the fourth, and without them started
+at 1029 and took five passes; the padding also cut its global route's pin access from about 110
+to 65 CPU s. In CI's run of e5bc6fb that pin access took 85 CPU s.
 
 ## Results
 
-Routed logic, stock flow, this run (`signoff sim signoff/rushquadspread.toml flow --corner
-typical`):
+Routed logic, stock flow, CI's run of e5bc6fb (`signoff sim signoff/rushquadspread.toml flow
+--corner typical`):
 
 | Figure | Value | Corner | Worst path |
 |---|---|---|---|
-| setup_slack_ns | 0.2411 | slow | u_mash.ratio to the ratio port, and toggle to clr |
-| hold_slack_ns | 0.1130 | fast | reg_wdata to u_regs.cfg_frac |
-| route_violations | 0 | | after four passes of the detailed route |
+| setup_slack_ns | 0.1493 | slow | u_mash.ratio to the ratio port |
+| hold_slack_ns | 0.1118 | fast | reg_wdata to u_regs.cfg_frac |
+| route_violations | 0 | | after five detailed-route passes, then a diode and four more |
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 0.2411 ns | 0.3303 ns |
-| fast | 1.9995 ns | 0.1130 ns |
+| slow | 0.1493 ns | 0.3106 ns |
+| fast | 2.0072 ns | 0.1118 ns |
 
-Both worst setup paths are outputs whose budget counts from the clock at the port: the clock
-tree's 1.3 ns at slow is part of the path. Between registers the worst setup slack at slow is
-0.38 ns on clk_div (the MASH's ratio) and 0.43 ns on clk_ref (the band search's rank), and the
-worst hold slack at fast is 0.18 ns. Recovery keeps 3.79 ns at slow (the lock detector's
-falling-edge reset) and removal 0.15 ns at fast. The tightest crossing bound is the Gray word's
-bit 9, with 6.77 ns to spare. The SPEF annotates every driven net; the 105 drivers
-without parasitics drive nothing (unused adder outputs, unused ties and inputs, the tree's
-dummy loads).
+The worst setup path of each clock is an output whose budget counts from the clock at the port,
+ratio on clk_div and clr from toggle (0.265 ns) on clk_ref: the clock tree's 1.3 to 1.5 ns at
+slow is part of the path. Between registers the worst setup slack at slow is 0.41 ns on clk_div
+(the MASH's ratio) and 0.53 ns on clk_ref (the band search's rank). The worst hold slack between
+registers at fast is 0.20 ns on clk_div; on clk_ref our fast session logs only reg_wdata paths,
+and the flow's final report gives 0.19 ns (gray_meta to gray_sync). Recovery keeps 3.84 ns at
+slow (the lock detector's falling-edge reset) and removal 0.14 ns at fast (the MASH's reset from
+u_cross.hold). The tightest crossing bound is the Gray word's bit 9, with 6.80 ns to spare.
+
+The extraction covers all 3141 nets of the detailed route. That the SPEF annotates every driven
+net, and that the 105 drivers without parasitics drive nothing (unused adder outputs, unused
+ties and inputs, the tree's dummy loads), is from an earlier run: the corner sessions do not
+report annotation, and CI's logs of e5bc6fb do not give it.
 
 ## CPU
 
-The bench took 347.4 CPU s (cpu_s) in this run, on two threads (NUM_CORES = 2), 3.5 minutes of
-wall time.
+The bench took 580.9 CPU s (cpu_s) in CI's run of e5bc6fb, on two threads (NUM_CORES = 2), 6.4
+minutes of wall time by the run folder's file times.
 
 | Stage | CPU s |
 |---|---|
-| synthesis to detailed placement | 33 |
-| clock tree and repair | 8.5 |
-| global route (pin access 64, repair and routes) | 82.8 |
-| detailed route (pin access 67, four passes 117) | 194.0 |
-| fill and final report with extraction | 10.8 |
-| the flow's make and scripts between stages | 14 |
-| two corner sessions and the figures | 3.6 |
+| synthesis to detailed placement | 43.7 |
+| clock tree and repair | 12.2 |
+| global route (pin access 85, antenna repair, repair and routes) | 109.9 |
+| detailed route (pin access 75, five passes 158; a diode, pin access 80, four passes 46) | 378.7 |
+| fill and final report with extraction | 12.6 |
+| the flow's make and scripts between stages | 17.7 |
+| two corner sessions and the figures | 6.2 |
 
-The same layout took 406 CPU s in an earlier run while other benches shared the machine. Pin
-access runs twice, once for the global route and again inside the detailed route, and costs
-about 130 s of the total. A net that breaks the antenna rule after the detailed route costs the
-flow a diode and a second detailed route with its own pin access, about 100 to 150 s more; this
-layout has none, but a change to the RTL or the floorplan can bring one back. The flow draws no
-random numbers, and two runs of this configuration gave the same figures and the same
-detailed-route passes.
+An earlier layout took 347.4 CPU s with a single detailed route, and 406 CPU s in another
+earlier run while other benches shared the machine. Pin access runs once for the global
+route and again inside each detailed route: three times in CI's run of e5bc6fb, 240 s of the
+total. A net that breaks the antenna rule after the detailed route costs the flow a diode and a
+second detailed route with its own pin access. In that run one net did: the second route had 18
+violations in its first pass and none after the fourth, and cost about 130 s more. A change to
+the RTL or the floorplan can bring such a net or take it away. The flow draws no random numbers;
+two runs of an earlier configuration gave the same figures and the same detailed-route passes,
+and e5bc6fb ran once.
 
 Placement without its timing-driven and routability-driven modes (GPL_TIMING_DRIVEN = 0,
 GPL_ROUTABILITY_DRIVEN = 0) took 461.4 CPU s in one scratch run of 8996599's configuration
-with those two lines added, against 347 to 366 s, with setup slack 0.2368 ns and hold slack
-0.0882 ns: the routes got longer, so the stock modes stay.
+with those two lines added, against 347 to 366 s in earlier stock runs, with setup slack
+0.2368 ns and hold slack 0.0882 ns: the routes got longer, so the stock modes stay.

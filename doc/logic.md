@@ -161,12 +161,12 @@ presets, takes 150 µA. A manual code skips the measurement.
 | 8 or more | over 6 | 0 | 75 µA |
 
 The bands that hold the lock window read 5.24 to 5.84 counts at the three corners (model bench,
-RUNREF), so every reading there is 4 to 7 and the loop runs at 100 µA whatever the divider's
+CI's run of e5bc6fb), so every reading there is 4 to 7 and the loop runs at 100 µA whatever the divider's
 phase. A step needs a true difference under 5 counts or over 6, 11% below or 7% above nominal, and
 even then only some phases read it. The code does not follow the pump's own spread over the
-corners. The plan's ±10% on Icp × Kvco needs a finer reading than
-W = 160 gives (note "Gain count resolution"). The model judges bandwidth and peaking with the code
-of every reading at every lock point that the logic keeps.
+corners. The plan's ±10% on Icp × Kvco needs a finer reading than W = 160 gives (note "Gain count
+resolution"). The model judges bandwidth and peaking with the code of every reading at every lock
+point that the logic keeps.
 
 ## Lock detect and clear
 

@@ -119,13 +119,14 @@ The figures below come from the model bench at each corner on the working tree o
 | window threshold | 1.38 ns | 1.74 ns | 1.09 ns |
 | MMD delay | 889 ps | 1110 ps | 736 ps |
 | bias start (printed only) | 46.1 ns | 60.4 ns | 31.3 ns |
-| bw_mhz (model) | 1.10 to 1.50 | 1.08 to 1.36 | 1.03 to 1.47 |
-| peaking_db (model) | 0.83 to 1.09 | 0.82 to 0.96 | 0.93 to 1.25 |
+| bw_mhz (model) | 1.10 to 1.19 | 1.08 | 1.03 to 1.17 |
+| peaking_db (model) | 0.96 to 1.09 | 0.94 to 0.96 | 1.08 to 1.25 |
 | lock_time_us (model) | 16.48 | 14.86 | 16.96 |
 
 The divider's bias now carries a CTAT share. On this change's tree the model bench at typical
 reads a bias start of 313 ns and an MMD delay of 1012 ps, on 27.9 µA (`signoff sim`, schematic);
-the table's other rows were not run again for it.
+the table's other rows were not run again for it. The bw_mhz and peaking_db rows are from CI's run
+of e5bc6fb, where every judged point takes code 1 from the gain readings of 4 to 7 counts.
 
 ## Tests
 

@@ -5,10 +5,10 @@ short and pick the next larger pump code (the note "Gain count resolution"). The
 the codes of both whole counts around the true difference, and `rqs_model loop` printed the worse
 point.
 
-On the synthetic typical file, band 9 spans 92.3 MHz between the presets, 5.91 counts. Six counts
-gave code 1 (100 µA) and five gave code 2 (125 µA) under the rule of the time. At the lock point on the band's steepest
-segment (108.7 MHz/V at 0.84 V), code 2 gives 1.50 MHz of bandwidth against the row's 1.4 MHz, and
-code 1 gives 1.18 MHz (`rqs_model loop`, synthetic typical, without and with `--code 1`). The
+On the synthetic typical file, band 9 spans 92.3 MHz between the presets, 5.91 counts. Under the
+rule of the time six counts gave code 1 (100 µA) and five gave code 2 (125 µA). At the lock point
+on the band's steepest segment (108.7 MHz/V at 0.84 V), code 2 gives 1.50 MHz of bandwidth against
+the row's 1.4 MHz, and code 1 gives 1.18 MHz (`rqs_model loop`, synthetic typical, without and with `--code 1`). The
 synthetic slow file gives 1.53 MHz the same way. These are synthetic tuning curves, so the figure
 says how the model judges, not what the circuit does.
 
